@@ -1,0 +1,138 @@
+comp_trip: trip points of comp and comp_lo at the window and duty thresholds
+
+* ---------------------------------------------------------------------------
+* comp_trip.sp   comparator trip points and decisions
+* ---------------------------------------------------------------------------
+
+.options method=trap
+.csparam vddc = {vdd}
+.csparam vmid = {vdd/2}
+
+* -------------------------------------------------------------------- timing
+* clk_logic at 78.125 MHz, rising edges at 6.4 ns + k * 12.8 ns
+.param period = 12.8n
+.param edge0  = 6.4n
+.param tramp0 = 128n
+.param tramp1 = 947.2n
+.param tstop  = 960n
+
+* thresholds
+.param th_hi   = {vdd - 0.45}
+.param th_duty = {vdd - 0.2}
+.param th_lo   = 0.45
+
+* ------------------------------------------------------------------ supplies
+vdd     vdd 0 {vdd}
+vss     vss 0 0
+
+* ------------------------------------------------------------ clock and chop
+vclk    clk_src 0 pulse(0 {vdd} {edge0 - 15p} 30p 30p {period/2 - 30p} {period})
+vchop   chop_src 0 pwl(0 0 51.2n 0 51.23n {vdd} 102.4n {vdd} 102.43n 0)
+
+rclk1   clk_src clk1 300
+rclk2   clk_src clk2 300
+rclk3   clk_src clk3 300
+rclk4   clk_src clk4 300
+rchop1  chop_src chop1 300
+rchop2  chop_src chop2 300
+rchop3  chop_src chop3 300
+rchop4  chop_src chop4 300
+
+* -------------------------------------------------------------------- inputs
+* -20, +20 mV (chop 0), -20, +20 mV (chop 1), -20 mV, then a ramp of 40 mV over 64 cycles
+.param s1 = 25.6n
+.param s2 = 51.2n
+.param s3 = 76.8n
+.param s4 = 102.4n
+.param e  = 30p
+
+vp_hi   src_hi 0 pwl(0 {th_hi-0.02} {s1} {th_hi-0.02} {s1+e} {th_hi+0.02} {s2} {th_hi+0.02} {s2+e} {th_hi-0.02}
++                    {s3} {th_hi-0.02} {s3+e} {th_hi+0.02} {s4} {th_hi+0.02} {s4+e} {th_hi-0.02}
++                    {tramp0} {th_hi-0.02} {tramp1} {th_hi+0.02} {tstop} {th_hi+0.02})
+vp_duty src_duty 0 pwl(0 {th_duty-0.02} {s1} {th_duty-0.02} {s1+e} {th_duty+0.02} {s2} {th_duty+0.02} {s2+e} {th_duty-0.02}
++                    {s3} {th_duty-0.02} {s3+e} {th_duty+0.02} {s4} {th_duty+0.02} {s4+e} {th_duty-0.02}
++                    {tramp0} {th_duty-0.02} {tramp1} {th_duty+0.02} {tstop} {th_duty+0.02})
+vp_lo   src_lo 0 pwl(0 {th_lo-0.02} {s1} {th_lo-0.02} {s1+e} {th_lo+0.02} {s2} {th_lo+0.02} {s2+e} {th_lo-0.02}
++                    {s3} {th_lo-0.02} {s3+e} {th_lo+0.02} {s4} {th_lo+0.02} {s4+e} {th_lo-0.02}
++                    {tramp0} {th_lo-0.02} {tramp1} {th_lo+0.02} {tstop} {th_lo+0.02})
+
+vn_hi   ref_hi 0 {th_hi}
+vn_duty ref_duty 0 {th_duty}
+vn_lo   ref_lo 0 {th_lo}
+
+* 1 kohm source impedance on every input
+rp1     src_hi inp1 1k
+rn1     ref_hi inn1 1k
+rp2     src_duty inp2 1k
+rn2     ref_duty inn2 1k
+rp3     src_lo inp3 1k
+rn3     ref_lo inn3 1k
+rp4     src_lo inp4 1k
+rn4     ref_lo inn4 1k
+
+* --------------------------------------------------------------- comparators
+xhi     vdd vss inp1 inn1 clk1 chop1 q_hi comp
+xduty   vdd vss inp2 inn2 clk2 chop2 q_duty comp
+xlo     vdd vss inp3 inn3 clk3 chop3 q_lo comp_lo
+xnlo    vdd vss inp4 inn4 clk4 chop4 q_nlo comp
+
+* one flip-flop D input each
+cl1     q_hi   0 2f
+cl2     q_duty 0 2f
+cl3     q_lo   0 2f
+cl4     q_nlo  0 2f
+
+.control
+set num_threads=1
+tran 10p 960n 0 100p
+let vh = 0.8 * vddc
+let vl = 0.2 * vddc
+
+* q after edges 1, 3, 5, 7 and 9, read 5 ns after each edge, must be 0 1 0 1 0
+foreach name hi duty lo nlo
+  let s1 = -1
+  let s3 = -1
+  let s5 = -1
+  let s7 = -1
+  let s9 = -1
+  meas tran s1 find v(q_$name) at=24.2n
+  meas tran s3 find v(q_$name) at=49.8n
+  meas tran s5 find v(q_$name) at=75.4n
+  meas tran s7 find v(q_$name) at=101.0n
+  meas tran s9 find v(q_$name) at=126.6n
+  let ok = 1
+  if s1 lt -0.5 or s1 gt vl or s5 lt -0.5 or s5 gt vl or s9 lt -0.5 or s9 gt vl
+    let ok = 0
+  end
+  if s3 lt vh or s7 lt vh
+    let ok = 0
+  end
+  let decides_$name = ok
+end
+
+* trip from the edge that first returns q = 1 on the ramp, minus half a ramp step
+foreach name hi duty lo
+  let tq = -1
+  meas tran tq when v(q_$name)=$&vmid rise=1 from=128n
+  let found_$name = tq gt 128n
+  let k = floor((tq - 6.4n) / 12.8n)
+  let trip = -20 + 40 * (6.4n + k * 12.8n - 128n) / (947.2n - 128n) - 0.3125
+  let trip_$name = floor(1000 * trip + 0.5) / 1000
+end
+
+echo decides_hi = $&decides_hi
+echo decides_duty = $&decides_duty
+echo decides_lo = $&decides_lo
+echo nmos_at_lo_decides = $&decides_nlo
+if found_hi gt 0.5
+  echo trip_hi_mv = $&trip_hi
+end
+if found_duty gt 0.5
+  echo trip_duty_mv = $&trip_duty
+end
+if found_lo gt 0.5
+  echo trip_lo_mv = $&trip_lo
+end
+.endc
+
+.end

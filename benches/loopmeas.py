@@ -1,0 +1,156 @@
+# ---------------------------------------------------------------------------
+# loopmeas.py   Waveform measurements for the loop bench
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform or table that cannot give the figure asked of it."""
+
+
+# ------------------------------------------------------------------ tables
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    header = [word.lower() for word in lines[0]]
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no column {name} in {' '.join(header)}")
+        columns[name] = header.index(name.lower())
+    if any(len(row) != len(header) for row in lines[1:]):
+        raise MeasureError(f"{path}: rows do not match the header")
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds nan or inf")
+    return {name: data[:, index] for name, index in columns.items()}
+
+
+# ------------------------------------------------------------------ edges
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    above = value > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, start=0.0, least=8):
+    """Mean frequency of the edges after start."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges >= start]
+    if edges.size < least:
+        raise MeasureError(f"only {edges.size} edges after {start:.4g} s, {least} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ------------------------------------------------------------------ phase
+
+def phase_errors(reference, feedback):
+    """fb edge minus ref edge for each ref edge, pairing each with the nearest fb edge."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no ref or no fb edges")
+    nearest = np.abs(feedback[None, :] - reference[:, None]).argmin(axis=1)
+    return feedback[nearest] - reference
+
+
+def settled_pp(errors, cycles=10):
+    """Peak-to-peak of the phase error over the last cycles."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles:
+        raise MeasureError(f"{errors.size} phase errors, {cycles} needed")
+    tail = errors[-cycles:]
+    return float(tail.max() - tail.min())
+
+
+def divide_ratio(oscillator, feedback, cycles=10):
+    """Oscillator edges per feedback period, over cycles feedback periods."""
+    oscillator, feedback = np.asarray(oscillator, float), np.asarray(feedback, float)
+    if feedback.size < cycles + 1:
+        raise MeasureError(f"{feedback.size} fb edges, {cycles + 1} needed")
+    start, stop = feedback[0], feedback[cycles]
+    inside = np.count_nonzero((oscillator >= start) & (oscillator < stop))
+    if inside == 0:
+        raise MeasureError("no oscillator edges between the fb edges")
+    return inside / cycles
+
+
+def correction_sign(lag, change, gain):
+    """+1 when the Vctrl change moves the oscillator to cancel the fb lag, -1 when it does not.
+
+    lag is fb minus ref (positive: fb late, so the oscillator must speed up), change is the
+    Vctrl change over the run and gain the oscillator's df/dVctrl.
+    """
+    if lag == 0 or change == 0 or gain == 0 or not all(map(math.isfinite, (lag, change, gain))):
+        raise MeasureError(f"no sign from lag {lag}, change {change}, gain {gain}")
+    return 1 if lag * change * gain > 0 else -1
+
+
+# ------------------------------------------------------------------ tuning
+
+def crossing_of_curve(controls, frequencies, target):
+    """Control voltage at which a monotonic tuning curve reaches target."""
+    controls, frequencies = np.asarray(controls, float), np.asarray(frequencies, float)
+    order = np.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    steps = np.diff(frequencies)
+    if controls.size < 2 or not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError("tuning curve is not monotonic")
+    if not min(frequencies) <= target <= max(frequencies):
+        raise MeasureError(f"{target:.6g} Hz is outside {min(frequencies):.6g} to {max(frequencies):.6g} Hz")
+    if steps[0] < 0:
+        controls, frequencies = controls[::-1], frequencies[::-1]
+    return float(np.interp(target, frequencies, controls))
+
+
+def search_band(frequency_of, target, bits=3):
+    """Binary search of the band code, as the sequencer runs it.
+
+    A set bit adds bank capacitance, so frequency falls as the code rises. The code kept is the
+    highest whose frequency is still at or above target; its neighbour above is then compared,
+    and the nearer of the two is returned with both frequencies.
+    """
+    code, seen = 0, {}
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        seen[trial] = frequency_of(trial)
+        if seen[trial] >= target:
+            code = trial
+    if code not in seen:
+        seen[code] = frequency_of(code)
+    if code + 1 < 1 << bits and seen[code] >= target:
+        if code + 1 not in seen:
+            seen[code + 1] = frequency_of(code + 1)
+        if abs(seen[code + 1] - target) < abs(seen[code] - target):
+            code = code + 1
+    return code, seen
+
+
+# ------------------------------------------------------------------ supply
+
+def mean_power(time, current, supply, start, stop):
+    """Mean supply power over [start, stop], from the current drawn from the supply."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or stop <= start:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    t, i = time[inside], current[inside]
+    return float(supply * np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]))

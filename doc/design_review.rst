@@ -1,0 +1,152 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst   Findings of the plan's design review
+   ---------------------------------------------------------------------------
+
+==============================
+fescue-txclk design review
+==============================
+
+1. Result
+=========
+
+The plan was reviewed against the specification before design work began, by
+reviews that saw only the requirements and the plan and hunted concrete failing
+cases. Each finding below was worked through the plan's own numbers, and the
+plan now carries its fix. A second reading of the plan added R2-1 and R2-2.
+The last column names the test or run that covers each finding. "Not yet run"
+marks a test that belongs to a part which is not built; such parts are listed
+in signoff/pending.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - Both tanks sit near the supply, so the DILFD's injection switch sees
+       gate, drain and source near 1.8 V with its body at 0 V. Its threshold
+       with body effect is 0.85 to 1.0 V at ff and cold, so the locking range
+       collapses.
+     - High
+     - The injection gate is AC-coupled from the VCO through MIM and biased
+       above threshold through res_high_po. A PMOS source at the DILFD coil's
+       centre tap holds its tank near 0.9 V.
+     - dilfd_track at tt, ss and ff, printing the locking range on each side
+       at 4.7 and 5.1 GHz and the VCO's peak node voltage.
+   * - DR-2
+     - At ss the DILFD outputs sat at 1.71 V, and the CML divider's off clock
+       transistor kept more than Vth of gate drive unless the swing exceeded
+       about 0.45 V.
+     - High
+     - The CML divider's inputs are AC-coupled and biased near 0.9 V.
+     - cml_div2 bench at tt, ss and ff, printing the ratio and the smallest
+       input amplitude that still divides, and a case driven by the real VCO
+       and DILFD.
+   * - DR-3
+     - After an open-loop band search the residual error needed up to 0.65 V
+       of Vctrl travel around the preset, past the end of the pump's window at
+       1.71 V, so the loop sat at the rail.
+     - High
+     - Kvco of 200 MHz/V +-15% in the lock window, the final band chosen in
+       closed loop by two window comparators, and the preset at vdd/2.
+     - cp bench compliance at each corner (run). The model sweep of 32
+       reference frequencies with its vctrl_margin row is not yet run.
+   * - DR-4
+     - The VCO's range had no margin for the DILFD rows: 5.31 GHz x 0.96 at ss
+       fell below 5.1 GHz.
+     - High
+     - Nominal range of 4.45 to 5.40 GHz, 2.2% band step, about 80% overlap.
+     - vco_tune and dilfd_track at tt, ss and ff with Vctrl held to 0.35 V
+       and vdd - 0.35 V, the pump's designed compliance.
+   * - DR-5
+     - Each AC-coupled varactor network loads Vctrl with its coupling and
+       varactor capacitance, 1.2 to 4 pF for both tanks against a C2 of
+       0.5 pF, which gave 1 to 4 dB of peaking.
+     - High
+     - C2 is 0.82 pF in all, of which at most 0.5 pF is the measured varactor
+       load, and the C2 pole sits at four times crossover.
+     - vctrl_ac bench at tt, ss and ff. The loop bench measures the same load
+       and puts it on Vctrl in its settling run. The model's use of it is not
+       yet run.
+   * - DR-6
+     - A loop stuck 0.25% off frequency read exactly 64 in most 64-cycle
+       windows, so lock was declared and loss of lock never fired.
+     - High
+     - Lock and loss of lock use a running count difference that is never
+       cleared while locked, and loss of lock fires at three counts.
+     - Logic bench case with Vctrl clipped 0.25% short. Not yet run.
+   * - DR-7
+     - The band search hung waiting for a handshake from a dead fb2 domain.
+     - Medium
+     - Free-running Gray counters in the fb2 domain are sampled every
+       clk_logic cycle, so a dead fb2 counts zero and cal_fail is set.
+     - Logic bench cases with fb2 held low and stopped mid-window. Not yet
+       run.
+   * - DR-8
+     - Two decisions with swapped inputs say nothing when the input is smaller
+       than the offset, so a 9 mV offset used most of the duty budget.
+     - Medium
+     - The whole 6-bit search runs direct and swapped and the mean code is
+       loaded. The input pair is sized for an offset sigma of 5 mV.
+     - comp_trip bench (trip points, run). Logic bench offset cases and the
+       duty bench's 10 samples are not yet run.
+   * - DR-9
+     - The end-band rule set cal_fail for a target 0.6% inside the bottom
+       band that the loop could reach.
+     - Low
+     - cal_fail comes from the Vctrl check failing at an end band, or from two
+       band steps without lock.
+     - Logic bench cases at 0.6% inside and 1.5 steps beyond the bottom band.
+       Not yet run.
+   * - DR-10
+     - The CI time budget left out the faults, which rerun their rows at every
+       corner.
+     - High
+     - The whole sign-off run, faults included, stays under 150 CPU minutes.
+     - CPU minutes of the whole sign-off run, printed by CI.
+   * - DR-11
+     - The lock-time budget used the 78.125 MHz logic clock where 75 MHz
+       applies.
+     - Low
+     - The budget is taken at 75 MHz (10.3 us, 11.8 us with a second band
+       step).
+     - Model lock-time row over the reference range. Not yet run.
+   * - DR-12
+     - A DILFD out of lock free-runs, the loop locks its free-running
+       frequency, and fb2 counts right while the VCO is elsewhere.
+     - High
+     - No on-chip fix, because the logic has no independent measure of the
+       VCO frequency. Design margin holds the hazard off.
+     - dilfd_track at every corner and the divide ratio of 32 counted on
+       transistors by the loop bench (run). The model's assertion on the
+       tracking error is not yet run.
+   * - R2-1
+     - One comparator cell must decide at 0.45 V, 1.26 V and near the supply
+       at 1.71 V. An NMOS pair is off at 0.45 V at ss and cold, a PMOS pair
+       is off at the other two, and no transistor run used the low check.
+     - High
+     - The low Vctrl check uses comp_lo, a PMOS-input version of the
+       comparator. Each comparator's trip point is measured at its own
+       threshold at every corner.
+     - comp_trip bench at tt, ss and ff (run), with the NMOS cell's answer at
+       0.45 V printed beside it. Passing the trip points to the model is not
+       yet run.
+   * - R2-2
+     - The plan neither draws nor extracts the DILFD, so its rows can pass on
+       the schematic while the drawn bank and wiring add about 7% of tank
+       capacitance, which moves the free-running frequency by 3.3%, outside
+       the 3% locking range.
+     - High
+     - The DILFD is to be drawn in Magic as its own block with a
+       configuration of kind analog. dilfd_track and the loop are then run on
+       its extracted netlist, and the VCO's fixed capacitance and wire loads
+       are matched to it.
+     - Not yet run: the layout is not built. Until then the DILFD rows are
+       judged on the schematic, and the layout stands in signoff/pending.

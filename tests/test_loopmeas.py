@@ -1,0 +1,176 @@
+# ---------------------------------------------------------------------------
+# test_loopmeas.py   Known-answer tests of the loop bench measurements
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loopmeas as measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "loopmeas"
+
+
+def square(frequency, stop, delay=0.0, step=1e-12, high=1.8):
+    time = np.arange(0, stop, step)
+    phase = (time - delay) * frequency
+    return time, np.where(phase % 1 < 0.5, high, 0.0) * (time >= delay)
+
+
+# ------------------------------------------------------------------ tables
+
+def test_table_reads_named_columns():
+    table = measure.read_table(CASES / "good.txt", ["time", "v(fb)"])
+    assert table["v(fb)"].tolist() == [0.0, 0.9, 1.8]
+    assert table["time"][-1] == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing.txt", "no such table"),
+    ("garbled.txt", "unreadable number"),
+    ("short_row.txt", "do not match"),
+    ("nan.txt", "nan or inf"),
+    ("header_only.txt", "fewer than two rows"),
+])
+def test_table_refuses_bad_input(name, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        measure.read_table(CASES / name, ["time", "v(fb)"])
+
+
+def test_table_refuses_missing_column():
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.read_table(CASES / "good.txt", ["time", "v(ref)"])
+
+
+# ------------------------------------------------------------------ edges
+
+def test_rising_and_falling_edges_differ():
+    time, value = square(1e9, 3.2e-9, delay=0.1e-9)
+    rising = measure.crossings(time, value, 0.9)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert rising[0] == pytest.approx(0.1e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(0.6e-9, abs=1e-12)
+
+
+def test_crossing_is_interpolated():
+    assert measure.crossings([0, 1], [0, 2], 0.5)[0] == pytest.approx(0.25)
+
+
+def test_frequency_known_answer():
+    time, value = square(4.9e9, 10e-9)
+    edges = measure.crossings(time, value, 0.9)
+    assert measure.frequency(edges) == pytest.approx(4.9e9, rel=2e-3)
+
+
+def test_frequency_needs_enough_edges():
+    with pytest.raises(measure.MeasureError, match="edges after"):
+        measure.frequency([1e-9, 2e-9], least=8)
+
+
+# ------------------------------------------------------------------ phase
+
+def test_phase_error_sign_follows_fb_lag():
+    reference = np.arange(10) * 6.4e-9
+    assert np.allclose(measure.phase_errors(reference, reference + 50e-12), 50e-12)
+    assert np.allclose(measure.phase_errors(reference, reference - 50e-12), -50e-12)
+
+
+def test_settled_pp_takes_only_the_last_cycles():
+    early_then_flat = [900e-12, -400e-12] + [10e-12] * 9 + [13e-12]
+    assert measure.settled_pp(early_then_flat) == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("tail", [[1e-12, 7e-12] + [4e-12] * 8, [7e-12, 1e-12] + [4e-12] * 8])
+def test_settled_pp_in_both_orders(tail):
+    assert measure.settled_pp(tail) == pytest.approx(6e-12)
+
+
+def test_settled_pp_needs_ten_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_pp([0.0] * 9)
+
+
+def test_divide_ratio_counts_32():
+    oscillator = np.arange(0, 400) * 0.2e-9
+    feedback = np.arange(0, 12) * 6.4e-9
+    assert measure.divide_ratio(oscillator, feedback) == pytest.approx(32)
+    assert measure.divide_ratio(oscillator[::2], feedback) == pytest.approx(16)
+
+
+def test_divide_ratio_needs_eleven_fb_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.divide_ratio(np.arange(100) * 1e-9, np.arange(10) * 6.4e-9)
+
+
+@pytest.mark.parametrize("lag, change, gain, sign", [
+    (50e-12, 1e-3, 2e8, 1),
+    (50e-12, -1e-3, 2e8, -1),
+    (-50e-12, -1e-3, 2e8, 1),
+    (-50e-12, 1e-3, 2e8, -1),
+    (50e-12, -1e-3, -2e8, 1),
+])
+def test_correction_sign(lag, change, gain, sign):
+    assert measure.correction_sign(lag, change, gain) == sign
+
+
+def test_correction_sign_refuses_no_change():
+    with pytest.raises(measure.MeasureError):
+        measure.correction_sign(50e-12, 0.0, 2e8)
+
+
+# ------------------------------------------------------------------ tuning
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_of_curve(order):
+    controls = np.array([0.35, 0.9, 1.45])[::order]
+    frequencies = np.array([4.8e9, 4.9e9, 5.0e9])[::order]
+    assert measure.crossing_of_curve(controls, frequencies, 4.95e9) == pytest.approx(1.175)
+
+
+def test_crossing_of_falling_curve():
+    assert measure.crossing_of_curve([0.0, 1.0], [5.0e9, 4.0e9], 4.75e9) == pytest.approx(0.25)
+
+
+def test_crossing_outside_the_curve_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.crossing_of_curve([0.35, 1.45], [4.8e9, 5.0e9], 5.1e9)
+
+
+def test_crossing_of_non_monotonic_curve_fails():
+    with pytest.raises(measure.MeasureError, match="monotonic"):
+        measure.crossing_of_curve([0.3, 0.9, 1.5], [4.8e9, 5.0e9, 4.9e9], 4.85e9)
+
+
+def band_frequencies(top=5.4e9, step=0.95e8):
+    return {code: top - code * step for code in range(8)}
+
+
+@pytest.mark.parametrize("target, expected", [(4.9e9, 5), (5.39e9, 0), (4.7e9, 7), (5.06e9, 4), (5.02e9, 4)])
+def test_search_band_picks_the_nearest(target, expected):
+    table = band_frequencies()
+    code, seen = measure.search_band(table.__getitem__, target)
+    assert code == expected
+    assert all(seen[trial] == table[trial] for trial in seen)
+
+
+def test_search_band_uses_three_steps_and_one_neighbour():
+    calls = []
+    measure.search_band(lambda code: calls.append(code) or band_frequencies()[code], 4.9e9)
+    assert len(calls) <= 5 and len(set(calls)) == len(calls)
+
+
+# ------------------------------------------------------------------ supply
+
+def test_mean_power_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 10e-3, 20e-3)
+    assert measure.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(27e-3, rel=1e-2)
+    assert measure.mean_power(time, current, 1.8, 6e-9, 10e-9) == pytest.approx(36e-3, rel=1e-6)
+
+
+def test_mean_power_needs_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power([0, 1e-9], [1e-3, 1e-3], 1.8, 2e-9, 3e-9)
