@@ -13,9 +13,9 @@
    peak-to-peak phase error and the phase at which the loop rests.
 3. Transistors alone, reference idle: the whole of txclk_top, to find the VCO frequency at
    the lock Vctrl and the time of fb's first edge after reset.
-4. Transistors alone, ten reference cycles from a started lock, with fb a little later than
-   the resting phase. Gives the divide ratio, the sign of the Vctrl correction and the
-   supply power.
+4. Transistors alone, ten reference cycles from a started lock, twice: with fb 100 ps later
+   and 100 ps earlier than the resting phase. Gives the divide ratio of each run, the sign
+   of the Vctrl correction from the difference of the two, and the supply power.
 """
 
 import os
@@ -33,7 +33,7 @@ import loopmeas as measure  # noqa: E402
 
 RATIO          = 32
 REF_TARGET     = 153.125e6      # middle of the 150 to 156.25 MHz reference range
-LAG            = 100e-12        # fb behind its resting phase in the transistor run
+LAG            = 100e-12        # fb off its resting phase in the transistor runs
 START_LAG      = 800e-12        # fb behind ref at the start of the settling run
 SETTLE_TIME    = 8e-6           # settling run length
 WINDOW_MARGIN  = 0.35           # pump compliance edge from either rail
@@ -41,7 +41,7 @@ FIT_POINTS     = 5
 FIT_STOP       = 14e-9          # VCO fit run length
 FIT_FROM       = 6e-9           # amplitude settled by then
 RESET_RELEASE  = 4e-9
-AMPLITUDE_SETTLED = 2e-9        # VCO amplitude settled after its start kick
+SETTLED_FROM   = 2e-9           # VCO amplitude settled after its start kick
 STEP_FAST      = 4e-12          # 50 steps a 5 GHz cycle
 STEP_SLOW      = 100e-12        # PFD and pump edges set the step, not this cap
 DAC_MID        = "100000"       # duty DAC at zero offset
@@ -276,33 +276,42 @@ def main():
 
     # the first fb edge starts a down pulse that nothing ends, so the frequency is taken before it
     vco_edges = measure.crossings(idle["time"], idle["v(xtop.vco_p)"] - idle["v(xtop.vco_n)"], 0.0)
-    started = measure.frequency(vco_edges[vco_edges < fb_edges[0]], start=AMPLITUDE_SETTLED, least=10)
+    started = measure.frequency(vco_edges[vco_edges < fb_edges[0]], start=SETTLED_FROM, least=10)
     ref_period = RATIO / started
     if not 1 / 156.25e6 <= ref_period <= 1 / 150e6:
         raise BenchError(f"started VCO at {started / 1e9:.4f} GHz needs a reference outside 150 to 156.25 MHz")
     if measure.crossings(idle["time"], idle["v(xtop.ref)"], supply / 2).size:
         raise BenchError("ref moved while the reference source was idle")
 
-    # part 4: ten cycles from a started lock, fb a little later than where the loop rests
+    # part 4: ten cycles from a started lock, once with fb later and once earlier than where
+    # the loop rests, so that the sign comes from the difference and not from the resting phase
     cycles = 10
     first_fb = fb_edges[0]
-    ref_start = first_fb - rest - LAG - delay
-    stop = max(first_fb, ref_start) + (cycles + 0.6) * ref_period
-    locked = run_top(runner, "top_locked", top_deck(code, lock_voltage, ref_start, ref_period, stop, supply))
-    t = locked["time"]
-    vco = measure.crossings(t, locked["v(xtop.vco_p)"] - locked["v(xtop.vco_n)"], 0.0)
-    ref = measure.crossings(t, locked["v(xtop.ref)"], supply / 2)
-    fb = measure.crossings(t, locked["v(xtop.fb)"], supply / 2)
-    fb = fb[fb > RESET_RELEASE]
-    ratio = measure.divide_ratio(vco, fb, cycles)
-    lag = float(np.mean(measure.phase_errors(ref[:cycles], fb))) - rest
-    filter_node = locked["v(xtop.xlpf.rc)"]
-    change = float(filter_node[t >= ref[cycles - 1]][0] - filter_node[t >= min(ref[0], fb[0]) - 0.2e-9][0])
-    sign = measure.correction_sign(lag, change, gain)
-    power = measure.mean_power(t, -locked["i(vsup)"], supply, ref[cycles - 5], ref[cycles - 1])
+    runs = {}
+    for name, shift in (("late", LAG), ("early", -LAG)):
+        ref_start = first_fb - rest - shift - delay
+        stop = max(first_fb, ref_start) + (cycles + 0.6) * ref_period
+        table = run_top(runner, f"top_{name}", top_deck(code, lock_voltage, ref_start, ref_period, stop, supply))
+        t = table["time"]
+        vco = measure.crossings(t, table["v(xtop.vco_p)"] - table["v(xtop.vco_n)"], 0.0)
+        ref = measure.crossings(t, table["v(xtop.ref)"], supply / 2)
+        fb = measure.crossings(t, table["v(xtop.fb)"], supply / 2)
+        fb = fb[fb > RESET_RELEASE]
+        if ref.size < cycles:
+            raise BenchError(f"{ref.size} ref edges in the {name} run, {cycles} needed")
+        filter_node = table["v(xtop.xlpf.rc)"]
+        runs[name] = {
+            "ratio": measure.divide_ratio(vco, fb, cycles),
+            "lag": float(np.mean(measure.phase_errors(ref[:cycles], fb))),
+            "change": float(filter_node[t >= ref[cycles - 1]][0] - filter_node[t >= min(ref[0], fb[0]) - 0.2e-9][0]),
+            "power": measure.mean_power(t, -table["i(vsup)"], supply, ref[cycles - 5], ref[cycles - 1]),
+            "span": float(t[-1]),
+        }
+    late, early = runs["late"], runs["early"]
+    sign = measure.correction_sign(late["lag"] - early["lag"], late["change"] - early["change"], gain)
 
     # figures
-    rate = runner.cpu["transistors"] / (t[-1] + locked_idle_time(idle))
+    rate = runner.cpu["transistors"] / (late["span"] + early["span"] + float(idle["time"][-1]))
     print(f"band = {code}")
     print(f"fref_mhz = {1e-6 / ref_period:.4f}")
     print(f"fvco_started_ghz = {started / 1e9:.5f}")
@@ -310,21 +319,18 @@ def main():
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
     print(f"vctrl_load_pf = {load * 1e12:.4f}")
     print(f"rest_offset_ps = {rest * 1e12:.2f}")
-    print(f"extra_lag_ps = {lag * 1e12:.2f}")
-    print(f"c1_change_mv = {change * 1e3:.4f}")
-    print(f"divide_ratio = {ratio:.4f}")
+    for name, run in runs.items():
+        print(f"lag_{name}_ps = {run['lag'] * 1e12:.2f}")
+        print(f"c1_change_{name}_mv = {run['change'] * 1e3:.4f}")
+        print(f"divide_ratio = {run['ratio']:.4f}")
     print(f"correction_sign = {sign}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {late['power'] * 1e3:.3f}")
     print(f"start_error_ps = {start_error * 1e12:.1f}")
     print(f"settled_pp_ps = {settled * 1e12:.3f}")
     print(f"cpu_fit_s = {runner.cpu['fit']:.1f}")
     print(f"cpu_transistors_s = {runner.cpu['transistors']:.1f}")
     print(f"cpu_settling_s = {runner.cpu['settling']:.1f}")
     print(f"transistor_settle_cpu_min_estimate = {rate * SETTLE_TIME / 60:.0f}")
-
-
-def locked_idle_time(idle):
-    return float(idle["time"][-1])
 
 
 def refbuf_delay(runner):

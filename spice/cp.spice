@@ -1,28 +1,68 @@
 * ---------------------------------------------------------------------------
-* cp.spice   cascoded charge pump with 2-bit current trim
+* cp.spice   drain-steered charge pump with 2-bit current trim
 * ---------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- unit slices
-* The source conducts all the time and its current is steered between the
-* output cascode and a dump cascode, so the gate bias lines are not kicked.
-* The output cascode's source still falls while its switch is open and is
-* recharged by the slice's own current, so short pulses deliver less than
-* Icp times their width.
-.subckt cp_nslice vdd vss out gcas gsrc gon goff
+* ---------------------------------------------------------------- current units
+* Source and cascode conduct all the time. The current is steered at the
+* cascode drain, so no internal node of the unit moves when the pump switches.
+.subckt cp_nunit vss out gcas gsrc
 xsrc    m       gsrc    vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA, wide for 0.15 V saturation
-xswa    a       gon     m       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ steering, small drop
-xcas    out     gcas    a       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ cascode, wide for headroom
-xswb    b       goff    m       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ dump side, same as xswa
-xcad    vdd     gcas    b       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ dump cascode, same as xcas
-.ends cp_nslice
+xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ cascode, wide for headroom
+.ends cp_nunit
 
-.subckt cp_pslice vdd vss out gcas gsrc gon goff
+.subckt cp_punit vdd out gcas gsrc
 xsrc    m       gsrc    vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ 25 uA, wide for 0.15 V saturation
-xswa    a       gon     m       vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15 nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ steering, small drop
-xcas    out     gcas    a       vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74  $ cascode, wide for headroom
-xswb    b       goff    m       vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.15 nf=1  ad=3.48   as=3.48   pd=24.58  ps=24.58  $ dump side, same as xswa
-xcad    vss     gcas    b       vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74  $ dump cascode, same as xcas
-.ends cp_pslice
+xcas    out     gcas    m       vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74  $ cascode, wide for headroom
+.ends cp_punit
+
+* ---------------------------------------------------------------- steering
+* Two equal transmission gates take the summed drain either to the output or
+* to the dump node, which is held at the output voltage, so the drain does not
+* move. Each gate's channel charge and overlap charge leave at turn-off what
+* they took at turn-on.
+.subckt cp_steer vdd vss d out dump on onb
+xon     out     on      d       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ 250 uA at 60 mV near the low edge
+xonp    out     onb     d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 250 uA at 60 mV near the high edge
+xoff    dump    onb     d       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ same as xon
+xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ same as xonp
+.ends cp_steer
+
+* ---------------------------------------------------------------- switch drive
+* True and complement come from a pass gate and an inverter of equal delay.
+* The up and dn drivers are the same cell with the same load, so their pulse
+* widths stretch alike.
+.subckt cp_drive vdd vss in on onb
+xi1n    c1      in      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ light load on the pfd
+xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xgn     t1      vdd     in      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ pass gate, delay of one inverter
+xgp     t1      vss     in      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc2n    c2      c1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc2p    c2      c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xt2n    t2      t1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xt2p    t2      t1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xc3n    onb     c2      vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ drives 12 um of switch gate
+xc3p    onb     c2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+xt3n    on      t2      vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xt3p    on      t2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+.ends cp_drive
+
+* ---------------------------------------------------------------- dump follower
+* Two single-stage amplifiers in unity gain, an nmos pair for the upper part
+* of the range and a pmos pair for the lower part. The capacitor carries the
+* net current of a phase offset, so the amplifiers only restore it.
+.subckt cp_follow vdd vss in out gn gp
+xnt     nt      gn      vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA tail, a pump unit
+xn1     na      in      nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2     out     out     nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnl1    na      na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long for gain
+xnl2    out     na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpt     pt      gp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ 25 uA tail, a pump unit
+xp1     pa      in      pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xp2     out     out     pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpl1    pa      pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long for gain
+xpl2    out     pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcd     out     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, 25 mV for 300 ps at 250 uA
+.ends cp_follow
 
 * ---------------------------------------------------------------- pump
 .subckt cp vdd vss up dn icp1 icp0 icp_ref vctrl
@@ -37,24 +77,24 @@ cw6   vctrl   vss  20f
 
 * nmos reference, the 4 kohm drop sets the wide-swing cascode bias
 xrn   icp_ref yn   vss  sky130_fd_pr__res_high_po w=1.41 l=16.2
-xnr1  vdd vss yn   icp_ref yn   vdd  vss  cp_nslice
-xnr2  vdd vss yn   icp_ref yn   vdd  vss  cp_nslice
+xnr1  vss yn   icp_ref yn   cp_nunit
+xnr2  vss yn   icp_ref yn   cp_nunit
 
 * pmos reference
 xrp   yp   xp   vss  sky130_fd_pr__res_high_po w=1.41 l=16.2
-xnm1  vdd vss xp   icp_ref yn   vdd  vss  cp_nslice
-xnm2  vdd vss xp   icp_ref yn   vdd  vss  cp_nslice
-xpr1  vdd vss yp   xp   yp   vss  vdd  cp_pslice
-xpr2  vdd vss yp   xp   yp   vss  vdd  cp_pslice
+xnm1  vss xp   icp_ref yn   cp_nunit
+xnm2  vss xp   icp_ref yn   cp_nunit
+xpr1  vdd yp   xp   yp   cp_punit
+xpr2  vdd yp   xp   yp   cp_punit
 
-* trim decode, the icp1 and icp0 slices get their source gates
+* trim decode, the icp1 and icp0 units get their source gates
 xi1n    icp1b   icp1    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ static, minimum
 xi1p    icp1b   icp1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xi0n    icp0b   icp0    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xi0p    icp0b   icp0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xt1n    gn1     icp1    yn      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ passes a bias, no current
 xt1p    gn1     icp1b   yn      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo1n    gn1     icp1b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ holds the slices off
+xo1n    gn1     icp1b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ holds the units off
 xt0n    gn0     icp0    yn      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xt0p    gn0     icp0b   yn      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo0n    gn0     icp0b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -65,31 +105,38 @@ xs0n    gp0     icp0    yp      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1
 xs0p    gp0     icp0b   yp      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xq0p    gp0     icp0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* switch drive, the up side is sized up to keep pace with the shorter dn side
-xu1n    ub1     up      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ input stage, light load on the pfd
-xu1p    ub1     up      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xu2n    ut2     ub1     vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  $ drives the five dump switches
-xu2p    ut2     ub1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xu3n    ub3     ut2     vss     vss  sky130_fd_pr__nfet_01v8 w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ drives the five output switches
-xu3p    ub3     ut2     vdd     vdd  sky130_fd_pr__pfet_01v8 w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xgdn    dt0     vdd     dn      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ pass gate, delay of one inverter
-xgdp    dt0     vss     dn      vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xd1n    db1     dt0     vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ drives the five dump switches
-xd1p    db1     dt0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-xd2n    dt2     db1     vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ drives the five output switches
-xd2p    dt2     db1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+* switch drive
+xdrvu vdd vss up   upon upoff  cp_drive
+xdrvd vdd vss dn   dnon dnoff  cp_drive
 
-* output slices, two fixed, two on icp1, one on icp0
-* (50, 75, 100 and 125 uA for icp1 icp0 = 00, 01, 10, 11)
-xdn1  vdd vss vctrl icp_ref yn   dt2  db1  cp_nslice
-xdn2  vdd vss vctrl icp_ref yn   dt2  db1  cp_nslice
-xdn3  vdd vss vctrl icp_ref gn1  dt2  db1  cp_nslice
-xdn4  vdd vss vctrl icp_ref gn1  dt2  db1  cp_nslice
-xdn5  vdd vss vctrl icp_ref gn0  dt2  db1  cp_nslice
-xup1  vdd vss vctrl xp   yp   ub3  ut2  cp_pslice
-xup2  vdd vss vctrl xp   yp   ub3  ut2  cp_pslice
-xup3  vdd vss vctrl xp   gp1  ub3  ut2  cp_pslice
-xup4  vdd vss vctrl xp   gp1  ub3  ut2  cp_pslice
-xup5  vdd vss vctrl xp   gp0  ub3  ut2  cp_pslice
+* dump node
+xfol  vdd vss vctrl dump yn yp  cp_follow
+
+* dn units, four fixed, four on icp1, two on icp0
+* (100, 150, 200 and 250 uA for icp1 icp0 = 00, 01, 10, 11)
+xdn1  vss dsink icp_ref yn   cp_nunit
+xdn2  vss dsink icp_ref yn   cp_nunit
+xdn3  vss dsink icp_ref yn   cp_nunit
+xdn4  vss dsink icp_ref yn   cp_nunit
+xdn5  vss dsink icp_ref gn1  cp_nunit
+xdn6  vss dsink icp_ref gn1  cp_nunit
+xdn7  vss dsink icp_ref gn1  cp_nunit
+xdn8  vss dsink icp_ref gn1  cp_nunit
+xdn9  vss dsink icp_ref gn0  cp_nunit
+xdn10 vss dsink icp_ref gn0  cp_nunit
+xsdn  vdd vss dsink vctrl dump dnon dnoff  cp_steer
+
+* up units, the same
+xup1  vdd dsrc  xp   yp   cp_punit
+xup2  vdd dsrc  xp   yp   cp_punit
+xup3  vdd dsrc  xp   yp   cp_punit
+xup4  vdd dsrc  xp   yp   cp_punit
+xup5  vdd dsrc  xp   gp1  cp_punit
+xup6  vdd dsrc  xp   gp1  cp_punit
+xup7  vdd dsrc  xp   gp1  cp_punit
+xup8  vdd dsrc  xp   gp1  cp_punit
+xup9  vdd dsrc  xp   gp0  cp_punit
+xup10 vdd dsrc  xp   gp0  cp_punit
+xsup  vdd vss dsrc  vctrl dump upon upoff  cp_steer
 
 .ends cp
