@@ -1,6 +1,6 @@
-cp bench: pump current, match and compliance from the bias block
+cp bench: pump current, match, compliance and pulse charge from the bias block
 * ---------------------------------------------------------------------------
-* cp.sp   charge-pump currents, match and compliance
+* cp.sp   charge-pump currents, match, compliance and pulse charge
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- stimulus
@@ -39,9 +39,25 @@ xcp    vdd 0 up dn icp1 icp0 icp_ref vctrl cp
 * filter resistor of the same size, for Icp*R
 vr     rtop  0     1
 xr1    rtop  r1    0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-xr2    r1    r2    0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-xr3    r2    r3    0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-xr4    r3    0     0 sky130_fd_pr__res_high_po w=1.41 l=22.7
+xr2    r1    0     0 sky130_fd_pr__res_high_po w=1.41 l=22.7
+
+* ---------------------------------------------------------------- pulse charge
+* A second bias, detector and pump, with the pump output held at pvc. Clocks
+* at 156.25 MHz reach the detector through 100 ohm with 30 ps edges, and fb
+* lags ref by poff. They start at pstart, which stays beyond the ramp run.
+.param pstart=30u poff=0 pvc=0.9 period=6.4n edge=30p
+xbiasq vdd 0 vdd qb_vco qb_dilfd qb_cml qb_outbuf qref bias
+rqv    qb_vco    0 10k
+rqd    qb_dilfd  0 10k
+rqc    qb_cml    0 10k
+rqo    qb_outbuf 0 10k
+vqr    qr_s  0     pulse(0 {vdd} {pstart} {edge} {edge} {period/2-edge} {period})
+rqr    qr_s  qr    100
+vqf    qf_s  0     pulse(0 {vdd} {pstart+poff} {edge} {edge} {period/2-edge} {period})
+rqf    qf_s  qf    100
+xpfdq  vdd 0 qr qf qup qdn pfd
+xcpq   vdd 0 qup qdn vdd 0 qref qout cp
+vq     qout  0     {pvc}
 
 .control
 set num_threads=1
@@ -134,6 +150,68 @@ if ok
   echo "icp_r_v = $&icp_r_v"
 else
   echo "cp bench: the run is short or a pump current is missing"
+end
+
+* ---------------------------------------------------------------- pulse runs
+* Each run starts from its operating point with both switches open, takes
+* two cycles to settle and integrates the held source over the next three
+* (12.8 to 32 ns). The gain compares the charge of 100 ps of offset
+* with the DC currents above. Results are kept as variables, because every
+* run opens a new plot.
+if ok
+  let unit_up = iu0 * 100e-12 / 6.4e-9
+  let unit_dn = id0 * 100e-12 / 6.4e-9
+  set unit_up = $&unit_up
+  set unit_dn = $&unit_dn
+  set zero_worst = 0
+  set gain_worst = 100
+  set pulses_ok = 1
+  alterparam pstart = 1n
+  foreach level 0.5 0.9 1.3
+    alterparam pvc = $level
+    foreach case 0 1 2
+      if $case = 0
+        alterparam poff = 0
+      end
+      if $case = 1
+        alterparam poff = 100p
+      end
+      if $case = 2
+        alterparam poff = -100p
+      end
+      reset
+      tran 20p 32.1n 0 20p
+      let qsum = 1
+      meas tran qsum integ i(vq) from=12.8n to=32n > /dev/null
+      if time[length(time) - 1] < 32e-9
+        set pulses_ok = 0
+      end
+      if qsum = 1
+        set pulses_ok = 0
+      end
+      let imean = qsum / 19.2e-9
+      set i_$case = $&imean
+    end
+    let izero = ($i_0) * 1e6
+    let gain_up = 100 * (($i_1) - ($i_0)) / ($unit_up)
+    let gain_dn = 100 * (($i_0) - ($i_2)) / ($unit_dn)
+    echo "pulse charge at $level V: $&izero uA at zero offset, gains $&gain_up and $&gain_dn %"
+    if abs(izero) > abs($zero_worst)
+      set zero_worst = $&izero
+    end
+    if abs(gain_up - 100) > abs($gain_worst - 100)
+      set gain_worst = $&gain_up
+    end
+    if abs(gain_dn - 100) > abs($gain_worst - 100)
+      set gain_worst = $&gain_dn
+    end
+  end
+  if $pulses_ok
+    echo "q_zero_ua = $zero_worst"
+    echo "q_gain_pct = $gain_worst"
+  else
+    echo "cp bench: a pulse run is short or its charge was not measured"
+  end
 end
 quit
 .endc

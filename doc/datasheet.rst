@@ -37,7 +37,74 @@ connects them. The coils are pi models with a Q of 10, outside the blocks. The
 table lists the blocks and their supply current at the typical corner, from
 the block benches named in section 5.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 14 22
+
+   * - Block
+     - Function
+     - Current
+     - Bench
+   * - bias
+     - Beta multiplier with start-up, and the V/R leg for the pump
+     - 0.37 mA
+     - bias
+   * - refbuf
+     - Reference receiver with hysteresis
+     - 0.01 mA
+     - dividers
+   * - div2
+     - Static divide-by-2 with reset, for clk_logic and fb2
+     - (in chain)
+     - dividers
+   * - pfd
+     - Tristate PFD, reset pulse 107 to 185 ps over corners
+     - (dynamic)
+     - pfd
+   * - cp
+     - Cascoded current-steering pump with 2-bit trim
+     - see cp
+     - cp
+   * - lpf
+     - R, C1 and C2 on res_high_po and cap_mim_m3_1
+     - 0
+     - loop
+   * - vpreset
+     - Preset to vdd/2 and the window references
+     - 0.02 mA
+     - bias
+   * - comp, comp_lo
+     - Clocked comparators, NMOS and PMOS input
+     - 0.008 mA each
+     - comp_trip
+   * - vco
+     - NMOS cross-coupled LC VCO, 3-bit bank, PMOS varactor slices
+     - 5.0 mA
+     - vco_tune
+   * - dilfd
+     - Tracking DILFD, injection gate AC-coupled, tank near 0.95 V
+     - 1.1 mA
+     - dilfd_track
+   * - cml_div2
+     - CML master-slave divide-by-2, AC-coupled clock
+     - 0.76 mA
+     - cml_div2
+   * - cml2cmos
+     - CML to CMOS converter
+     - 0.17 mA
+     - cml_div2
+   * - tspc_div2, div4
+     - TSPC divide-by-2 and static divide-by-4
+     - 0.07 mA with div2
+     - dividers
+   * - outbuf
+     - CML buffer with a 6-bit differential offset DAC
+     - 5.4 mA
+     - outbuf
+   * - duty_det
+     - RC low-pass of each output, tau 10 ns
+     - 0
+     - outbuf
 
 3. Results
 ==========

@@ -5,6 +5,7 @@
 * ---------------------------------------------------------------- current units
 * Source and cascode conduct all the time. The current is steered at the
 * cascode drain, so no internal node of the unit moves when the pump switches.
+* The output groups below are the same devices with m= on the kit model.
 .subckt cp_nunit vss out gcas gsrc
 xsrc    m       gsrc    vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA, wide for 0.15 V saturation
 xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ cascode, wide for headroom
@@ -21,9 +22,9 @@ xcas    out     gcas    m       vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4
 * move. Each gate's channel charge and overlap charge leave at turn-off what
 * they took at turn-on.
 .subckt cp_steer vdd vss d out dump on onb
-xon     out     on      d       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ 250 uA at 60 mV near the low edge
-xonp    out     onb     d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 250 uA at 60 mV near the high edge
-xoff    dump    onb     d       vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ same as xon
+xon     out     on      d       vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ low threshold, conducts at mid-supply
+xonp    out     onb     d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ carries the upper part of the range
+xoff    dump    onb     d       vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ same as xon
 xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ same as xonp
 .ends cp_steer
 
@@ -32,7 +33,7 @@ xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2
 * The up and dn drivers are the same cell with the same load, so their pulse
 * widths stretch alike.
 .subckt cp_drive vdd vss in on onb
-xi1n    c1      in      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ light load on the pfd
+xi1n    c1      in      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ light load, the pfd's short pulse must swing fully
 xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgn     t1      vdd     in      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ pass gate, delay of one inverter
 xgp     t1      vss     in      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -48,19 +49,20 @@ xt3p    on      t2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2
 
 * ---------------------------------------------------------------- dump follower
 * Two single-stage amplifiers in unity gain, an nmos pair for the upper part
-* of the range and a pmos pair for the lower part. The capacitor carries the
+* of the range and a pmos pair for the lower part. Their 100 uA tails keep the
+* offset that the up and dn mismatch current causes small. The capacitor carries the
 * net current of a phase offset, so the amplifiers only restore it.
 .subckt cp_follow vdd vss in out gn gp
-xnt     nt      gn      vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA tail, a pump unit
-xn1     na      in      nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xn2     out     out     nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xnl1    na      na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long for gain
-xnl2    out     na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xpt     pt      gp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ 25 uA tail, a pump unit
-xp1     pa      in      pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xp2     out     out     pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xpl1    pa      pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long for gain
-xpl2    out     pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnt     nt      gn      vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2 m=4  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 100 uA tail, four pump units
+xn1     na      in      nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1 m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn2     out     out     nt      vss  sky130_fd_pr__nfet_01v8 w=4     l=0.5  nf=1 m=4  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnl1    na      na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1 m=4  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long for gain
+xnl2    out     na      vdd     vdd  sky130_fd_pr__pfet_01v8 w=8     l=1    nf=1 m=4  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpt     pt      gp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4 m=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ 100 uA tail, four pump units
+xp1     pa      in      pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1 m=4  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xp2     out     out     pt      vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.5  nf=1 m=4  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpl1    pa      pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1 m=4  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long for gain
+xpl2    out     pa      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=1    nf=1 m=4  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xcd     out     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, 25 mV for 300 ps at 250 uA
 .ends cp_follow
 
@@ -114,29 +116,21 @@ xfol  vdd vss vctrl dump yn yp  cp_follow
 
 * dn units, four fixed, four on icp1, two on icp0
 * (100, 150, 200 and 250 uA for icp1 icp0 = 00, 01, 10, 11)
-xdn1  vss dsink icp_ref yn   cp_nunit
-xdn2  vss dsink icp_ref yn   cp_nunit
-xdn3  vss dsink icp_ref yn   cp_nunit
-xdn4  vss dsink icp_ref yn   cp_nunit
-xdn5  vss dsink icp_ref gn1  cp_nunit
-xdn6  vss dsink icp_ref gn1  cp_nunit
-xdn7  vss dsink icp_ref gn1  cp_nunit
-xdn8  vss dsink icp_ref gn1  cp_nunit
-xdn9  vss dsink icp_ref gn0  cp_nunit
-xdn10 vss dsink icp_ref gn0  cp_nunit
+xdsa    dna     yn      vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=4  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ four pump units
+xdca    dsink   icp_ref dna     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
+xdsb    dnb     gn1     vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=4  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ four pump units
+xdcb    dsink   icp_ref dnb     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
+xdsc    dnc     gn0     vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ two pump units
+xdcc    dsink   icp_ref dnc     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
 xsdn  vdd vss dsink vctrl dump dnon dnoff  cp_steer
 
 * up units, the same
-xup1  vdd dsrc  xp   yp   cp_punit
-xup2  vdd dsrc  xp   yp   cp_punit
-xup3  vdd dsrc  xp   yp   cp_punit
-xup4  vdd dsrc  xp   yp   cp_punit
-xup5  vdd dsrc  xp   gp1  cp_punit
-xup6  vdd dsrc  xp   gp1  cp_punit
-xup7  vdd dsrc  xp   gp1  cp_punit
-xup8  vdd dsrc  xp   gp1  cp_punit
-xup9  vdd dsrc  xp   gp0  cp_punit
-xup10 vdd dsrc  xp   gp0  cp_punit
+xusa    upa     yp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ four pump units
+xuca    dsrc    xp      upa     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xusb    upb     gp1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ four pump units
+xucb    dsrc    xp      upb     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xusc    upc     gp0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=2  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ two pump units
+xucc    dsrc    xp      upc     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=2  ad=3.48   as=5.22   pd=25.16  ps=37.74
 xsup  vdd vss dsrc  vctrl dump upon upoff  cp_steer
 
 .ends cp
