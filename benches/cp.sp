@@ -27,6 +27,8 @@ vout   vctrl 0     pwl(0 0
 + 6.5u 0    8.5u {vdd/2}      9.0u {vdd/2}    11.0u {vdd}    11.05u {vdd}    11.25u 0
 +  12u 0     14u {vdd/2}     14.5u {vdd/2}    16.5u {vdd}    16.55u {vdd}    16.75u 0)
 
+.csparam vdd_value = {vdd}
+
 * ---------------------------------------------------------------- bias and pump
 * other bias outputs into diodes like the consumers' input devices
 xbias  vdd 0 en ib_vco ib_dilfd ib_cml ib_outbuf icp_ref bias
@@ -146,6 +148,8 @@ if ok
   echo "mismatch_pct = $&mismatch_pct"
   echo "compliance_lo_v = $&vlo"
   echo "compliance_hi_v = $&vhi"
+  let hi_margin = vhi - (vdd_value - 0.35)
+  echo "compliance_hi_margin_v = $&hi_margin"
   echo "leak_na = $&leak_na"
   echo "icp_r_v = $&icp_r_v"
 else

@@ -70,11 +70,15 @@ The findings are listed in the table below.
        varactor capacitance, 1.2 to 4 pF for both tanks against a C2 of
        0.5 pF, which gave 1 to 4 dB of peaking.
      - High
-     - C2 is 0.82 pF in all, of which at most 0.5 pF is the measured varactor
-       load, and the C2 pole sits at four times crossover.
-     - vctrl_ac bench at tt, ss and ff. The loop bench measures the same load
-       and puts it on Vctrl in its settling run. The model's use of it is not
-       yet run.
+     - C2 was planned at 0.82 pF in all, of which at most 0.5 pF is the
+       measured varactor load. The load measured on the schematic is 1.9 to
+       2.2 pF, so the pump and filter were scaled by two (200 uA, 11 kohm,
+       92 pF) and the load alone serves as C2, which keeps the C2 pole above
+       three times crossover by calculation.
+     - vctrl_ac bench at tt, ss and ff (run; the 0.5 pF row is missed and
+       listed). The loop bench measures the same load and puts it on Vctrl in
+       its settling run (run). The model's bandwidth and peaking with it are
+       not yet run.
    * - DR-6
      - A loop stuck 0.25% off frequency read exactly 64 in most 64-cycle
        windows, so lock was declared and loss of lock never fired.
