@@ -191,7 +191,8 @@ VCO and divider chain replaced by a phase integrator fitted at that corner to
 five transistor runs of the VCO with its real loads, and with the Vctrl load
 of both varactor networks from an AC run. It starts at the preset Vctrl with
 fb more than 500 ps behind the reference and runs for 8 us. A settling run
-with every block on transistors would take about 13 hours of CPU a corner, so
+with every block on transistors would take 11 to 13 hours of CPU a corner
+(an estimate from the CPU rate of the transistor runs), so
 it is replaced by this run and by the ten-cycle runs, in which txclk_top runs
 whole on transistors from a started lock for ten reference cycles, once with
 fb 100 ps later and once 100 ps earlier than where the settling run rests.
@@ -318,7 +319,9 @@ vdd/2 in 1 us, because C1 doubled.
 
 Each bench is a plain ngspice deck, except the loop bench, which is a Python
 command that writes and runs its own decks through signoff. The table gives
-the CPU time of each bench at one corner on one thread.
+the CPU time of each bench at one corner on one thread. The whole sign-off
+run, with the fault, took 124 CPU minutes and 32 minutes on 8 cores in a CI
+run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -359,4 +362,4 @@ the CPU time of each bench at one corner on one thread.
      - 35 to 43 s
    * - loop
      - Tuning fit, settling run and two ten-cycle transistor runs
-     - 29 to 31 min (dev run, shared machine)
+     - 24 to 28 min

@@ -44,7 +44,7 @@ All figures below come from transistor-level schematic simulation in ngspice, fr
 | Model against transistors, phase step | at most 20% | pending | pending | pending | model, not built |
 | Logic bench, reset test, flow and slack | no failure, no negative slack | pending | | | logic and flow, not built |
 
-The loop bench runs in two ways because a settling run with every block on transistors would take about 13 hours of CPU a corner (estimated from the CPU rate of the transistor runs; printed by the bench as transistor_settle_cpu_min_estimate). The settling run keeps the reference receiver, PFD, pump, filter and bias on transistors and replaces the VCO and divider chain by a phase integrator fitted at that corner to five transistor runs of the VCO with its real loads, with the measured Vctrl load of both varactor networks on Vctrl. It starts from the preset Vctrl (vdd/2) on the band that a 3-step binary search picks, with fb more than 500 ps behind the reference, and runs for 8 us. The ten-cycle runs then place every block on transistors (txclk_top, with the DILFD, CML divider, TSPC and static dividers real), start in lock at the fitted Vctrl with the reference set to the measured VCO frequency over 32, and run ten reference cycles twice, with fb 100 ps later and 100 ps earlier than the phase at which the settling run rests. The divide ratio is counted in each, and the sign of the correction is taken from the difference in the filter's C1 voltage between the two. The power excludes the logic, which is not built.
+The loop bench runs in two ways because a settling run with every block on transistors would take 11 to 13 hours of CPU a corner (estimated from the CPU rate of the transistor runs, which depends on the load of the machine, and printed by the bench as transistor_settle_cpu_min_estimate). The settling run keeps the reference receiver, PFD, pump, filter and bias on transistors and replaces the VCO and divider chain by a phase integrator fitted at that corner to five transistor runs of the VCO with its real loads, with the measured Vctrl load of both varactor networks on Vctrl. It starts from the preset Vctrl (vdd/2) on the band that a 3-step binary search picks, with fb more than 500 ps behind the reference, and runs for 8 us. The ten-cycle runs then place every block on transistors (txclk_top, with the DILFD, CML divider, TSPC and static dividers real), start in lock at the fitted Vctrl with the reference set to the measured VCO frequency over 32, and run ten reference cycles twice, with fb 100 ps later and 100 ps earlier than the phase at which the settling run rests. The divide ratio is counted in each, and the sign of the correction is taken from the difference in the filter's C1 voltage between the two. The power excludes the logic, which is not built.
 
 The project's own rows, from the block benches, are met at every corner except one. The Vctrl load of both varactor networks is 1.86 to 2.18 pF against the plan's 0.5 pF (vctrl_ac, schematic), so the pump and filter were scaled by two (200 uA, 11 kohm, 92 pF) to keep the C2 pole above three times crossover; that row stays pending until the model checks bandwidth and peaking with the measured load. Every unmet row and every part not built stands in signoff/pending, which CI prints.
 
