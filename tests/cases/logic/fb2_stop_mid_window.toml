@@ -1,0 +1,17 @@
+# ---------------------------------------------------------------------------
+# fb2_stop_mid_window.toml   fb2 stopped in the middle of a search window (design review DR-7)
+# ---------------------------------------------------------------------------
+about  = "fb2 stopped at the logic's input in the middle of the second search window"
+base   = "nominal"
+run_us = 10
+
+[set]
+fref_hz = 153.125e6
+
+[bench]
+fb2_stop_window = 2
+
+[expect]
+cal_fail           = true
+cal_fail_by_cycles = 1024
+lock               = false
