@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/txclk.toml
 CORNER  ?= tt
-BLOCK_BENCHES := vco_tune dilfd_track vctrl_ac cml_div2 dividers pfd cp bias comp_trip outbuf
+BLOCK_BENCHES := vco_tune dilfd_track dilfd_free vctrl_ac cml_div2 dividers pfd cp bias comp_trip outbuf
 
 .PHONY: all setup loop test signoff blocks plots $(BLOCK_BENCHES) clean
 

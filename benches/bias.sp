@@ -33,7 +33,7 @@ xlv    lv lv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps
 xld    ld ld 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlc    lc lc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlo    lo lo 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcp    vdd 0 up dn icp1 icp0 lp vctrl cp
+xcp    vdd 0 up dn vdd icp1 icp0 lp vctrl cp
 
 * ---------------------------------------------------------------- filter and preset
 * The filter starts empty. The window references drive comparator inputs,

@@ -89,6 +89,9 @@ let vh = 0.8 * vddc
 let vl = 0.2 * vddc
 
 * q after edges 1, 3, 5, 7 and 9, read 5 ns after each edge, must be 0 1 0 1 0
+* Edges 5 and 7 fall while chop is high. The sign is +1 for that pattern, -1
+* for its inverse and 0 otherwise, and the latch node is read beside q to
+* show whether q inverts the latch's decision while chop is high.
 foreach name hi duty lo nlo
   let s1 = -1
   let s3 = -1
@@ -108,6 +111,36 @@ foreach name hi duty lo nlo
     let ok = 0
   end
   let decides_$name = ok
+  let inverse = 1
+  if s1 lt vh or s5 lt vh or s9 lt vh
+    let inverse = 0
+  end
+  if s3 lt -0.5 or s3 gt vl or s7 lt -0.5 or s7 gt vl
+    let inverse = 0
+  end
+  let sign_$name = ok - inverse
+
+  let h1 = -1
+  let h3 = -1
+  let h5 = -1
+  let h7 = -1
+  let h9 = -1
+  meas tran h1 find v(x{$name}.hold) at=24.2n > /dev/null
+  meas tran h3 find v(x{$name}.hold) at=49.8n > /dev/null
+  meas tran h5 find v(x{$name}.hold) at=75.4n > /dev/null
+  meas tran h7 find v(x{$name}.hold) at=101.0n > /dev/null
+  meas tran h9 find v(x{$name}.hold) at=126.6n > /dev/null
+  let inverts = 1
+  if (s1 gt vmid) ne (h1 gt vmid) or (s3 gt vmid) ne (h3 gt vmid) or (s9 gt vmid) ne (h9 gt vmid)
+    let inverts = 0
+  end
+  if (s5 gt vmid) eq (h5 gt vmid) or (s7 gt vmid) eq (h7 gt vmid)
+    let inverts = 0
+  end
+  if h1 lt -0.5 or h3 lt -0.5 or h5 lt -0.5 or h7 lt -0.5 or h9 lt -0.5
+    let inverts = 0
+  end
+  let chop_inverts_$name = inverts
 end
 
 * trip from the edge that first returns q = 1 on the ramp, minus half a ramp step
@@ -124,6 +157,14 @@ echo decides_hi = $&decides_hi
 echo decides_duty = $&decides_duty
 echo decides_lo = $&decides_lo
 echo nmos_at_lo_decides = $&decides_nlo
+echo sign_hi = $&sign_hi
+echo sign_duty = $&sign_duty
+echo sign_lo = $&sign_lo
+echo chop_inverts_hi = $&chop_inverts_hi
+echo chop_inverts_duty = $&chop_inverts_duty
+echo chop_inverts_lo = $&chop_inverts_lo
+let chop_inverts = chop_inverts_hi * chop_inverts_duty * chop_inverts_lo
+echo chop_inverts = $&chop_inverts
 if found_hi gt 0.5
   echo trip_hi_mv = $&trip_hi
 end

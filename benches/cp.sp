@@ -36,7 +36,7 @@ xlv    ib_vco    ib_vco    0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2
 xld    ib_dilfd  ib_dilfd  0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlc    ib_cml    ib_cml    0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlo    ib_outbuf ib_outbuf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xcp    vdd 0 up dn icp1 icp0 icp_ref vctrl cp
+xcp    vdd 0 up dn vdd icp1 icp0 icp_ref vctrl cp
 
 * filter resistor of the same size, for Icp*R
 vr     rtop  0     1
@@ -47,18 +47,28 @@ xr2    r1    0     0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 * A second bias, detector and pump, with the pump output held at pvc. Clocks
 * at 156.25 MHz reach the detector through 100 ohm with 30 ps edges, and fb
 * lags ref by poff. They start at pstart, which stays beyond the ramp run.
-.param pstart=30u poff=0 pvc=0.9 period=6.4n edge=30p
+* The disabled runs set pump_en from pen and give fb its own period. The
+* trim runs stop one clock (refon or fbon at 0), so up or dn stays on, and
+* set the code from qi1 and qi0.
+.param pstart=30u poff=0 pvc=0.9 period=6.4n fbperiod=6.4n edge=30p pen=1
+.param refon=1 fbon=1 qi1=1 qi0=0
 xbiasq vdd 0 vdd qb_vco qb_dilfd qb_cml qb_outbuf qref bias
 rqv    qb_vco    0 10k
 rqd    qb_dilfd  0 10k
 rqc    qb_cml    0 10k
 rqo    qb_outbuf 0 10k
-vqr    qr_s  0     pulse(0 {vdd} {pstart} {edge} {edge} {period/2-edge} {period})
+vqr    qr_s  0     pulse(0 {vdd*refon} {pstart} {edge} {edge} {period/2-edge} {period})
 rqr    qr_s  qr    100
-vqf    qf_s  0     pulse(0 {vdd} {pstart+poff} {edge} {edge} {period/2-edge} {period})
+vqf    qf_s  0     pulse(0 {vdd*fbon} {pstart+poff} {edge} {edge} {fbperiod/2-edge} {fbperiod})
 rqf    qf_s  qf    100
+vqe    qe_s  0     {pen*vdd}
+rqe    qe_s  qen   1k
+vq1    q1_s  0     {qi1*vdd}
+rq1    q1_s  qi1   1k
+vq0    q0_s  0     {qi0*vdd}
+rq0    q0_s  qi0   1k
 xpfdq  vdd 0 qr qf qup qdn pfd
-xcpq   vdd 0 qup qdn vdd 0 qref qout cp
+xcpq   vdd 0 qup qdn qen qi1 qi0 qref qout cp
 vq     qout  0     {pvc}
 
 .control
@@ -215,6 +225,76 @@ if ok
     echo "q_gain_pct = $gain_worst"
   else
     echo "cp bench: a pulse run is short or its charge was not measured"
+  end
+end
+
+* ---------------------------------------------------------------- pump disabled
+* As in the band search, ref runs at 150 MHz and fb at 160 MHz with the
+* output at vdd/2. The mean output current is taken over 100 ns, which holds
+* exactly 15 ref and 16 fb cycles, from 10 ns on. The run with pump_en high
+* shows that the same run sees the pump's current. Both take a coarser step
+* than the pulse runs, since they measure a mean and not a pulse charge.
+let half = vdd_value / 2
+alterparam pstart = 1n
+alterparam poff = 0
+alterparam pvc = $&half
+alterparam period = 6.6666667n
+alterparam fbperiod = 6.25n
+set search_ok = 1
+foreach enable 0 1
+  alterparam pen = $enable
+  reset
+  tran 20p 110.5n 0 100p
+  let qsum = 1
+  meas tran qsum integ i(vq) from=10.4n to=110.4n > /dev/null
+  if time[length(time) - 1] < 110.4e-9
+    set search_ok = 0
+  end
+  if qsum = 1
+    set search_ok = 0
+  end
+  let imean = abs(qsum) / 100e-9 * 1e6
+  set search_$enable = $&imean
+end
+if $search_ok
+  echo "off_current_ua = $search_0"
+  echo "on_current_ua = $search_1"
+else
+  echo "cp bench: a disabled-pump run is short or its charge was not measured"
+end
+
+* ---------------------------------------------------------------- trim codes
+* Code 0 to 3 is icp1 icp0 = 00 to 11. With fb stopped up stays on from the
+* first ref edge, and with ref stopped dn does, so the mean output current
+* from 10 to 20 ns is the pump's current at vdd/2.
+alterparam pen = 1
+alterparam period = 6.4n
+alterparam fbperiod = 6.4n
+foreach code 0 1 2 3
+  let bit1 = floor($code / 2)
+  let bit0 = $code - 2 * bit1
+  alterparam qi1 = $&bit1
+  alterparam qi0 = $&bit0
+  foreach stopped 0 1
+    if $stopped = 0
+      set side = up
+      alterparam refon = 1
+      alterparam fbon = 0
+    else
+      set side = dn
+      alterparam refon = 0
+      alterparam fbon = 1
+    end
+    reset
+    tran 20p 20.5n 0 100p
+    let qsum = 1
+    meas tran qsum integ i(vq) from=10n to=20n > /dev/null
+    if (time[length(time) - 1] < 20e-9) or (qsum = 1)
+      echo "cp bench: the $side run of code $code is short or its current was not measured"
+    else
+      let icode = abs(qsum) / 10e-9 * 1e6
+      echo "icp_{$side}_code{$code}_ua = $&icode"
+    end
   end
 end
 quit

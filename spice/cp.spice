@@ -29,14 +29,18 @@ xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2
 .ends cp_steer
 
 * ---------------------------------------------------------------- switch drive
-* True and complement come from a pass gate and an inverter of equal delay.
+* True and complement come from a pass gate and a nand of equal delay.
 * The up and dn drivers are the same cell with the same load, so their pulse
-* widths stretch alike.
-.subckt cp_drive vdd vss in on onb
-xi1n    c1      in      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ light load, the pfd's short pulse must swing fully
-xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xgn     t1      vdd     in      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ pass gate, delay of one inverter
-xgp     t1      vss     in      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* widths stretch alike. With en low both outputs rest in the off state, so
+* the current goes to the dump node whatever the detector does.
+.subckt cp_drive vdd vss in en enb on onb
+xi1n    c1      in      n1      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pair, each twice 0.5 um for one inverter's pull-down
+xi1e    n1      en      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ enable at the rail end, off the fast input's path
+xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ light load, the pfd's short pulse must swing fully
+xi1q    c1      en      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
+xgn     t1      en      in      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ pass gate, delay of the nand
+xgp     t1      enb     in      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xgo     t1      enb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
 xc2n    c2      c1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xc2p    c2      c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xt2n    t2      t1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -67,11 +71,12 @@ xcd     out     vss     sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.2 pF, 25 mV fo
 .ends cp_follow
 
 * ---------------------------------------------------------------- pump
-.subckt cp vdd vss up dn icp1 icp0 icp_ref vctrl
+.subckt cp vdd vss up dn pump_en icp1 icp0 icp_ref vctrl
 
 * wire estimates
 cw1   up      vss  10f
 cw2   dn      vss  10f
+cw7   pump_en vss  5f
 cw3   icp1    vss  5f
 cw4   icp0    vss  5f
 cw5   icp_ref vss  20f
@@ -107,9 +112,13 @@ xs0n    gp0     icp0    yp      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1
 xs0p    gp0     icp0b   yp      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xq0p    gp0     icp0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
+* enable, static
+xenn    pump_enb pump_en vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ static, minimum
+xenp    pump_enb pump_en vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+
 * switch drive
-xdrvu vdd vss up   upon upoff  cp_drive
-xdrvd vdd vss dn   dnon dnoff  cp_drive
+xdrvu vdd vss up   pump_en pump_enb upon upoff  cp_drive
+xdrvd vdd vss dn   pump_en pump_enb dnon dnoff  cp_drive
 
 * dump node
 xfol  vdd vss vctrl dump yn yp  cp_follow

@@ -76,7 +76,7 @@ xc_lad1  vbias1  vss  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---------------------------------------------------------------- varactor slices
 * Gate width per slice is 0.2 of the VCO's, 6% more to match its tuning share.
-xr_tune  vctrl  vtune  vss  sky130_fd_pr__res_high_po w=0.35 l=99.6    ; 100 kohm, same RC as the VCO's feed
+xr_tune  vctrl  vtune  vss  sky130_fd_pr__res_high_po w=0.35 l=8.4     ; 9.3 kohm, feed pole within 3% of the VCO's
 xvar1  tank_p  tank_n  vtune  vbias1  vss  dilfd_varslice  var_m=8  var_w=2.07
 xvar2  tank_p  tank_n  vtune  vbias2  vss  dilfd_varslice  var_m=3  var_w=1.83
 xvar3  tank_p  tank_n  vtune  vbias3  vss  dilfd_varslice  var_m=4  var_w=2.01

@@ -4,10 +4,10 @@
 * Included by the benches, never listed as a cell. The leaf blocks come from
 * their own files, and the coils from coil_vco.spice and coil_dilfd.spice,
 * which each deck includes beside this file. The logic is not placed yet, so
-* its controls (band, icp, preset, dac, chop, clk_win) and its inputs are
-* ports here.
+* its controls (band, icp, preset, pump_en, dac, chop, clk_win) and its
+* inputs are ports here.
 
-.subckt txclk_top vdd vss ref_clk rst_n en preset band2 band1 band0 icp1 icp0
+.subckt txclk_top vdd vss ref_clk rst_n en preset pump_en band2 band1 band0 icp1 icp0
 + dac5 dac4 dac3 dac2 dac1 dac0 chop clk_win out_p out_n clk_logic fb2 q_duty q_hi
 + q_lo vctrl
 
@@ -20,7 +20,7 @@ xdivref  vdd vss ref rst_n clk_logic div2
 
 * phase detector, pump, filter
 xpfd     vdd vss ref fb up dn pfd
-xcp      vdd vss up dn icp1 icp0 icp_ref vctrl cp
+xcp      vdd vss up dn pump_en icp1 icp0 icp_ref vctrl cp
 xlpf     vctrl vss lpf
 xpreset  vdd vss preset vctrl vref_lo vref_hi vpreset
 

@@ -50,7 +50,7 @@ xc_lad1    vbias1  vss          sky130_fd_pr__cap_mim_m3_1  w=10 l=10
 * Each slice has its steep part about 0.25 V below its gate bias. The sizes are
 * unequal because the 0.8 V slice turns towards inversion near the top of the
 * window and the slices above it make up for it.
-xr_tune    vctrl   vtune   vss  sky130_fd_pr__res_high_po  w=0.35 l=19.1    ; 20 kohm, keeps tank ripple off vctrl
+xr_tune    vctrl   vtune   vss  sky130_fd_pr__res_high_po  w=0.35 l=1.05    ; 2 kohm, feed pole above 50 MHz, 25 times crossover
 xvar1  tank_p  tank_n  vtune  vbias1  vss  vco_varslice  fingers=39
 xvar2  tank_p  tank_n  vtune  vbias2  vss  vco_varslice  fingers=13
 xvar3  tank_p  tank_n  vtune  vbias3  vss  vco_varslice  fingers=19
