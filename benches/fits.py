@@ -1,0 +1,1187 @@
+# ---------------------------------------------------------------------------
+# fits.py   Block runs that set the loop model's parameters
+# ---------------------------------------------------------------------------
+
+import math
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopmeas as measure  # noqa: E402
+import looptf  # noqa: E402
+import modelparams  # noqa: E402
+from spicerun import BenchError, bits  # noqa: E402
+
+# ------------------------------------------------------------------ settings
+
+RATIO            = 32
+REF_LOW          = 150e6
+REF_HIGH         = 156.25e6
+WORKERS          = 2             # ngspice processes at once
+
+GRID_POINTS      = 9             # measured tuning grid, from GRID_MARGIN to vdd - GRID_MARGIN
+GRID_MARGIN      = 0.25
+MODEL_POINTS     = 33            # the model's table, a spline through the measured grid
+CENTRAL_POINTS   = (0, 1, 2, 6, 7, 8)
+CANDIDATE_POINTS = (1, 2, 6, 7)
+
+TANK_STEP        = 4e-12         # 50 steps a VCO cycle
+TANK_STOP        = 5.5e-9
+TANK_FROM        = 3e-9          # frequency within 0.01% of its settled value from here
+DIL_STEP         = 8e-12         # 50 steps a DILFD cycle
+DIL_STOP         = 7e-9
+DIVIDE_TOLERANCE = 3e-4
+
+HOLD_STEP        = 4e-12
+HOLD_START       = 3.5e-9        # locked at the centre until here
+HOLD_RAMP        = 1e-9          # the input then moves to its offset over this time
+HOLD_STOP        = 25e-9         # a marginal lock has slipped or settled 20 ns after the step
+HOLD_TAIL        = 5e-9
+HOLD_TRIES       = (5.0, 3.0, 1.5)
+SLIP_CYCLES      = 0.2           # phase departure that ends lock, in DILFD cycles
+SETTLED_CYCLES   = 0.02
+CENTRE_CYCLES    = 0.05          # largest drift allowed in the 1.5 ns before the step
+
+PUMP_SEGMENT     = 120e-9
+PUMP_RAMP        = 1e-6
+PUMP_SETTLE      = 100e-9
+PUMP_STEP        = 2e-9
+COMPLIANCE       = 0.10
+
+REF_PERIOD       = 6.4e-9
+CLOCK_STOP       = 2.3e-9        # the first reference edge, its reset pulse and the first fb2 edge
+COMP_SPAN        = 0.04          # each search covers +-40 mV
+COMP_HALVINGS    = 8             # 0.3 mV at the end of the search
+COMP_EDGE        = 0.5e-9        # first clock edge of each run
+COMP_READ        = 5e-9          # q read this long after its clock edge
+
+DUTY_CODES       = (0, 32, 63)
+DUTY_STEP        = 4e-12
+DUTY_STOP        = 7e-9
+DUTY_FROM        = 5e-9
+DAC_MID          = 32
+
+BIAS_EDGE        = 20e-9
+BIAS_STOP        = 600e-9
+BIAS_FINAL       = 100e-9        # final currents averaged over the last part of the run
+
+NETWORK_SWEEP    = "dec 20 100k 100meg"
+PASSIVE_SWEEP    = "dec 20 10k 1g"
+
+
+# ------------------------------------------------------------------ helpers
+
+def corrected(frequency, step):
+    """Frequency of a tank simulated by trap at a fixed step, less the method's phase error.
+
+    Trap turns an LC tank's omega into (2/h) atan(omega h / 2), 0.13% low at 50 steps a cycle.
+    """
+    x = math.pi * frequency * step
+    return math.tan(x) / (math.pi * step)
+
+
+def read_complex(path, names):
+    """Frequency and complex columns of an .ac wrdata file (each vector as real, imaginary)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    header = [word.lower() for word in lines[0]]
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: unreadable number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: malformed table")
+    columns = {"frequency": data[:, 0]}
+    for name in names:
+        if header.count(name.lower()) != 2:
+            raise BenchError(f"{path}: no complex column {name}")
+        index = header.index(name.lower())
+        columns[name] = data[:, index] + 1j * data[:, index + 1]
+    return columns
+
+
+def edge_delay(inputs, outputs, span):
+    """Mean time from the latest input edge to each output edge; every delay must be below span."""
+    inputs, outputs = np.sort(np.asarray(inputs, float)), np.asarray(outputs, float)
+    outputs = outputs[outputs > inputs[0]] if inputs.size else outputs[:0]
+    if outputs.size == 0:
+        raise BenchError("no output edge follows an input edge")
+    latest = inputs[np.searchsorted(inputs, outputs) - 1]
+    delays = outputs - latest
+    if np.any(delays <= 0) or np.any(delays >= span):
+        raise BenchError(f"a delay of {delays.max() * 1e12:.1f} ps is not below {span * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+def both_crossings(time, value, level):
+    return np.sort(np.concatenate([measure.crossings(time, value, level, True),
+                                   measure.crossings(time, value, level, False)]))
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    t, v = time[inside], value[inside]
+    if t.size < 2:
+        raise BenchError("no samples to average")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def levels(code, width):
+    return " ".join(bits(code, width))
+
+
+def grid(supply):
+    return np.linspace(GRID_MARGIN, supply - GRID_MARGIN, GRID_POINTS)
+
+
+def millivolts(value):
+    return int(round(value * 1000))
+
+
+class Pool:
+    """At most WORKERS ngspice runs at once, from threads that each wait on one."""
+
+    def __init__(self):
+        self.executor = ThreadPoolExecutor(WORKERS)
+
+    def submit(self, function, *arguments):
+        return self.executor.submit(function, *arguments)
+
+
+# ------------------------------------------------------------------ VCO with its loads
+
+def tank_deck(code, control):
+    band = levels(code, 3)
+    dac = levels(DAC_MID, 6)
+    return f"""
+vsup vdd 0 {{vdd}}
+vctl vset 0 {control:.6f}
+rctl vset vctrl 1k
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rpr icp_ref 0 10k
+xvco vdd 0 vctrl {band} vco_p vco_n ib_vco vco
+xlv vco_p vco_n vdd coil_vco
+xdil vdd 0 vco_p vco_n vctrl {band} dil_p dil_n dil_ct ib_dil dilfd
+xld dil_p dil_n dil_ct coil_dilfd
+xcml vdd 0 dil_p dil_n cml_p cml_n ib_cml cml_div2
+xc2c vdd 0 cml_p cml_n ck1g cml2cmos
+xob vdd 0 vco_p vco_n {dac} out_p out_n ib_ob outbuf
+cop out_p 0 50f
+con out_n 0 50f
+xdd 0 out_p out_n det_p det_n duty_det
+.ic v(vco_p)={{vdd+0.1}} v(vco_n)={{vdd-0.1}} v(dil_p)=1.0 v(dil_n)=0.8 v(cml_p)=1.6 v(cml_n)=1.4
+.tran {TANK_STEP} {TANK_STOP} 0 {TANK_STEP}
+.options method=trap
+"""
+
+
+TANK_VECTORS = ["v(vco_p)", "v(vco_n)", "v(dil_p)", "v(dil_n)", "v(cml_p)", "v(cml_n)"]
+
+
+def tank(runner, code, control):
+    """VCO frequency, swing and first-divider delays at one band and Vctrl."""
+    name = f"tank_b{code}_v{millivolts(control)}"
+    runner.run(name, tank_deck(code, control), f"run\nwrdata {name}.txt {' '.join(TANK_VECTORS)}", "tank")
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time"] + TANK_VECTORS)
+    return tank_figures(table, code, control)
+
+
+def tank_figures(table, code, control):
+    t = table["time"]
+    vco = table["v(vco_p)"] - table["v(vco_n)"]
+    dil = table["v(dil_p)"] - table["v(dil_n)"]
+    cml = table["v(cml_p)"] - table["v(cml_n)"]
+    vco_edges = measure.crossings(t, vco, 0.0)
+    dil_edges = measure.crossings(t, dil, 0.0)
+    raw = measure.frequency(vco_edges, start=TANK_FROM, least=10)
+    halved = measure.frequency(dil_edges, start=TANK_FROM, least=5)
+    if abs(raw / (2 * halved) - 1) > DIVIDE_TOLERANCE:
+        raise BenchError(f"the DILFD does not divide by 2 at band {code}, {control:.3f} V "
+                         f"(VCO {raw / 1e9:.4f} GHz, DILFD {halved / 1e9:.4f} GHz)")
+    window = vco_edges[vco_edges >= TANK_FROM]
+    start, stop = window[0], window[-1]
+    inside = (t >= start) & (t <= stop)
+    positive = table["v(vco_p)"][inside]
+    cml_positive = table["v(cml_p)"][inside]
+    dil_window = dil_edges[dil_edges >= start]
+    cml_window = measure.crossings(t, cml, 0.0)
+    cml_window = cml_window[cml_window >= start]
+    return {
+        "freq": corrected(raw, TANK_STEP),
+        "amplitude": 0.5 * float(positive.max() - positive.min()),
+        "common": window_mean(t, 0.5 * (table["v(vco_p)"] + table["v(vco_n)"]), start, stop),
+        "cml_amplitude": 0.5 * float(cml_positive.max() - cml_positive.min()),
+        "cml_common": window_mean(t, table["v(cml_p)"], start, stop),
+        "dil_delay": edge_delay(window, dil_window, 1 / raw),
+        "cml_delay": edge_delay(both_crossings(t, dil, 0.0), cml_window, 1 / raw),
+    }
+
+
+# ------------------------------------------------------------------ DILFD free-running
+
+def dilfd_deck(code, control, step, stop, injection):
+    band = levels(code, 3)
+    return f"""
+vsup vdd 0 {{vdd}}
+vctl vset 0 {control:.6f}
+rctl vset vctrl 1k
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rpr icp_ref 0 10k
+rbv ib_vco 0 10k
+rbo ib_ob 0 10k
+{injection}
+xdil vdd 0 inj_p inj_n vctrl {band} dil_p dil_n dil_ct ib_dil dilfd
+xld dil_p dil_n dil_ct coil_dilfd
+xcml vdd 0 dil_p dil_n cml_p cml_n ib_cml cml_div2
+xc2c vdd 0 cml_p cml_n ck1g cml2cmos
+.ic v(dil_p)=1.0 v(dil_n)=0.8 v(cml_p)=1.6 v(cml_n)=1.4
+.tran {step} {stop:.6e} 0 {step}
+.options method=trap
+"""
+
+
+def dilfd_free(runner, code, control):
+    """Free-running DILFD frequency, its injection held at the VCO tank's rest level."""
+    name = f"dilfd_b{code}_v{millivolts(control)}"
+    quiet = "vinjp inj_p 0 {vdd}\nvinjn inj_n 0 {vdd}"
+    runner.run(name, dilfd_deck(code, control, DIL_STEP, DIL_STOP, quiet),
+               f"run\nwrdata {name}.txt v(dil_p) v(dil_n)", "dilfd")
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(dil_p)", "v(dil_n)"])
+    edges = measure.crossings(table["time"], table["v(dil_p)"] - table["v(dil_n)"], 0.0)
+    return corrected(measure.frequency(edges, start=TANK_FROM, least=6), DIL_STEP)
+
+
+# ------------------------------------------------------------------ DILFD locking range
+
+def step_phase(centre, offset):
+    """Input phase in cycles as an ngspice expression: centre, then a 1 ns frequency ramp to
+    centre * (1 + offset), phase-continuous, so the divider is taken from lock to the offset."""
+    rate = centre * offset / HOLD_RAMP
+    start, end = HOLD_START, HOLD_START + HOLD_RAMP
+    return (f"({centre:.9e}*time + {0.5 * rate:.9e}*((time-{start:.4e})*(time-{start:.4e})*u(time-{start:.4e})"
+            f" - (time-{end:.4e})*(time-{end:.4e})*u(time-{end:.4e})))")
+
+
+def held_lock(edges, centre, offset):
+    """True when the DILFD's phase, less half the input's, stays bounded and settles after the step.
+
+    Before the step it must be locked at the centre; after it, the departure must stay within
+    SLIP_CYCLES of its value at the centre and move less than SETTLED_CYCLES over the last
+    HOLD_TAIL of the run.
+    """
+    edges = np.asarray(edges, float)
+    rate = centre * offset / HOLD_RAMP
+    start, end = HOLD_START, HOLD_START + HOLD_RAMP
+    phase = (centre * edges + 0.5 * rate * (np.clip(edges - start, 0, None) ** 2
+                                            - np.clip(edges - end, 0, None) ** 2))
+    departure = np.arange(edges.size) - 0.5 * phase
+    before = (edges > start - 1.5e-9) & (edges <= start)
+    tail = edges >= edges[-1] - HOLD_TAIL
+    if np.count_nonzero(before) < 3 or np.count_nonzero(tail) < 3:
+        raise BenchError("too few DILFD edges before the step or at the end of the hold")
+    if np.ptp(departure[before]) > CENTRE_CYCLES:
+        raise BenchError("the DILFD is not locked at the centre of its range")
+    moved = np.abs(departure[edges > start] - np.median(departure[before]))
+    return bool(moved.max() < SLIP_CYCLES and np.ptp(departure[tail]) < SETTLED_CYCLES)
+
+
+def dilfd_hold(runner, code, control, centre, amplitude, common, offset):
+    """Whether the DILFD, locked at the centre, holds lock when its input moves by offset."""
+    phase = step_phase(centre, offset)
+    drive = (f"binjp inj_p 0 v={common:.6f} + {amplitude:.6f}*sin(2*pi*{phase})\n"
+             f"binjn inj_n 0 v={common:.6f} - {amplitude:.6f}*sin(2*pi*{phase})")
+    name = f"hold_{'up' if offset > 0 else 'down'}_{abs(offset) * 100:.1f}".replace(".", "p")
+    runner.run(name, dilfd_deck(code, control, HOLD_STEP, HOLD_STOP, drive),
+               f"run\nwrdata {name}.txt v(dil_p) v(dil_n)", "lock")
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(dil_p)", "v(dil_n)"])
+    edges = measure.crossings(table["time"], table["v(dil_p)"] - table["v(dil_n)"], 0.0)
+    return held_lock(edges, centre, offset)
+
+
+def dilfd_lock(runner, code, control, centre, amplitude, common, side):
+    """Locking range on one side, in percent of the input: the largest of HOLD_TRIES that holds,
+    tried from the largest down. It is a lower bound of the range, not its edge."""
+    for percent in HOLD_TRIES:
+        if dilfd_hold(runner, code, control, centre, amplitude, common, side * percent / 100):
+            return percent
+    raise BenchError(f"the DILFD does not hold lock {'above' if side > 0 else 'below'} its centre even at "
+                     f"{HOLD_TRIES[-1]}% (band {code}, {control:.3f} V)")
+
+
+# ------------------------------------------------------------------ charge pump
+
+def pwl(points):
+    """PWL source text from (time, level) steps, each step taking 1 ns from the level before."""
+    text, level = ["0", points[0][1]], points[0][1]
+    for time, value in points[1:]:
+        if value != level:
+            text += [f"{time:.6e}", level, f"{time + 1e-9:.6e}", value]
+            level = value
+    return "pwl(" + " ".join(str(item) for item in text) + ")"
+
+
+def pump_plan(supply):
+    """Static segments at vdd/2 for every trim code, then Vctrl ramps at code 2.
+
+    Returns the segment list [(state, code, start, stop)] and the ramps [(state, start, stop)].
+    """
+    segments, ramps, time = [], [], 0.0
+    for code in range(4):
+        for state in ("off", "up", "dn"):
+            segments.append((state, code, time, time + PUMP_SEGMENT))
+            time += PUMP_SEGMENT
+    for state in ("off", "up", "dn"):
+        ramps.append((state, time + PUMP_SETTLE, time + PUMP_SETTLE + PUMP_RAMP))
+        time += PUMP_SETTLE + PUMP_RAMP
+    return segments, ramps, time
+
+
+def pump_deck(supply):
+    segments, ramps, stop = pump_plan(supply)
+    up, down, bit1, bit0, out = [(0.0, "0")], [(0.0, "0")], [(0.0, "0")], [(0.0, "0")], [(0.0, f"{supply / 2:.6f}")]
+    for state, code, start, _ in segments:
+        up.append((start, "{vdd}" if state == "up" else "0"))
+        down.append((start, "{vdd}" if state == "dn" else "0"))
+        bit1.append((start, "{vdd}" if code & 2 else "0"))
+        bit0.append((start, "{vdd}" if code & 1 else "0"))
+    ramp_points = ["0", f"{supply / 2:.6f}"]
+    for state, start, finish in ramps:
+        up.append((start - PUMP_SETTLE, "{vdd}" if state == "up" else "0"))
+        down.append((start - PUMP_SETTLE, "{vdd}" if state == "dn" else "0"))
+        bit1.append((start - PUMP_SETTLE, "{vdd}"))
+        bit0.append((start - PUMP_SETTLE, "0"))
+        ramp_points += [f"{start - PUMP_SETTLE:.6e}", f"{supply / 2:.6f}", f"{start - PUMP_SETTLE + 10e-9:.6e}", "0",
+                        f"{start:.6e}", "0", f"{finish:.6e}", f"{supply:.6f}"]
+    return f"""
+vsup vdd 0 {{vdd}}
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rbv ib_vco 0 10k
+rbd ib_dil 0 10k
+rbc ib_cml 0 10k
+rbo ib_ob 0 10k
+vup up_s 0 {pwl(up)}
+rup up_s up 1k
+vdn dn_s 0 {pwl(down)}
+rdn dn_s dn 1k
+vi1 i1_s 0 {pwl(bit1)}
+ri1 i1_s icp1 1k
+vi0 i0_s 0 {pwl(bit0)}
+ri0 i0_s icp0 1k
+ven en_s 0 {{vdd}}
+ren en_s pump_en 1k
+vout vctrl 0 pwl({' '.join(ramp_points)})
+xcp vdd 0 up dn pump_en icp1 icp0 icp_ref vctrl cp
+.tran {PUMP_STEP} {stop:.6e} 0 {PUMP_STEP}
+.options method=trap
+"""
+
+
+def pump(runner, supply):
+    """Up and down currents at vdd/2 for each trim code, and the compliance edges at code 2."""
+    runner.run("pump", pump_deck(supply), "run\nwrdata pump.txt v(vctrl) i(vout)", "pump")
+    table = measure.read_table(runner.folder / "pump.txt", ["time", "v(vctrl)", "i(vout)"])
+    return pump_figures(table, supply)
+
+
+def pump_figures(table, supply):
+    t, current, control = table["time"], table["i(vout)"], table["v(vctrl)"]
+    segments, ramps, _ = pump_plan(supply)
+    static = {}
+    for state, code, start, stop in segments:
+        static[state, code] = window_mean(t, current, stop - 0.35 * PUMP_SEGMENT, stop - 2e-9)
+    icp_up = [static["up", code] - static["off", code] for code in range(4)]
+    icp_dn = [static["off", code] - static["dn", code] for code in range(4)]
+    if min(icp_up) <= 0 or min(icp_dn) <= 0:
+        raise BenchError(f"pump current of the wrong sign: up {icp_up}, dn {icp_dn} A")
+
+    # ramps: each state's current at the same Vctrl, less the current with both switches open
+    sweep = np.arange(0.0, supply + 1e-9, 0.005)
+    sampled = {}
+    for state, start, stop in ramps:
+        inside = (t >= start + 0.02 * PUMP_RAMP) & (t <= stop)
+        sampled[state] = np.interp(sweep, control[inside], current[inside], left=np.nan, right=np.nan)
+    up = sampled["up"] - sampled["off"]
+    down = sampled["off"] - sampled["dn"]
+    middle = int(np.argmin(np.abs(sweep - supply / 2)))
+    inside = (np.abs(up / up[middle] - 1) <= COMPLIANCE) & (np.abs(down / down[middle] - 1) <= COMPLIANCE)
+    if not inside[middle]:
+        raise BenchError("the pump current at vdd/2 is not valid on its ramp")
+    low = middle
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = middle
+    while high < sweep.size - 1 and inside[high + 1]:
+        high += 1
+    if low == 0 or high == sweep.size - 1 or np.isnan(up[low - 1]) or np.isnan(up[high + 1]):
+        raise BenchError("a pump compliance edge lies outside the ramp")
+    return {"icp_up": icp_up, "icp_dn": icp_dn, "low": float(sweep[low]), "high": float(sweep[high])}
+
+
+# ------------------------------------------------------------------ clock path and detector
+
+def clock_deck(cml_hz, cml_amplitude, cml_common):
+    edge = 100e-12
+    return f"""
+vsup vdd 0 {{vdd}}
+vrst rst_s 0 pwl(0 0 0.5n 0 0.53n {{vdd}})
+rrst rst_s rst_n 1k
+
+* reference into the receiver, and a second receiver from the same source for fb
+vref src 0 pulse(0 {{vdd}} 0.8n {edge} {edge} {REF_PERIOD / 2 - edge:.6e} {REF_PERIOD:.6e})
+rref src ref_clk 50
+rfbs src fb_clk 50
+xrb vdd 0 ref_clk ref refbuf
+xrbf vdd 0 fb_clk fb_in refbuf
+xdr vdd 0 ref rst_n clk_logic div2
+xdf vdd 0 fb_in rst_n fb2_in div2
+xpfd vdd 0 ref fb_in up dn pfd
+
+* pump as the detector's load, trim code 2, Vctrl held at vdd/2
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rbv ib_vco 0 10k
+rbd ib_dil 0 10k
+rbc ib_cml 0 10k
+rbo ib_ob 0 10k
+xcp vdd 0 up dn vdd vdd 0 icp_ref vctrl cp
+vct vctrl 0 {{vdd/2}}
+
+* CML divider output at its measured swing into the converter and the CMOS chain
+vcp cml_p 0 sin({cml_common:.6f} {cml_amplitude:.6f} {cml_hz:.6e} 0 0 0)
+vcn cml_n 0 sin({cml_common:.6f} {cml_amplitude:.6f} {cml_hz:.6e} 0 0 180)
+xc2c vdd 0 cml_p cml_n ck1g cml2cmos
+xtspc vdd 0 ck1g ck600m tspc_div2
+xdiv4 vdd 0 ck600m rst_n fb div4
+xdivfb vdd 0 fb rst_n fb2 div2
+xpfdl vdd 0 0 fb upl dnl pfd
+cupl upl 0 10f
+cdnl dnl 0 10f
+.tran 2p {CLOCK_STOP:.4e} 0 10p
+.options method=trap
+"""
+
+
+CLOCK_VECTORS = ["v(src)", "v(ref)", "v(fb_in)", "v(clk_logic)", "v(up)", "v(dn)", "v(cml_p)", "v(cml_n)",
+                 "v(ck1g)", "v(ck600m)", "v(fb)", "v(fb2)"]
+
+
+def clocks(runner, supply, cml_hz, cml_amplitude, cml_common):
+    """Receiver, divide-by-2 and CMOS chain delays, and the detector's reset pulse."""
+    runner.run("clocks", clock_deck(cml_hz, cml_amplitude, cml_common),
+               f"run\nwrdata clocks.txt {' '.join(CLOCK_VECTORS)}", "clocks")
+    table = measure.read_table(runner.folder / "clocks.txt", ["time"] + CLOCK_VECTORS)
+    return clock_figures(table, supply, cml_hz)
+
+
+def clock_figures(table, supply, cml_hz):
+    t, half = table["time"], supply / 2
+
+    def rising(name):
+        return measure.crossings(t, table[f"v({name})"], half, True)
+
+    def falling(name):
+        return measure.crossings(t, table[f"v({name})"], half, False)
+
+    source, ref = rising("src"), rising("ref")
+    if source.size == 0 or ref.size == 0:
+        raise BenchError("the reference receiver did not switch")
+
+    # reset pulse: up and dn widths where ref and fb arrive together
+    widths = []
+    for name in ("up", "dn"):
+        starts, ends = rising(name), falling(name)
+        ends = ends[ends > starts[0]] if starts.size else ends[:0]
+        if starts.size == 0 or ends.size == 0:
+            raise BenchError(f"no {name} pulse at the reference edge")
+        widths.append(float(ends[0] - starts[0]))
+    cml = table["v(cml_p)"] - table["v(cml_n)"]
+    cml_edges = both_crossings(t, cml, 0.0)
+    return {
+        "ref_delay": edge_delay(source, ref, REF_PERIOD / 2),
+        "clk_delay": edge_delay(both_crossings(t, table["v(ref)"], half), rising("clk_logic"), REF_PERIOD / 2),
+        "pfd_reset": float(np.mean(widths)),
+        "c2c_delay": edge_delay(cml_edges, rising("ck1g"), 0.5 / cml_hz),
+        "tspc_delay": edge_delay(both_crossings(t, table["v(ck1g)"], half), rising("ck600m"), 0.5 / cml_hz),
+        "div4_delay": edge_delay(both_crossings(t, table["v(ck600m)"], half), rising("fb"), 1 / cml_hz),
+        "fb2_delay": edge_delay(both_crossings(t, table["v(fb)"], half), rising("fb2"), 4 / cml_hz),
+    }
+
+
+# ------------------------------------------------------------------ comparators
+
+def comparator_plan(supply, duty_common):
+    """(name, cell, chop, centre, differential) of each comparator searched."""
+    return [("hi", "comp", 0, 0.75 * supply, False),
+            ("lo", "comp_lo", 0, 0.25 * supply, False),
+            ("direct", "comp", 0, duty_common, True),
+            ("chopped", "comp", 1, duty_common, True)]
+
+
+def comparator_deck(supply, duty_common):
+    """Window comparators on the preset block's references and the duty comparator behind the
+    duty detector, each deciding once from rest.
+
+    Every input is a DC source that the control section moves between runs.
+    """
+    lines = ["vsup vdd 0 {vdd}",
+             f"vwin win_s 0 pwl(0 0 {COMP_EDGE - 15e-12:.6e} 0 {COMP_EDGE + 15e-12:.6e} {{vdd}})",
+             "vpv pv 0 {vdd/2}",
+             "xpre vdd 0 0 pv vref_lo vref_hi vpreset"]
+    for name, cell, chop, centre, differential in comparator_plan(supply, duty_common):
+        if differential:
+            lines += [f"v{name}p {name}_ps 0 {centre:.6f}", f"v{name}n {name}_ns 0 {centre:.6f}",
+                      f"xdd{name} 0 {name}_ps {name}_ns {name}_p {name}_n duty_det",
+                      f"rclk{name} win_s clk_{name} 300"]
+            negative = f"{name}_n"
+        else:
+            lines += [f"v{name} {name}_s 0 {centre:.6f}", f"r{name} {name}_s {name}_p 1k",
+                      f"rclk{name} win_s clk_{name} 300"]
+            negative = f"vref_{name}"
+        lines += [f"x{name} vdd 0 {name}_p {negative} clk_{name} {'vdd' if chop else '0'} q_{name} {cell}",
+                  f"cq{name} q_{name} 0 2f"]
+    lines.append(".options method=trap")
+    return "\n".join(lines) + "\n", COMP_EDGE + COMP_READ + 0.3e-9
+
+
+def comparator_control(supply, duty_common, stop):
+    """Two runs at the ends of each range, then a bisection of every comparator at once."""
+    plan = comparator_plan(supply, duty_common)
+    lines = []
+
+    def apply(name, centre, differential, value):
+        if differential:
+            return [f"let common = {centre:.6f}",
+                    f"let level = common + 0.5*{value}", f"alter v{name}p dc = $&level",
+                    f"let level = common - 0.5*{value}", f"alter v{name}n dc = $&level"]
+        return [f"let level = {centre:.6f} + {value}", f"alter v{name} dc = $&level"]
+
+    def decide(name, differential, into):
+        at = COMP_EDGE + COMP_READ
+        return [f"let q = -1", f"meas tran q find v(q_{name}) at={at:.6e}",
+                f"let decided = q gt {supply / 2:.4f}", f"set {into}_{name} = $&decided"]
+
+    for end, value in (("low", -COMP_SPAN), ("high", COMP_SPAN)):
+        for name, _, _, centre, differential in plan:
+            lines += apply(name, centre, differential, f"{value:.6f}")
+        lines += [f"tran 5p {stop:.6e} 0 50p",
+                  f"wrdata comparators_{end}.txt " + " ".join(f"v(q_{name}) v(clk_{name})" for name, *_ in plan)]
+        for name, _, _, _, differential in plan:
+            lines += decide(name, differential, end)
+        lines += ["setplot const", "destroy all"]
+    for name, *_ in plan:
+        lines += [f"set a_{name} = {-COMP_SPAN:.6f}", f"set b_{name} = {COMP_SPAN:.6f}"]
+    lines += ["let halving = 0", f"while halving < {COMP_HALVINGS}"]
+    for name, _, _, centre, differential in plan:
+        lines += [f"let middle = 0.5*($a_{name} + $b_{name})", f"set m_{name} = $&middle"]
+        lines += apply(name, centre, differential, f"$m_{name}")
+    lines.append(f"tran 5p {stop:.6e} 0 50p")
+    for name, _, _, _, differential in plan:
+        lines += decide(name, differential, "mid")
+        lines += [f"if $mid_{name} = $low_{name}", f"set a_{name} = $m_{name}", "else",
+                  f"set b_{name} = $m_{name}", "end"]
+    lines += ["setplot const", "destroy all", "let halving = halving + 1", "end"]
+    for name, *_ in plan:
+        lines += [f"let trip = 0.5*($a_{name} + $b_{name})",
+                  f"echo search {name} $low_{name} $high_{name} $&trip"]
+    return "\n".join(lines)
+
+
+def comparators(runner, supply, duty_common):
+    """Trip points, signs and decision delay of the window comparators; duty comparator offset."""
+    body, stop = comparator_deck(supply, duty_common)
+    log = runner.run("comparators", body, comparator_control(supply, duty_common, stop), "comparators")
+    plan = comparator_plan(supply, duty_common)
+    searched = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0] == "search":
+            searched[fields[1]] = (int(float(fields[2])), int(float(fields[3])), float(fields[4]))
+    if sorted(searched) != sorted(name for name, *_ in plan):
+        raise BenchError(f"the comparator search printed {sorted(searched)}")
+    names = [f"v(q_{name})" for name, *_ in plan] + [f"v(clk_{name})" for name, *_ in plan]
+    tables = {end: measure.read_table(runner.folder / f"comparators_{end}.txt", ["time"] + names)
+              for end in ("low", "high")}
+    return comparator_figures(searched, tables, plan, supply)
+
+
+def comparator_figures(searched, tables, plan, supply):
+    found = {}
+    for name, _, _, centre, differential in plan:
+        low, high, trip = searched[name]
+        if low == high:
+            raise BenchError(f"comparator {name} gives {high} at both ends of +-{COMP_SPAN * 1e3:.0f} mV")
+        sign = 1 if high else -1
+
+        found[name] = (trip if differential else centre + trip, sign, None)
+        if name == "chopped":
+            continue
+
+        # clock to q, from each end run in which q switches after the clock edge; the latch's
+        # state at the operating point is arbitrary, so q may already sit at the decision
+        delays = []
+        for table in tables.values():
+            t = table["time"]
+            clock = measure.crossings(t, table[f"v(clk_{name})"], supply / 2, True)
+            if clock.size == 0:
+                raise BenchError(f"comparator {name}: no clock edge")
+            switched = both_crossings(t, table[f"v(q_{name})"], supply / 2)
+            switched = switched[switched > clock[0]]
+            if switched.size:
+                delays.append(float(switched[0] - clock[0]))
+        if not delays:
+            raise BenchError(f"comparator {name}: q did not switch after its clock in either end run")
+        found[name] = (found[name][0], sign, float(np.mean(delays)))
+
+    if found["direct"][1] != 1:
+        raise BenchError("the duty comparator's q falls as det_p - det_n rises, which the model cannot take")
+    return {
+        "hi_trip": found["hi"][0], "hi_sign": found["hi"][1],
+        "lo_trip": found["lo"][0], "lo_sign": found["lo"][1],
+        "delay": float(np.mean([found[name][2] for name in ("hi", "lo")])),
+        "duty_delay": found["direct"][2],
+        "duty_offset": 0.5 * (found["chopped"][0] - found["direct"][0]),
+        "chop_invert": 1 if found["chopped"][1] == 1 else 0,
+    }
+
+
+# ------------------------------------------------------------------ duty path
+
+def duty_deck(vco_hz, amplitude, common):
+    """One output buffer, bias block and duty detector for each DAC code, all driven by a
+    differential sine at the VCO tank's measured frequency, swing and level. The comparator's
+    gates load the detector with no DC current, so they are left out here."""
+    lines = ["vsup vdd 0 {vdd}",
+             f"vsp tank_p 0 sin({common:.6f} {amplitude:.6f} {vco_hz:.6e} 0 0 0)",
+             f"vsn tank_n 0 sin({common:.6f} {amplitude:.6f} {vco_hz:.6e} 0 0 180)",
+             "rhi vdd one 1k", "rlo zero 0 1k"]
+    for code in DUTY_CODES:
+        dac = " ".join("one" if code >> bit & 1 else "zero" for bit in reversed(range(6)))
+        lines += [f"xbias{code} vdd 0 vdd ibv{code} ibd{code} ibc{code} ibo{code} icp{code} bias",
+                  f"rbv{code} ibv{code} 0 10k", f"rbd{code} ibd{code} 0 10k", f"rbc{code} ibc{code} 0 10k",
+                  f"rbp{code} icp{code} 0 10k",
+                  f"xob{code} vdd 0 tank_p tank_n {dac} op{code} on{code} ibo{code} outbuf",
+                  f"cop{code} op{code} 0 50f", f"con{code} on{code} 0 50f",
+                  f"xdd{code} 0 op{code} on{code} dp{code} dn{code} duty_det"]
+    lines += [f".tran {DUTY_STEP} {DUTY_STOP:.4e} 0 {DUTY_STEP}", ".options method=trap"]
+    return "\n".join(lines) + "\n"
+
+
+def duty(runner, vco_hz, amplitude, common):
+    """Output duty at a few DAC codes, the detector's difference per percent and its level."""
+    vectors = [f"v(op{code}) v(on{code})" for code in DUTY_CODES]
+    runner.run("duty", duty_deck(vco_hz, amplitude, common), f"run\nwrdata duty.txt {' '.join(vectors)}", "duty")
+    names = [name for pair in vectors for name in pair.split()]
+    table = measure.read_table(runner.folder / "duty.txt", ["time"] + names)
+    return duty_figures(table)
+
+
+def duty_figures(table):
+    """The detector settles on the mean of each output (its resistors carry no DC current), so
+    its difference is taken as the mean of out_p - out_n over whole cycles."""
+    t = table["time"]
+    measured, difference, common = [], [], []
+    for code in DUTY_CODES:
+        signal = table[f"v(op{code})"] - table[f"v(on{code})"]
+        rises = measure.crossings(t, signal, 0.0, True)
+        falls = measure.crossings(t, signal, 0.0, False)
+        rises = rises[rises >= DUTY_FROM]
+        if rises.size < 4:
+            raise BenchError(f"DAC code {code}: fewer than four output cycles")
+        highs = []
+        for start, stop in zip(rises[:-1], rises[1:]):
+            fall = falls[(falls > start) & (falls < stop)]
+            if fall.size != 1:
+                raise BenchError(f"DAC code {code}: not one falling edge a cycle")
+            highs.append((fall[0] - start) / (stop - start))
+        measured.append(100 * float(np.mean(highs)))
+        difference.append(window_mean(t, signal, rises[0], rises[-1]))
+        common.append(window_mean(t, 0.5 * (table[f"v(op{code})"] + table[f"v(on{code})"]), rises[0], rises[-1]))
+    codes = np.array(DUTY_CODES, dtype=float)
+    if not np.all(np.diff(measured) > 0) and not np.all(np.diff(measured) < 0):
+        raise BenchError(f"duty is not monotonic in the DAC code: {measured}")
+    gain = np.polyfit(measured, difference, 1)[0]
+    return {
+        "duty_pct": [float(value) for value in np.interp(np.arange(modelparams.DAC_CODES), codes, measured)],
+        "measured": dict(zip(DUTY_CODES, measured)),
+        "det_v_per_pct": float(gain),
+        "det_common": float(np.mean(common)),
+    }
+
+
+# ------------------------------------------------------------------ bias start
+
+def bias_deck():
+    return f"""
+vsup vdd 0 {{vdd}}
+ven en_s 0 pwl(0 0 {BIAS_EDGE:.4e} 0 {BIAS_EDGE + 30e-12:.6e} {{vdd}})
+ren en_s en 1k
+xbias vdd 0 en ib_vco ib_dil ib_cml ib_ob icp_ref bias
+vmv ib_vco lv 0
+vmd ib_dil ld 0
+vmc ib_cml lc 0
+vmo ib_ob lo 0
+vmp icp_ref lp 0
+xlv lv lv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xld ld ld 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlc lc lc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlo lo lo 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xcp vdd 0 0 0 0 vdd 0 lp vctrl cp
+vct vctrl 0 {{vdd/2}}
+.tran 0.5n {BIAS_STOP:.4e} 0 1n
+.options method=gear
+"""
+
+
+BIAS_VECTORS = ["i(vmv)", "i(vmd)", "i(vmc)", "i(vmo)", "i(vmp)"]
+
+
+def bias_start(runner):
+    """Time from the en edge until every reference current first reaches 90% of its final value."""
+    runner.run("bias", bias_deck(), f"run\nwrdata bias.txt {' '.join(BIAS_VECTORS)}", "bias")
+    table = measure.read_table(runner.folder / "bias.txt", ["time"] + BIAS_VECTORS)
+    t = table["time"]
+    latest = 0.0
+    for name in BIAS_VECTORS:
+        final = window_mean(t, table[name], BIAS_STOP - BIAS_FINAL, BIAS_STOP)
+        if final <= 0:
+            raise BenchError(f"bias output {name} carries no current at the end of the run")
+        reached = measure.crossings(t, table[name] / final, 0.9, True)
+        reached = reached[reached > BIAS_EDGE]
+        if reached.size == 0:
+            raise BenchError(f"bias output {name} never reaches 90% of its final current")
+        latest = max(latest, float(reached[0]))
+    return latest - BIAS_EDGE
+
+
+# ------------------------------------------------------------------ passives
+
+def passive_deck(common):
+    return f"""
+vsup vdd 0 {{vdd}}
+* filter alone
+vlp lp 0 dc 0 ac 1
+xlpf lp 0 lpf
+* preset closed, its Vctrl side fed by an AC current and no DC load
+xpre vdd 0 vdd pv vref_lo vref_hi vpreset
+ipv 0 pv dc 0 ac 1
+* duty detector into the comparator, one input moved
+vdp dp 0 dc {common:.6f} ac 1
+vdn dn 0 dc {common:.6f}
+xdd 0 dp dn det_p det_n duty_det
+xcd vdd 0 det_p det_n 0 0 qd comp
+"""
+
+
+def passives(runner, common):
+    """Filter R and C1 (and its own capacitance at Vctrl), preset tap, and detector time constant."""
+    control = (f"op\nprint v(pv)\nac {PASSIVE_SWEEP}\nwrdata passives.txt i(vlp) v(pv) v(det_p)")
+    log = runner.run("passives", passive_deck(common), control, "passives")
+    tap = [line.split("=")[1] for line in log.splitlines() if line.strip().lower().startswith("v(pv)")]
+    try:
+        preset_v = float(tap[0])
+    except (IndexError, ValueError):
+        raise BenchError("the preset tap voltage was not printed") from None
+    table = read_complex(runner.folder / "passives.txt", ["i(vlp)", "v(pv)", "v(det_p)"])
+    return passive_figures(table, preset_v)
+
+
+def fit_filter(freqs, admittance):
+    """R, C1 and a capacitance at the filter's own terminal: Y = sC + 1 / (R + 1 / (s C1))."""
+    s = 2j * np.pi * np.asarray(freqs)
+
+    def model(x):
+        r, c1, c0 = x[0] * 1e4, x[1] * 1e-10, x[2] * 1e-14
+        return s * c0 + 1 / (r + 1 / (s * c1))
+
+    def residual(x):
+        error = model(x) / admittance - 1
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, [1.0, 1.0, 1.0], x_scale="jac")
+    worst = float(np.max(np.abs(model(result.x) / admittance - 1)))
+    return result.x[0] * 1e4, result.x[1] * 1e-10, result.x[2] * 1e-14, worst
+
+
+def passive_figures(table, preset_v):
+    f = table["frequency"]
+    band = (f >= 100e3) & (f <= 100e6)
+    r, c1, c0, worst = fit_filter(f[band], -table["i(vlp)"][band])
+    if worst > 0.02:
+        raise BenchError(f"the filter fits R, C1 and a shunt capacitance only to {100 * worst:.1f}%")
+    detector = table["v(det_p)"]
+    low = (f >= 100e3) & (f <= 2e6)
+    tau = float(np.mean(np.imag(1 / detector[low]) / (2 * np.pi * f[low])))
+    tap = table["v(pv)"]
+    return {"r": r, "c1": c1, "c_filter": c0, "filter_fit": worst,
+            "preset_v": preset_v, "preset_r": float(np.real(tap[f <= 100e3][0])), "det_tau": tau}
+
+
+# ------------------------------------------------------------------ Vctrl network
+
+def network_deck(supply):
+    """Everything on Vctrl but the filter's R and C1: both tanks' varactor networks (with the
+    next stages as their input capacitances, as in the vctrl_ac bench), and beside them the idle
+    pump, the open preset switch and the window comparators between decisions.
+
+    The two groups hang on two sources held at the same Vctrl, each with its own bias block,
+    and their admittances add.
+    """
+    return f"""
+vsup vdd 0 {{vdd}}
+vctl vctrl 0 dc {supply / 2:.6f} ac 1
+vb2 band2 0 0
+vb1 band1 0 0
+vb0 band0 0 0
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rbc ib_cml 0 10k
+rbo ib_ob 0 10k
+rbp icp_ref 0 10k
+xvco vdd 0 vctrl band2 band1 band0 vco_p vco_n ib_vco vco
+xlv vco_p vco_n vdd coil_vco
+xdil vdd 0 vco_p vco_n vctrl band2 band1 band0 dil_p dil_n dil_ct ib_dil dilfd
+xld dil_p dil_n dil_ct coil_dilfd
+cbuf_p vco_p 0 70f
+cbuf_n vco_n 0 70f
+ccml_p dil_p 0 30f
+ccml_n dil_n 0 30f
+
+vctl2 vctrl2 0 dc {supply / 2:.6f} ac 1
+xbias2 vdd 0 vdd jb_vco jb_dil jb_cml jb_ob jcp_ref bias
+rjv jb_vco 0 10k
+rjd jb_dil 0 10k
+rjc jb_cml 0 10k
+rjo jb_ob 0 10k
+xcp vdd 0 0 0 vdd vdd 0 jcp_ref vctrl2 cp
+xpre vdd 0 0 vctrl2 vref_lo vref_hi vpreset
+xchi vdd 0 vctrl2 vref_hi 0 0 q_hi comp
+xclo vdd 0 vctrl2 vref_lo 0 0 q_lo comp_lo
+"""
+
+
+def network_control(points, supply):
+    # At ff Newton from the start and gmin stepping both fail on the tanks' operating point,
+    # and source stepping then succeeds after about three seconds, so it is taken at once.
+    lines = ["option noopiter gminsteps=0"]
+    for index, (code, control) in enumerate(points):
+        for bit, level in zip((2, 1, 0), bits(code)):
+            lines.append(f"alter vb{bit} dc = {supply if level == 'vdd' else 0:.6f}")
+        lines += [f"alter vctl dc = {control:.6f}", f"alter vctl2 dc = {control:.6f}", f"ac {NETWORK_SWEEP}",
+                  f"wrdata network_{index}.txt i(vctl) i(vctl2) v(xvco.vtune) v(xdil.vtune)", "destroy all"]
+    return "\n".join(lines)
+
+
+def networks(runner, supply, points, name="network"):
+    """looptf.Network of the Vctrl port at each (band, Vctrl) point, from one ngspice run."""
+    runner.run(name, network_deck(supply), network_control(points, supply), "network")
+    found = []
+    for index in range(len(points)):
+        path = runner.folder / f"network_{index}.txt"
+        table = read_complex(path, ["i(vctl)", "i(vctl2)", "v(xvco.vtune)", "v(xdil.vtune)"])
+        found.append(looptf.Network(table["frequency"], -table["i(vctl)"] - table["i(vctl2)"],
+                                    table["v(xvco.vtune)"], table["v(xdil.vtune)"]))
+        path.rename(runner.folder / f"{name}_{index}.txt")
+    return found
+
+
+def tuning_tau(freqs, transfer):
+    """Time constant of a first-order lag fitted to a measured transfer."""
+    omega = 2 * np.pi * np.asarray(freqs)
+    samples = np.imag(1 / transfer - 1) / omega
+    weight = np.abs(1 - transfer)
+    return float(np.sum(samples * weight) / np.sum(weight))
+
+
+def foster(freqs, direct, branches):
+    s = 2j * np.pi * np.asarray(freqs)
+    admittance = s * direct
+    for resistance, capacitance in branches:
+        admittance = admittance + s * capacitance / (1 + s * resistance * capacitance)
+    return admittance
+
+
+def fit_network(network, most=4, tolerance=0.01, top=30e6):
+    """Capacitor and RC branches that reproduce the measured admittance at Vctrl up to top.
+
+    The first branch (and the second, when the DILFD's feed differs from the VCO's by more
+    than 2%) carries the time constant of the tuning-node transfer, so its capacitor stands for
+    the tuning node. Further branches take up the slow relaxation of the varactors' own bias
+    networks, added one at a time until the worst error is within tolerance. Returns the
+    direct capacitance, the branches, the VCO's and the DILFD's branch index, and that error.
+    """
+    freqs = network.freqs[network.freqs <= top]
+    admittance = network.y(freqs)
+    taus = [tuning_tau(network.freqs, network.vco)]
+    dilfd_tau = tuning_tau(network.freqs, network.dilfd)
+    if abs(dilfd_tau - taus[0]) > 0.02 * taus[0]:
+        taus.append(dilfd_tau)
+    feeds = len(taus)
+    low = network.load_at(freqs[0])
+
+    def unpack(x, extra):
+        direct = math.exp(x[0]) * low
+        branches = [(tau / (math.exp(value) * low), math.exp(value) * low) for tau, value in zip(taus, x[1:1 + feeds])]
+        for k in range(extra):
+            tau, capacitance = math.exp(x[1 + feeds + 2 * k]), math.exp(x[2 + feeds + 2 * k]) * low
+            branches.append((tau / capacitance, capacitance))
+        return direct, branches
+
+    best = None
+    for extra in range(most + 1):
+        start = [math.log(0.05)] + [math.log(0.5 / feeds)] * feeds
+        for k in range(extra):
+            start += [math.log(1 / (2 * np.pi * freqs[0]) * 10 ** (-(k + 1) * 3 / (extra + 1))), math.log(0.1)]
+
+        def residual(x):
+            error = foster(freqs, *unpack(x, extra)) / admittance - 1
+            return np.concatenate([error.real, error.imag])
+
+        result = least_squares(residual, start)
+        direct, branches = unpack(result.x, extra)
+
+        # A branch the fit has emptied carries no current and is dropped. When that is the
+        # DILFD's feed, whose time constant is then within a few percent of the VCO's, the
+        # DILFD's tuning node follows the VCO's branch.
+        kept = [k for k, branch in enumerate(branches) if k == 0 or branch[1] > 1e-3 * low]
+        dilfd_index = kept.index(feeds - 1) if feeds - 1 in kept else 0
+        branches = [branches[k] for k in kept]
+        worst = float(np.max(np.abs(foster(freqs, direct, branches) / admittance - 1)))
+        if best is None or worst < best[-1]:
+            best = (direct, branches, 0, dilfd_index, worst)
+        if worst <= tolerance:
+            break
+    return best
+
+
+# ------------------------------------------------------------------ tuning tables
+
+def shifted(reference, anchor, target_hz):
+    """A band's row from another band's 1/f^2 change about the anchor point (bank capacitance adds)."""
+    inverse = 1 / target_hz ** 2 + (1 / np.asarray(reference) ** 2 - 1 / reference[anchor] ** 2)
+    return 1 / np.sqrt(inverse)
+
+
+def complete_row(volts, known, reference=None):
+    """Every grid point of one band from its measured points {index: Hz}.
+
+    Gaps between measured points follow a spline through them; points beyond the measured span
+    follow the reference row's 1/f^2 change from the nearest measured point.
+    """
+    indices = sorted(known)
+    row = np.full(len(volts), np.nan)
+    row[indices] = [known[i] for i in indices]
+    if len(indices) >= 3:
+        spline = CubicSpline(volts[indices], row[indices])
+        inner = np.arange(indices[0], indices[-1] + 1)
+        row[inner] = np.where(np.isnan(row[inner]), spline(volts[inner]), row[inner])
+    elif len(indices) == 2:
+        inner = np.arange(indices[0], indices[-1] + 1)
+        row[inner] = np.interp(volts[inner], volts[indices], row[indices])
+    if np.any(np.isnan(row)):
+        if reference is None:
+            raise BenchError("a band's row has gaps and no reference row to fill them")
+        for side, anchor in ((slice(0, indices[0]), indices[0]), (slice(indices[-1] + 1, None), indices[-1])):
+            row[side] = shifted(reference, anchor, row[anchor])[side]
+    return row
+
+
+def plan_bands(volts, mids, central_row, window):
+    """Bands whose predicted tuning over the window can reach a target of the reference range."""
+    low, high = RATIO * REF_LOW, RATIO * REF_HIGH
+    middle = len(volts) // 2
+    chosen = []
+    for code, hz in sorted(mids.items()):
+        span = np.interp(window, volts, shifted(central_row, middle, hz))
+        if min(span) <= high and max(span) >= low:
+            chosen.append(code)
+    return chosen
+
+
+def vco_rows(volts, measured, central):
+    """The eight bands' rows from the measured points {(band, index): Hz}."""
+    by_band = {}
+    for (code, index), hz in measured.items():
+        by_band.setdefault(code, {})[index] = hz
+    rows = {central: complete_row(volts, by_band[central])}
+    complete = [central]
+    for code in sorted(by_band):
+        if code != central and len(by_band[code]) > 1:
+            rows[code] = complete_row(volts, by_band[code], rows[central])
+            complete.append(code)
+    middle = len(volts) // 2
+    for code in range(modelparams.BANDS):
+        if code not in rows:
+            nearest = min(complete, key=lambda other: (abs(other - code), other))
+            rows[code] = shifted(rows[nearest], middle, by_band[code][middle])
+    return np.array([rows[code] for code in range(modelparams.BANDS)]), sorted(complete)
+
+
+def dilfd_rows(volts, vco, ratios, central):
+    """DILFD free-running rows: the VCO's rows times the measured ratio of the two.
+
+    ratios holds {(band, index): 2 f_dilfd / f_vco}. The middle point is measured on the bands
+    that can hold a lock point, and a band without one takes its nearest such band's ratio. The
+    ratio's change along Vctrl is measured on the central band only.
+    """
+    middle = len(volts) // 2
+    along = sorted(index for code, index in ratios if code == central)
+    change = np.interp(volts, volts[along], [ratios[central, index] - ratios[central, middle] for index in along])
+    known = sorted(code for code, index in ratios if index == middle)
+    rows = []
+    for code in range(modelparams.BANDS):
+        nearest = min(known, key=lambda other: (abs(other - code), other))
+        rows.append(vco[code] * (ratios[nearest, middle] + change) / 2)
+    return np.array(rows)
+
+
+def model_grid(volts, rows):
+    """The model's finer table: each row's spline through the measured grid."""
+    fine = np.linspace(volts[0], volts[-1], MODEL_POINTS)
+    return fine, np.array([CubicSpline(volts, row)(fine) for row in rows])
+
+
+def local_gain(volts, row, control):
+    """df/dV of a row's spline at control, in Hz/V."""
+    return float(CubicSpline(volts, row)(control, 1))
+
+
+# ------------------------------------------------------------------ all runs at one corner
+
+class Fit:
+    """The parameter set and what the model bench needs beside it."""
+
+    def __init__(self, runner, supply):
+        self.runner, self.supply = runner, supply
+        self.volts = grid(supply)
+
+    def network_at(self, points, name="network"):
+        return networks(self.runner, self.supply, points, name)
+
+    def kvco(self, code, control):
+        return local_gain(self.volts, self.vco[code], control)
+
+    def measured_band(self, code):
+        return code in self.complete
+
+
+def measure_corner(runner, supply):
+    """Runs every block at the corner, at most WORKERS at once, and returns a Fit."""
+    fit, pool = Fit(runner, supply), Pool()
+    volts, middle = fit.volts, GRID_POINTS // 2
+    target = RATIO * 0.5 * (REF_LOW + REF_HIGH)
+
+    # every band at vdd/2, the pump and the bias
+    tanks = {(code, middle): pool.submit(tank, runner, code, volts[middle]) for code in range(modelparams.BANDS)}
+    pump_job = pool.submit(pump, runner, supply)
+    bias_job = pool.submit(bias_start, runner)
+    mids = {code: tanks[code, middle].result()["freq"] for code in range(modelparams.BANDS)}
+    central = min(mids, key=lambda code: abs(mids[code] - target))
+
+    # the central band along Vctrl, the clock chain and the duty path
+    for index in CENTRAL_POINTS:
+        tanks[central, index] = pool.submit(tank, runner, central, volts[index])
+    free = {(central, index): pool.submit(dilfd_free, runner, central, volts[index])
+            for index in (1, middle, GRID_POINTS - 2)}
+    point = tanks[central, middle].result()
+    clock_job = pool.submit(clocks, runner, supply, point["freq"] / 4, point["cml_amplitude"], point["cml_common"])
+    duty_job = pool.submit(duty, runner, point["freq"], point["amplitude"], point["common"])
+    duty_fit = duty_job.result()
+    comp_job = pool.submit(comparators, runner, supply, duty_fit["det_common"])
+    passive_job = pool.submit(passives, runner, duty_fit["det_common"])
+    comp = comp_job.result()
+
+    # the other bands that can hold a lock point, along Vctrl
+    central_row = complete_row(volts, {index: tanks[central, index].result()["freq"]
+                                       for index in (*CENTRAL_POINTS, middle)})
+    fit.planned = plan_bands(volts, mids, central_row, (comp["lo_trip"], comp["hi_trip"]))
+    for code in fit.planned:
+        if code != central:
+            for index in CANDIDATE_POINTS:
+                tanks[code, index] = pool.submit(tank, runner, code, volts[index])
+            free[code, middle] = pool.submit(dilfd_free, runner, code, volts[middle])
+
+    # DILFD locking range at the slowest of those bands, where the VCO swings least
+    slow = max(fit.planned + [central])
+    if (slow, middle) not in free:
+        free[slow, middle] = pool.submit(dilfd_free, runner, slow, volts[middle])
+    slow_point, slow_free = tanks[slow, middle].result(), free[slow, middle].result()
+    lock_jobs = [pool.submit(dilfd_lock, runner, slow, volts[middle], 2 * slow_free, slow_point["amplitude"],
+                             slow_point["common"], side) for side in (-1, 1)]
+    network_job = pool.submit(networks, runner, supply, [(central, volts[middle])], "network_model")
+
+    # results
+    measured = {key: job.result()["freq"] for key, job in tanks.items()}
+    ratios = {key: 2 * job.result() / measured[key] for key, job in free.items()}
+    fit.vco, fit.complete = vco_rows(volts, measured, central)
+    fit.dilfd = dilfd_rows(volts, fit.vco, ratios, central)
+    fit.central, fit.slow, fit.measured, fit.ratios = central, slow, measured, ratios
+    fit.pump, fit.bias_start = pump_job.result(), bias_job.result()
+    fit.clocks, fit.duty, fit.comp, fit.passives = clock_job.result(), duty_fit, comp, passive_job.result()
+    fit.lock = [job.result() for job in lock_jobs]
+    fit.model_network = network_job.result()[0]
+    fit.point = point
+    fit.params = parameters(fit)
+    return fit
+
+
+def parameters(fit):
+    """The model's parameter set from the runs."""
+    pump_fit, clock_fit, comp, passive, duty_fit = fit.pump, fit.clocks, fit.comp, fit.passives, fit.duty
+    direct, branches, vco_branch, dil_branch, worst = fit_network(fit.model_network)
+    fit.network_fit_error = worst
+    fine, vco = model_grid(fit.volts, fit.vco)
+    _, dilfd = model_grid(fit.volts, fit.dilfd)
+    chain = (fit.point["dil_delay"] + fit.point["cml_delay"] + clock_fit["c2c_delay"]
+             + clock_fit["tspc_delay"] + clock_fit["div4_delay"])
+    params = dict(modelparams.nominal(fit.supply))
+    params.update({
+        "vdd":              fit.supply,
+        "ratio":            RATIO,
+        "ref_delay_s":      clock_fit["ref_delay"],
+        "fb_delay_s":       chain,
+        "clk_delay_s":      clock_fit["clk_delay"],
+        "pfd_reset_s":      clock_fit["pfd_reset"],
+        "pump_lo_v":        pump_fit["low"],
+        "pump_hi_v":        pump_fit["high"],
+        "r_ohm":            passive["r"],
+        "c1_f":             passive["c1"],
+        "net_c0_f":         direct + passive["c_filter"],
+        "net_branches":     [list(branch) for branch in branches],
+        "net_vco_branch":   vco_branch,
+        "net_dil_branch":   dil_branch,
+        "preset_v":         passive["preset_v"],
+        "preset_r_ohm":     passive["preset_r"],
+        "vctrl_init_v":     0.0,
+        "dil_lock_lo_pct":  fit.lock[0],
+        "dil_lock_hi_pct":  fit.lock[1],
+        "comp_hi_trip_v":   comp["hi_trip"],
+        "comp_hi_sign":     comp["hi_sign"],
+        "comp_lo_trip_v":   comp["lo_trip"],
+        "comp_lo_sign":     comp["lo_sign"],
+        "comp_delay_s":     comp["delay"],
+        "duty_offset_v":    comp["duty_offset"],
+        "duty_chop_invert": comp["chop_invert"],
+        "det_v_per_pct":    duty_fit["det_v_per_pct"],
+        "det_tau_s":        passive["det_tau"],
+        "bias_start_s":     fit.bias_start,
+        "icp_up_a":         list(pump_fit["icp_up"]),
+        "icp_dn_a":         list(pump_fit["icp_dn"]),
+        "vtune_v":          [float(value) for value in fine],
+        "duty_pct":         list(duty_fit["duty_pct"]),
+        "vco_hz":           vco.tolist(),
+        "dil_hz":           dilfd.tolist(),
+    })
+    return modelparams.check(params)
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

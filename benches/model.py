@@ -1,0 +1,275 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py   Loop model over the reference range at one corner
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
+import loopmeas  # noqa: E402
+import looptf  # noqa: E402
+import modelsim  # noqa: E402
+from spicerun import BenchError, Runner  # noqa: E402
+
+# ------------------------------------------------------------------ settings
+
+REFERENCES      = np.linspace(150e6, 156.25e6, 32)
+RUN_STOP        = 18e-6           # past the 15 us limit and the held cycles after it
+HELD            = modelsim.HELD_CYCLES
+ICP_CODE        = 2               # the loop is designed at trim code 2, the reset value
+BW_LIMITS       = (2e6, 4e6)
+BW_FLOOR        = 2.2e6           # the loop budget's floor over corners
+PEAKING_CEILING = 0.7
+KVCO_CHECK      = 0.025           # Vctrl either side of a lock point for the direct gain check
+NOISE_CORNER    = "ss"
+NOISE_REFERENCE = 153.125e6
+
+
+# ------------------------------------------------------------------ model runs
+
+def run_all(params, folder, vvp):
+    """One model run from reset for each reference frequency, two at a time."""
+    def one(index):
+        return modelsim.run(params, REFERENCES[index], RUN_STOP, folder, vvp=vvp, name=f"fref_{index:02d}")
+    with ThreadPoolExecutor(fits.WORKERS) as pool:
+        return list(pool.map(one, range(REFERENCES.size)))
+
+
+def lock_point(trace, params, index, folder):
+    """Band, Vctrl, lock time and Vctrl margin of one run; a DILFD that left its range is fatal."""
+    log = (folder / f"fref_{index:02d}.log").read_text()
+    if trace.dil_errors or np.any(trace.dil_leaves) or "DILFD out of lock" in log:
+        raise BenchError(f"the model's DILFD left its locking range at {REFERENCES[index] / 1e6:.3f} MHz")
+    bands = trace.band[-HELD:]
+    if np.any(bands != bands[-1]):
+        raise BenchError(f"the band moves in the last {HELD} cycles at {REFERENCES[index] / 1e6:.3f} MHz")
+    return {
+        "fref_hz": float(REFERENCES[index]),
+        "band": int(bands[-1]),
+        "vctrl_v": float(np.mean(trace.vctrl[-HELD:])),
+        "lock_s": modelsim.lock_time(trace),
+        "margin_v": modelsim.vctrl_margin(trace, params),
+    }
+
+
+def model_points(fit, folder):
+    """Runs the model over the reference range, measuring any lock band the fits left unmeasured."""
+    vvp = modelsim.compile(folder)
+    for attempt in range(2):
+        traces = run_all(fit.params, folder, vvp)
+        points = [lock_point(trace, fit.params, index, folder) for index, trace in enumerate(traces)]
+        missing = sorted({point["band"] for point in points} - set(fit.complete))
+        if not missing:
+            return points, traces
+        if attempt:
+            raise BenchError(f"bands {missing} hold lock points but are still unmeasured")
+        print(f"lock bands {missing} were not planned; measuring them and running the model again")
+        add_bands(fit, missing)
+    raise BenchError("unreachable")
+
+
+def add_bands(fit, codes):
+    """Measures further bands along Vctrl and rebuilds the tables and the parameter set."""
+    pool, middle = fits.Pool(), fits.GRID_POINTS // 2
+    jobs = {(code, index): pool.submit(fits.tank, fit.runner, code, fit.volts[index])
+            for code in codes for index in fits.CANDIDATE_POINTS}
+    free = {(code, middle): pool.submit(fits.dilfd_free, fit.runner, code, fit.volts[middle]) for code in codes}
+    fit.measured.update({key: job.result()["freq"] for key, job in jobs.items()})
+    fit.ratios.update({key: 2 * job.result() / fit.measured[key] for key, job in free.items()})
+    fit.vco, fit.complete = fits.vco_rows(fit.volts, fit.measured, fit.central)
+    fit.dilfd = fits.dilfd_rows(fit.volts, fit.vco, fit.ratios, fit.central)
+    fit.params = fits.parameters(fit)
+
+
+# ------------------------------------------------------------------ loop figures
+
+def loop_figures(fit, points):
+    """Bandwidth and peaking at each lock point, with the network measured there."""
+    icp = 0.5 * (fit.params["icp_up_a"][ICP_CODE] + fit.params["icp_dn_a"][ICP_CODE])
+    r_ohm, c1 = fit.params["r_ohm"], fit.params["c1_f"]
+    places = sorted({(point["band"], round(point["vctrl_v"], 4)) for point in points})
+    measured = dict(zip(places, fit.network_at(places, "network_lock")))
+    for point in points:
+        network = measured[point["band"], round(point["vctrl_v"], 4)]
+        kvco = fit.kvco(point["band"], point["vctrl_v"])
+        bw, peaking = looptf.bandwidth_peaking(icp, r_ohm, c1, network, kvco, fits.RATIO)
+        point.update(network=network, kvco_hz_per_v=kvco, bw_hz=bw, peaking_db=peaking,
+                     icp_a=icp, r_ohm=r_ohm, c1_f=c1, icp_code=ICP_CODE)
+    return points
+
+
+def rise_needed(points, floor=BW_FLOOR):
+    """Factor on Icp*R (as Icp, R held) that lifts the lowest bandwidth to floor, and the worst
+    peaking over every lock point at that factor."""
+    worst = min(points, key=lambda point: point["bw_hz"])
+    if worst["bw_hz"] >= floor:
+        return 1.0, max(point["peaking_db"] for point in points)
+    low, high = 1.0, 4.0
+    for _ in range(40):
+        factor = 0.5 * (low + high)
+        bw, _ = looptf.bandwidth_peaking(worst["icp_a"] * factor, worst["r_ohm"], worst["c1_f"],
+                                         worst["network"], worst["kvco_hz_per_v"], fits.RATIO)
+        low, high = (factor, high) if bw < floor else (low, factor)
+    peaking = max(looptf.bandwidth_peaking(point["icp_a"] * high, point["r_ohm"], point["c1_f"], point["network"],
+                                           point["kvco_hz_per_v"], fits.RATIO)[1] for point in points)
+    return high, peaking
+
+
+def kvco_check(fit, points):
+    """VCO gain measured directly at the lock points of least bandwidth and most peaking, as a
+    check on the table's slope there: the chord of two runs KVCO_CHECK either side."""
+    pool = fits.Pool()
+    chosen = {"bw": min(points, key=lambda point: point["bw_hz"]),
+              "peaking": max(points, key=lambda point: point["peaking_db"])}
+    places = sorted({(point["band"], point["vctrl_v"]) for point in chosen.values()})
+    jobs = {(code, control, side): pool.submit(fits.tank, fit.runner, code, control + side * KVCO_CHECK)
+            for code, control in places for side in (-1, 1)}
+    found = {}
+    for name, point in chosen.items():
+        key = (point["band"], point["vctrl_v"])
+        low, high = (jobs[key + (side,)].result()["freq"] for side in (-1, 1))
+        found[name] = (point, (high - low) / (2 * KVCO_CHECK))
+    return found
+
+
+# ------------------------------------------------------------------ bench
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        supply = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; run this through signoff") from None
+    folder = Path(folder)
+    runner = Runner(folder, header, netlist, Path(__file__).resolve().parent.parent)
+
+    # block runs
+    fit = fits.measure_corner(runner, supply)
+    fits_cpu = fits.cpu_seconds()
+    print_fits(fit)
+
+    # model over the reference range
+    points, _ = model_points(fit, folder / "model")
+    model_cpu = fits.cpu_seconds() - fits_cpu
+    points = loop_figures(fit, points)
+    for point in points:
+        print(f"fref {point['fref_hz'] / 1e6:8.3f} MHz: band {point['band']}, lock at {point['vctrl_v']:.4f} V, "
+              f"local Kvco {point['kvco_hz_per_v'] / 1e6:6.1f} MHz/V, bandwidth {point['bw_hz'] / 1e6:.3f} MHz, "
+              f"peaking {point['peaking_db']:.3f} dB, lock time {point['lock_s'] * 1e6:.2f} us, "
+              f"margin {point['margin_v'] * 1e3:.0f} mV"
+              + ("" if fit.measured_band(point["band"]) else ", band tuning not measured along Vctrl"))
+
+    # figures
+    bw_low = min(point["bw_hz"] for point in points)
+    bw_high = max(point["bw_hz"] for point in points)
+    worst_bw = bw_low if bw_low - BW_LIMITS[0] <= BW_LIMITS[1] - bw_high else bw_high
+    factor, peaking_after = rise_needed(points)
+    kvcos = [point["kvco_hz_per_v"] for point in points]
+    print(f"bw_min_mhz = {bw_low / 1e6:.4f}")
+    print(f"bw_max_mhz = {bw_high / 1e6:.4f}")
+    print(f"bw_mhz = {worst_bw / 1e6:.4f}")
+    print(f"peaking_db = {max(point['peaking_db'] for point in points):.4f}")
+    print(f"lock_time_us = {max(point['lock_s'] for point in points) * 1e6:.3f}")
+    print(f"vctrl_margin_mv = {min(point['margin_v'] for point in points) * 1e3:.1f}")
+    print(f"kvco_lock_min_mhz_per_v = {min(kvcos) / 1e6:.2f}")
+    print(f"kvco_lock_max_mhz_per_v = {max(kvcos) / 1e6:.2f}")
+    print(f"icp_r_rise_for_2p2mhz_pct = {100 * (factor - 1):.2f}")
+    print(f"peaking_after_rise_db = {peaking_after:.4f}")
+    for name, (point, direct) in kvco_check(fit, points).items():
+        print(f"kvco_table_at_worst_{name}_mhz_per_v = {point['kvco_hz_per_v'] / 1e6:.2f}")
+        print(f"kvco_direct_at_worst_{name}_mhz_per_v = {direct / 1e6:.2f}")
+        bw, peaking = looptf.bandwidth_peaking(point["icp_a"], point["r_ohm"], point["c1_f"], point["network"],
+                                               direct, fits.RATIO)
+        print(f"bw_direct_at_worst_{name}_mhz = {bw / 1e6:.4f}")
+        print(f"peaking_direct_at_worst_{name}_db = {peaking:.4f}")
+    for point in points:
+        if point["bw_hz"] < BW_FLOOR or point["peaking_db"] > PEAKING_CEILING:
+            print(f"fref {point['fref_hz'] / 1e6:.3f} MHz is outside the loop budget's corner window "
+                  f"(bandwidth at least {BW_FLOOR / 1e6:.1f} MHz, peaking at most {PEAKING_CEILING} dB)")
+    print(f"references = {len(points)}")
+    print(f"cpu_fits_s = {fits_cpu:.1f}")
+    print(f"cpu_model_s = {model_cpu:.1f}")
+
+    # noise budget at the slow corner
+    if corner == NOISE_CORNER:
+        noise_budget(runner, fit, points)
+    print(f"cpu_total_s = {fits.cpu_seconds():.1f}")
+
+
+def noise_budget(runner, fit, points):
+    """Jitter estimate at the lock point of the middle reference frequency."""
+    try:
+        import noise
+    except ImportError as error:
+        raise BenchError(f"the noise budget is not available ({error}), so no jitter can be given") from None
+    point = min(points, key=lambda item: abs(item["fref_hz"] - NOISE_REFERENCE))
+    result = noise.budget(runner, fit.params, point)
+    if not np.isfinite(result.get("jitter_ps", np.nan)):
+        raise BenchError("the noise budget gave no jitter")
+    print(f"noise budget at {point['fref_hz'] / 1e6:.3f} MHz, band {point['band']}, {point['vctrl_v']:.4f} V; "
+          f"the jitter is an estimate")
+    print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    for line in noise.figure_lines(result):
+        print(line)
+
+
+def print_fits(fit):
+    """The fitted parameters, as figures of this bench."""
+    params = fit.params
+    print(f"central_band = {fit.central}")
+    print(f"measured_bands = {len(fit.complete)}")
+    print(f"fit_ref_delay_ps = {params['ref_delay_s'] * 1e12:.2f}")
+    print(f"fit_fb_delay_ps = {params['fb_delay_s'] * 1e12:.2f}")
+    print(f"fit_clk_delay_ps = {params['clk_delay_s'] * 1e12:.2f}")
+    print(f"fit_pfd_reset_ps = {params['pfd_reset_s'] * 1e12:.2f}")
+    for code in range(4):
+        print(f"fit_icp_up_{code}_ua = {params['icp_up_a'][code] * 1e6:.3f}")
+        print(f"fit_icp_dn_{code}_ua = {params['icp_dn_a'][code] * 1e6:.3f}")
+    print(f"fit_pump_lo_v = {params['pump_lo_v']:.4f}")
+    print(f"fit_pump_hi_v = {params['pump_hi_v']:.4f}")
+    print(f"fit_r_kohm = {params['r_ohm'] / 1e3:.4f}")
+    print(f"fit_c1_pf = {params['c1_f'] * 1e12:.3f}")
+    print(f"fit_net_c0_pf = {params['net_c0_f'] * 1e12:.4f}")
+    for index, (resistance, capacitance) in enumerate(params["net_branches"]):
+        print(f"fit_net_branch_{index}_kohm = {resistance / 1e3:.3f}")
+        print(f"fit_net_branch_{index}_pf = {capacitance * 1e12:.4f}")
+    print(f"fit_net_error_pct = {100 * fit.network_fit_error:.2f}")
+    print(f"fit_preset_v = {params['preset_v']:.4f}")
+    print(f"fit_preset_r_ohm = {params['preset_r_ohm']:.1f}")
+    print(f"DILFD locking range held at band {fit.slow}, vdd/2 (a lower bound on each side, not the edge)")
+    print(f"fit_dil_lock_lo_pct = {params['dil_lock_lo_pct']:.2f}")
+    print(f"fit_dil_lock_hi_pct = {params['dil_lock_hi_pct']:.2f}")
+    print(f"fit_comp_hi_trip_v = {params['comp_hi_trip_v']:.5f}")
+    print(f"fit_comp_hi_sign = {params['comp_hi_sign']}")
+    print(f"fit_comp_lo_trip_v = {params['comp_lo_trip_v']:.5f}")
+    print(f"fit_comp_lo_sign = {params['comp_lo_sign']}")
+    print(f"fit_comp_delay_ns = {params['comp_delay_s'] * 1e9:.3f}")
+    print(f"fit_duty_offset_mv = {params['duty_offset_v'] * 1e3:.3f}")
+    print(f"fit_duty_chop_invert = {params['duty_chop_invert']}")
+    print(f"fit_det_mv_per_pct = {params['det_v_per_pct'] * 1e3:.3f}")
+    print(f"fit_det_tau_ns = {params['det_tau_s'] * 1e9:.3f}")
+    for code, duty in fit.duty["measured"].items():
+        print(f"fit_duty_code_{code}_pct = {duty:.3f}")
+    print(f"fit_bias_start_ns = {params['bias_start_s'] * 1e9:.1f}")
+    tracking = 100 * (fit.dilfd * 2 / fit.vco - 1)
+    print(f"fit_tracking_min_pct = {tracking.min():.3f}")
+    print(f"fit_tracking_max_pct = {tracking.max():.3f}")
+    for code in range(len(fit.vco)):
+        row = " ".join(f"{hz / 1e9:.4f}" for hz in fit.vco[code])
+        kind = "measured along Vctrl" if fit.measured_band(code) else "measured at vdd/2, shape of a neighbour"
+        print(f"VCO band {code} ({kind}), GHz at {fit.volts[0]:.3f} to {fit.volts[-1]:.3f} V: {row}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loopmeas.MeasureError, modelsim.ModelError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,259 @@
+# ---------------------------------------------------------------------------
+# test_fits.py   Block-fit arithmetic on known waveforms and networks
+# ---------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import fits  # noqa: E402
+import looptf  # noqa: E402
+import modelparams  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+
+# ------------------------------------------------------------------ helpers
+
+def lc_frequency(capacitance, inductance=1e-9):
+    return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+def test_trap_correction_undoes_the_method_phase_error():
+    step, true = 4e-12, 4.9e9
+    simulated = math.atan(math.pi * true * step) / (math.pi * step)
+    assert simulated < true * (1 - 0.001)
+    assert fits.corrected(simulated, step) == pytest.approx(true, rel=1e-12)
+
+
+def test_read_complex_pairs_real_and_imaginary(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency v(a) v(a) i(v1) i(v1)\n"
+                    " 1e3 1.0 -0.5 2e-6 3e-6\n"
+                    " 1e4 0.5 -0.25 4e-6 5e-6\n")
+    table = fits.read_complex(path, ["v(a)", "i(v1)"])
+    assert np.allclose(table["frequency"], [1e3, 1e4])
+    assert np.allclose(table["v(a)"], [1 - 0.5j, 0.5 - 0.25j])
+    assert np.allclose(table["i(v1)"], [2e-6 + 3e-6j, 4e-6 + 5e-6j])
+    with pytest.raises(BenchError):
+        fits.read_complex(path, ["v(b)"])
+
+
+def test_edge_delay_takes_the_latest_input_edge():
+    inputs = np.arange(10) * 1e-9
+    outputs = inputs[2:] + 0.3e-9
+    assert fits.edge_delay(inputs, outputs, 0.5e-9) == pytest.approx(0.3e-9)
+    with pytest.raises(BenchError):
+        fits.edge_delay(inputs, outputs, 0.2e-9)
+
+
+def test_pwl_steps_take_one_nanosecond():
+    text = fits.pwl([(0.0, "0"), (1e-6, "{vdd}"), (2e-6, "{vdd}"), (3e-6, "0")])
+    assert text == "pwl(0 0 1.000000e-06 0 1.001000e-06 {vdd} 3.000000e-06 {vdd} 3.001000e-06 0)"
+
+
+# ------------------------------------------------------------------ DILFD locking range
+
+def dilfd_edges(centre, offset, holds, stop=fits.HOLD_STOP):
+    """Rising edges of a divider that follows half the stepped input if it holds, else free-runs."""
+    rate = centre * offset / fits.HOLD_RAMP
+    start, end = fits.HOLD_START, fits.HOLD_START + fits.HOLD_RAMP
+    times, phase, time, step = [], 0.0, 0.0, 1e-12
+    while time < stop:
+        ramp = rate * (min(max(time - start, 0), fits.HOLD_RAMP))
+        frequency = 0.5 * (centre + ramp) if holds or time < start else 0.5 * centre
+        before = phase
+        phase += frequency * step
+        if math.floor(phase) > math.floor(before):
+            times.append(time + step * (math.floor(phase) - before) / (phase - before))
+        time += step
+    return np.array(times)
+
+
+def test_held_lock_accepts_a_divider_that_follows_the_step():
+    assert fits.held_lock(dilfd_edges(4.9e9, 0.05, True), 4.9e9, 0.05)
+    assert fits.held_lock(dilfd_edges(4.9e9, -0.03, True), 4.9e9, -0.03)
+
+
+def test_held_lock_refuses_a_divider_that_slips():
+    assert not fits.held_lock(dilfd_edges(4.9e9, 0.05, False), 4.9e9, 0.05)
+
+
+def test_held_lock_refuses_a_divider_not_locked_at_the_centre():
+    edges = np.cumsum(np.full(80, 1 / (0.5 * 4.9e9 * 1.05)))
+    with pytest.raises(BenchError):
+        fits.held_lock(edges, 4.9e9, 0.03)
+
+
+def test_step_phase_is_continuous_and_reaches_the_offset():
+    centre, offset = 4.9e9, 0.05
+    expression = fits.step_phase(centre, offset).replace("time", "t")
+
+    def u(x):
+        return np.where(x > 0, 1.0, 0.0)
+
+    t = np.array([fits.HOLD_START + fits.HOLD_RAMP + 1e-9, fits.HOLD_START + fits.HOLD_RAMP + 2e-9])
+    phase = eval(expression, {"t": t, "u": u})
+    assert (phase[1] - phase[0]) / 1e-9 == pytest.approx(centre * (1 + offset), rel=1e-9)
+
+
+# ------------------------------------------------------------------ pump
+
+def pump_table(supply, up_a, down_a, low_edge, high_edge):
+    """Pump output current over the plan: trim-code currents at vdd/2 and linear compliance."""
+    segments, ramps, stop = fits.pump_plan(supply)
+    t = np.arange(0, stop, 1e-9)
+    current, control = np.zeros_like(t), np.full_like(t, supply / 2)
+    for state, code, start, end in segments:
+        inside = (t >= start) & (t < end)
+        sign = {"off": 0, "up": 1, "dn": -1}[state]
+        current[inside] = sign * (up_a if sign > 0 else down_a) * (code + 2) / 4 + 1e-9
+    for state, start, end in ramps:
+        inside = (t >= start) & (t < end)
+        volts = supply * (t[inside] - start) / (end - start)
+        control[inside] = volts
+        share = np.clip(np.minimum(volts / low_edge, (supply - volts) / (supply - high_edge)) * 0.95, 0, 1)
+        sign = {"off": 0, "up": 1, "dn": -1}[state]
+        current[inside] = sign * (up_a if sign > 0 else down_a) * share + 1e-9
+    return {"time": t, "v(vctrl)": control, "i(vout)": current}
+
+
+def test_pump_figures_give_code_currents_and_compliance():
+    supply = 1.8
+    found = fits.pump_figures(pump_table(supply, 200e-6, 190e-6, 0.2, 1.55), supply)
+    assert np.allclose(found["icp_up"], [100e-6, 150e-6, 200e-6, 250e-6], rtol=1e-6)
+    assert np.allclose(found["icp_dn"], [95e-6, 142.5e-6, 190e-6, 237.5e-6], rtol=1e-6)
+    # 0.95 share reaches 90% at 0.947 of the edge distance
+    assert found["low"] == pytest.approx(0.2 * 0.9 / 0.95, abs=0.006)
+    assert found["high"] == pytest.approx(supply - 0.25 * 0.9 / 0.95, abs=0.006)
+
+
+def test_pump_figures_refuse_a_pump_of_the_wrong_sign():
+    supply = 1.8
+    table = pump_table(supply, -200e-6, 190e-6, 0.2, 1.55)
+    with pytest.raises(BenchError):
+        fits.pump_figures(table, supply)
+
+
+# ------------------------------------------------------------------ duty
+
+def test_duty_figures_read_duty_and_detector_gain():
+    t = np.arange(0, fits.DUTY_STOP, 0.5e-12)
+    period = 1 / 4.9e9
+    table = {"time": t}
+    for code, duty in zip(fits.DUTY_CODES, (44.0, 50.0, 56.0)):
+        phase = (t / period) % 1
+        # a trapezoid of 0.3 V a side with 10 ps edges
+        level = np.interp(phase * period, [0, 10e-12, duty / 100 * period, duty / 100 * period + 10e-12, period],
+                          [-0.3, 0.3, 0.3, -0.3, -0.3])
+        table[f"v(op{code})"] = 1.5 + level / 2
+        table[f"v(on{code})"] = 1.5 - level / 2
+    found = fits.duty_figures(table)
+    assert found["measured"][0] == pytest.approx(44.0, abs=0.1)
+    assert found["measured"][63] == pytest.approx(56.0, abs=0.1)
+    assert len(found["duty_pct"]) == modelparams.DAC_CODES
+    assert found["det_v_per_pct"] == pytest.approx(0.006, rel=0.02)
+    assert found["det_common"] == pytest.approx(1.5, abs=1e-6)
+
+
+# ------------------------------------------------------------------ passives and network
+
+def test_fit_filter_recovers_r_c1_and_shunt():
+    f = np.logspace(5, 8, 61)
+    s = 2j * np.pi * f
+    admittance = s * 25e-15 + 1 / (11e3 + 1 / (s * 92e-12))
+    r, c1, c0, worst = fits.fit_filter(f, admittance)
+    assert r == pytest.approx(11e3, rel=1e-4)
+    assert c1 == pytest.approx(92e-12, rel=1e-4)
+    assert c0 == pytest.approx(25e-15, rel=1e-2)
+    assert worst < 1e-4
+
+
+def test_fit_network_reproduces_a_feed_and_a_slow_relaxation():
+    f = np.logspace(5, 8, 61)
+    s = 2j * np.pi * f
+    feed_r, feed_c = 1.9e3, 1.1e-12
+    admittance = s * 0.26e-12 + s * feed_c / (1 + s * feed_r * feed_c) + s * 0.7e-12 / (1 + s * 50e-9)
+    transfer = 1 / (1 + s * feed_r * feed_c)
+    direct, branches, vco, dilfd, worst = fits.fit_network(looptf.Network(f, admittance, transfer, transfer))
+    assert worst < 0.01
+    assert (vco, dilfd) == (0, 0)
+    assert branches[0][0] * branches[0][1] == pytest.approx(feed_r * feed_c, rel=0.02)
+    assert direct + sum(c for _, c in branches) == pytest.approx(0.26e-12 + 1.1e-12 + 0.7e-12, rel=0.02)
+
+
+def test_fit_network_gives_the_dilfd_its_own_branch_when_its_feed_differs():
+    f = np.logspace(5, 8, 61)
+    s = 2j * np.pi * f
+    admittance = s * 0.2e-12 + s * 1e-12 / (1 + s * 2e-9) + s * 0.3e-12 / (1 + s * 6e-9)
+    _, branches, vco, dilfd, worst = fits.fit_network(
+        looptf.Network(f, admittance, 1 / (1 + s * 2e-9), 1 / (1 + s * 6e-9)))
+    assert (vco, dilfd) == (0, 1)
+    assert branches[1][0] * branches[1][1] == pytest.approx(6e-9, rel=0.02)
+    assert worst < 0.01
+
+
+# ------------------------------------------------------------------ tuning tables
+
+def lc_rows(volts, bank=0.05e-12, fixed=0.6e-12):
+    """Eight bands of a tank whose bank adds capacitance and whose varactor falls with V."""
+    varactor = 0.5e-12 - 0.15e-12 * np.tanh((volts - 0.8) / 0.7)
+    return np.array([lc_frequency(fixed + code * bank + varactor) for code in range(8)])
+
+
+def test_shifted_rows_are_exact_for_added_capacitance():
+    volts = fits.grid(1.8)
+    rows = lc_rows(volts)
+    middle = len(volts) // 2
+    assert np.allclose(fits.shifted(rows[2], middle, rows[6][middle]), rows[6], rtol=1e-12)
+
+
+def test_vco_rows_fill_unmeasured_points_and_bands():
+    volts = fits.grid(1.8)
+    rows = lc_rows(volts)
+    middle = len(volts) // 2
+    measured = {(code, middle): rows[code][middle] for code in range(8)}
+    measured.update({(4, index): rows[4][index] for index in fits.CENTRAL_POINTS})
+    measured.update({(3, index): rows[3][index] for index in fits.CANDIDATE_POINTS})
+    table, complete = fits.vco_rows(volts, measured, 4)
+    assert complete == [3, 4]
+    assert np.allclose(table, rows, rtol=3e-4)
+    assert fits.local_gain(volts, table[4], 0.9) == pytest.approx(
+        (lc_rows(np.array([0.901]))[4][0] - lc_rows(np.array([0.899]))[4][0]) / 0.002, rel=0.03)
+
+
+def test_dilfd_rows_follow_the_measured_ratio():
+    volts = fits.grid(1.8)
+    vco = lc_rows(volts)
+    middle = len(volts) // 2
+    ratios = {(4, 1): 1.006, (4, middle): 1.004, (4, len(volts) - 2): 1.003, (2, middle): 1.008}
+    dilfd = fits.dilfd_rows(volts, vco, ratios, 4)
+    assert dilfd[4][middle] == pytest.approx(vco[4][middle] * 1.004 / 2)
+    assert dilfd[4][1] == pytest.approx(vco[4][1] * 1.006 / 2)
+    assert dilfd[2][1] == pytest.approx(vco[2][1] * 1.010 / 2)
+    assert dilfd[7][middle] == pytest.approx(vco[7][middle] * 1.004 / 2)
+
+
+def test_plan_bands_picks_the_bands_that_reach_the_targets():
+    volts = fits.grid(1.8)
+    rows = lc_rows(volts, bank=0.04e-12, fixed=0.52e-12)
+    middle = len(volts) // 2
+    mids = {code: rows[code][middle] for code in range(8)}
+    chosen = fits.plan_bands(volts, mids, rows[3], (0.45, 1.35))
+    expected = [code for code in range(8)
+                if max(np.interp([0.45, 1.35], volts, rows[code])) >= 4.8e9
+                and min(np.interp([0.45, 1.35], volts, rows[code])) <= 5.0e9]
+    assert chosen == expected
+    assert chosen
+
+
+def test_model_grid_is_finer_and_passes_through_the_measured_points():
+    volts = fits.grid(1.8)
+    rows = lc_rows(volts)
+    fine, table = fits.model_grid(volts, rows)
+    assert fine.size == fits.MODEL_POINTS
+    assert np.allclose(table[:, ::4], rows, rtol=1e-12)
