@@ -23,6 +23,8 @@ CASES = ROOT / "tests" / "cases" / "logic"
 RELEASE_S      = 20e-9      # reset release after time zero
 STEADY_S       = 3e-6       # lock must hold over this last stretch to count as steady
 DAC_TOLERANCE  = 1          # codes, for a DAC code compared with another case
+TARGET_COUNT   = 128        # fb2 edges in a search window on target
+KEEP_COUNT     = 127        # least window count that keeps a trial bank bit
 
 EXPECT_KEYS = {"lock", "steady_lock", "lock_by_us", "loss", "loss_by_us", "cal_fail", "cal_fail_by_cycles",
                "search_done", "band", "steps", "vctrl_in_window", "duty_done", "duty_fail", "dac", "dac_near_case",
@@ -441,12 +443,14 @@ def table_helpers(params):
     def tune(band, hz):
         return float(np.interp(hz, table[int(band)], grid))
 
-    # a set bank bit lowers the frequency, so a trial bit stays while the band
-    # at the preset is at or above target
+    # A set bank bit lowers the frequency, so a trial bit stays while the band's
+    # count at the preset reaches KEEP_COUNT. A window reads the count either
+    # side of the true ratio, so the bit stays on average down to half a count
+    # below KEEP_COUNT.
     def searched(hz):
         code = 0
         for bit in (2, 1, 0):
-            if vco(code | 1 << bit, preset) >= hz:
+            if TARGET_COUNT * vco(code | 1 << bit, preset) / hz >= KEEP_COUNT - 0.5:
                 code |= 1 << bit
         return code
 

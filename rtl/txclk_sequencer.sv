@@ -35,6 +35,7 @@ module txclk_sequencer #(
   localparam int SETTLE_CYCLES  = 16;
   localparam int WINDOW_CYCLES  = 64;
   localparam int TARGET_COUNT   = 128;   // both fb2 edges over 64 cycles
+  localparam int KEEP_COUNT     = TARGET_COUNT - 1;   // 0.8% slow, a third of a band step
   localparam int ACQUIRE_CYCLES = 118;   // 1.5 us at 78.125 MHz, 1.57 us at 75 MHz
   localparam int CHECK_CYCLES   = 7;
   localparam int LOCK_WAIT      = 256;   // keeps a dead fb2 under 1024 cycles to cal_fail
@@ -60,8 +61,10 @@ module txclk_sequencer #(
   assign trial = code | (3'd1 << bit_index);
   assign total = count + 11'(edges);
 
-  // a set bank bit adds MIM and lowers the frequency (vco.spice), so a count at target keeps it
-  assign keep = total >= 11'(TARGET_COUNT);
+  // A set bank bit adds MIM and lowers the frequency (vco.spice), so a count near target keeps
+  // it. Keeping it down to a third of a step slow centres the lock points on the preset, away
+  // from both ends of the window, where Kvco falls to 120 to 145 MHz/V at ff.
+  assign keep = total >= 11'(KEEP_COUNT);
 
   // q_hi is high above vdd - 0.45 V (comp on Vctrl at in_p), where the band is too slow
   assign too_high = q_hi;
@@ -113,6 +116,7 @@ module txclk_sequencer #(
             if (timer == 10'(START_CYCLES - 1)) begin
               if (manual_band) begin
                 state   <= TRACK;
+                timer   <= 10'(LOCK_WAIT);
                 steps   <= '0;
                 band    <= forced_band;
                 preset  <= 1'b0;
@@ -122,8 +126,8 @@ module txclk_sequencer #(
                 code      <= '0;
                 bit_index <= 2'd2;
                 band      <= 3'd4;
+                timer     <= '0;
               end
-              timer <= '0;
             end
 
           SETTLE:
@@ -190,10 +194,17 @@ module txclk_sequencer #(
             search_done <= 1'b1;
             if (manual_band)
               band <= forced_band;
-            if (timer == 10'(LOCK_WAIT) && steps == 2'(MAX_STEPS) && !lock)
-              cal_fail <= 1'b1;
+
+            // Lock must follow a passing check within LOCK_WAIT cycles, or the
+            // loop has no usable fb2. The timer stops at LOCK_WAIT once lock has
+            // been seen, so a later loss of lock is not a calibration failure.
             if (timer == 10'(LOCK_WAIT))
               timer <= timer;
+            else if (lock)
+              timer <= 10'(LOCK_WAIT);
+            if (timer == 10'(LOCK_WAIT - 1) && !lock)
+              cal_fail <= 1'b1;
+
             // a new search starts from START, so C1 settles as at power-up
             if (lost && relock && !manual_band) begin
               state       <= START;

@@ -17,9 +17,10 @@ import modelparams  # noqa: E402
 
 # ------------------------------------------------------------------ RTL alone
 
-# clk_logic at 75 MHz, fb2 at ratio times its rate, both comparators held,
-# and a duty comparator whose trip sits at code THRESHOLD with an offset of
-# OFFSET codes that the chopped pass sees with the other sign
+# clk_logic at 75 MHz, fb2 at ratio times its rate (stopped after STOP cycles
+# if given), both comparators held, and a duty comparator whose trip sits at
+# code THRESHOLD with an offset of OFFSET codes that the chopped pass sees with
+# the other sign. MANUAL forces that band through the register port.
 BENCH = r"""
 `timescale 1ns / 1ps
 
@@ -34,7 +35,7 @@ module rtl_tb;
   wire  [1:0] icp;
   wire  [5:0] dac;
   real        ratio;
-  int         cycles, threshold, offset, dead, run_cycles, cal_fail_cycle = -1, locked_cycle = -1;
+  int         cycles, threshold, offset, dead, stop, manual, run_cycles, cal_fail_cycle = -1, locked_cycle = -1;
   logic [7:0] status, count;
 
   txclk_logic dut (.*);
@@ -48,11 +49,25 @@ module rtl_tb;
     if (!$value$plusargs("threshold=%d", threshold)) threshold = 40;
     if (!$value$plusargs("offset=%d", offset)) offset = 0;
     if (!$value$plusargs("dead=%d", dead)) dead = 0;
+    if (!$value$plusargs("stop=%d", stop)) stop = 0;
     if (!$value$plusargs("cycles=%d", run_cycles)) $fatal(1, "no +cycles");
     #2.9;
     if (dead == 0)
-      forever #(6.6667 / ratio) fb2 = !fb2;
+      forever begin
+        #(6.6667 / ratio);
+        if (stop == 0 || cycles < stop)
+          fb2 = !fb2;
+      end
   end
+
+  // BAND, then CTRL with enable and manual band, before the start-up wait ends
+  initial
+    if ($value$plusargs("manual=%d", manual)) begin
+      #60;
+      @(negedge clk_logic) {reg_addr, reg_wdata, reg_we} = {4'd1, 8'(manual), 1'b1};
+      @(negedge clk_logic) {reg_addr, reg_wdata, reg_we} = {4'd0, 8'd3, 1'b1};
+      @(negedge clk_logic) {reg_addr, reg_wdata, reg_we} = {4'd4, 8'd0, 1'b0};
+    end
 
   always @(posedge clk_logic) begin
     #1;
@@ -84,6 +99,7 @@ module rtl_tb;
     $display("result dac %0d", dac);
     $display("result icp %0d", icp);
     $display("result count %0d", count);
+    $display("result pump_en %0d", pump_en);
     $display("result cal_fail_cycle %0d", cal_fail_cycle);
     $display("result locked_cycle %0d", locked_cycle);
     $finish;
@@ -115,7 +131,7 @@ def simulate(folder, ratio, q_hi=0, q_lo=1, cycles=1500, **extra):
 
 
 def test_on_target_keeps_every_bit_and_locks(compiled):
-    # a count of exactly 128 keeps each trial bit, so the search ends on band 7
+    # a count at target keeps each trial bit, so the search ends on band 7
     found = simulate(compiled, 1.0)
     assert found["band"] == 7 and found["count"] in (127, 128, 129)
     assert found["lock"] == 1 and found["cal_fail"] == 0 and found["loss"] == 0
@@ -123,14 +139,14 @@ def test_on_target_keeps_every_bit_and_locks(compiled):
 
 
 def test_slow_feedback_ends_on_fastest_band(compiled):
-    # every band 1% slow: no bit kept, band 0, and Vctrl high there is cal_fail
-    found = simulate(compiled, 0.99, q_hi=1)
+    # every band 2% slow: no bit kept, band 0, and Vctrl high there is cal_fail
+    found = simulate(compiled, 0.98, q_hi=1)
     assert found["band"] == 0 and found["cal_fail"] == 1 and found["count"] < 128
     assert 0 < found["cal_fail_cycle"] < 1024
 
 
 def test_vctrl_low_steps_to_slower_bands_twice(compiled):
-    found = simulate(compiled, 0.99, q_lo=0)
+    found = simulate(compiled, 0.98, q_lo=0)
     assert found["band"] == 2 and found["cal_fail"] == 1
 
 
@@ -149,7 +165,30 @@ def test_drift_of_three_counts_loses_lock(compiled):
     # 0.3% fast: within one count for 128 cycles, then three counts in about 500
     found = simulate(compiled, 1.003, cycles=2500)
     assert found["locked_cycle"] > 0
-    assert found["loss"] == 1 and found["lock"] == 0
+    assert found["loss"] == 1 and found["lock"] == 0 and found["cal_fail"] == 0
+
+
+def test_no_lock_after_a_passing_check_fails_in_time(compiled):
+    # fb2 stops after the search, the check passes, and lock never comes
+    found = simulate(compiled, 1.0, stop=300)
+    assert found["band"] == 7 and found["search_done"] == 1
+    assert found["lock"] == 0 and found["locked_cycle"] < 0
+    assert found["cal_fail"] == 1 and 600 < found["cal_fail_cycle"] < 1024
+    assert found["pump_en"] == 1
+
+
+def test_lock_inside_the_wait_sets_no_cal_fail(compiled):
+    # fb2 stops 150 cycles after the check, past lock at about 129
+    found = simulate(compiled, 1.0, stop=550)
+    assert 0 < found["locked_cycle"] < 550
+    assert found["cal_fail"] == 0
+
+
+def test_manual_band_waits_for_no_lock(compiled):
+    # no search and no check, so a dead fb2 is not a calibration failure
+    found = simulate(compiled, 1.0, dead=1, manual=5)
+    assert found["band"] == 5 and found["lock"] == 0 and found["cal_fail"] == 0
+    assert found["pump_en"] == 1
 
 
 def test_duty_passes_cancel_offset_in_both_signs(compiled):
@@ -182,16 +221,17 @@ def test_table_helpers_known_answers():
 
 
 def test_search_runs_towards_slower_codes():
+    # a trial bit stays down to 1.5 counts slow, the keep count less half a count
     params, names = nominal_names()
     centres = np.asarray(params["vco_hz"])[:, 9]
-    assert names["searched"](centres[3] * 0.999) == 3
-    assert names["searched"](centres[3] * 1.001) == 2
+    assert names["searched"](centres[3] * 128 / 126.6) == 3
+    assert names["searched"](centres[3] * 128 / 126.4) == 2
     assert names["searched"](centres[0] * 1.05) == 0
     assert names["searched"](centres[7] * 0.95) == 7
 
 
 def test_settled_steps_in_both_directions():
-    cases = ((0.6, 5, lambda vco: vco(5, 0.6) * 1.01), (1.6, 2, lambda vco: vco(3, 1.6) / 1.004))
+    cases = ((0.3, 5, lambda vco: vco(4, 0.33)), (1.6, 2, lambda vco: vco(3, 1.65)))
     for preset, band, target in cases:
         params = modelparams.nominal()
         params["preset_v"] = preset

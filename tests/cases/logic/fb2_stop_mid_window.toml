@@ -1,6 +1,8 @@
 # ---------------------------------------------------------------------------
 # fb2_stop_mid_window.toml   fb2 stopped in the middle of a search window (design review DR-7)
 # ---------------------------------------------------------------------------
+# The first window keeps band 4, on which the loop itself settles inside the
+# window, so the check passes and cal_fail must come from the wait for lock.
 about  = "fb2 stopped at the logic's input in the middle of the second search window"
 base   = "nominal"
 run_us = 10

@@ -1,15 +1,16 @@
 # ---------------------------------------------------------------------------
 # window_step_down.toml   Check steps the band down (design review DR-16)
 # ---------------------------------------------------------------------------
-# With the preset tap at 1.6 V the search keeps band 3 for a target 0.4% below
-# band 3 at that tap, where Vctrl settles near 1.5 V, so the check must step to
-# the faster band 2.
+# With the preset tap at 1.6 V and the target on band 3 at 1.65 V, band 3
+# reads about 127.7 counts at the tap and stays, band 4 reads about 125.1 and
+# is dropped. Vctrl stays above the window, so the check must step to the
+# faster band 2, which settles near 1.12 V.
 about  = "Preset tap at 1.6 V, so the search leaves Vctrl above the window and the check steps down"
 base   = "nominal"
 run_us = 14
 
 [set]
-fref_hz  = "vco(3, 1.6) / 1.004 / ratio"
+fref_hz  = "vco(3, 1.65) / ratio"
 preset_v = 1.6
 
 [expect]
