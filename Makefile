@@ -7,7 +7,7 @@ CONFIG  := signoff/txclk.toml
 CORNER  ?= tt
 BLOCK_BENCHES := vco_tune dilfd_track dilfd_free vctrl_ac cml_div2 dividers pfd cp bias comp_trip outbuf
 
-.PHONY: all setup loop test signoff blocks plots $(BLOCK_BENCHES) clean
+.PHONY: all setup loop model logic spur test signoff blocks plots $(BLOCK_BENCHES) clean
 
 all: setup test
 
@@ -22,6 +22,18 @@ setup: .setup.done
 # The closed loop at the typical corner, every block on transistors.
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# ---------------------------------------------------------------- model, logic, spur
+# The real-number model with the RTL over 32 reference frequencies (with the
+# noise budget at ss), the logic bench, and the reference spur.
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic: setup
+	signoff sim $(CONFIG) logic
+
+spur: setup
+	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
 test: setup
@@ -38,10 +50,12 @@ $(BLOCK_BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- plots
-# Both PNGs are generated; the commands below remake them.
+# Every PNG in doc/ is generated; the commands below remake them.
 plots: setup
 	$(PYTHON) doc/plots/vco_tuning.py doc/vco_tuning_tt.png
 	LOOP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) doc/plots/phase_noise.py build/signoff/txclk.sim.model/spec/model/ss/phase_noise_ss.json doc/phase_noise_ss.png
 
 clean:
 	rm -rf build .setup.done

@@ -7,6 +7,7 @@
 module model_cp (
   input  logic       up,
   input  logic       dn,
+  input  logic       pump_en,
   input  logic [1:0] icp,
   input  real        vctrl,
   output real        current,
@@ -45,13 +46,14 @@ module model_cp (
     high_v      = FAR_V;
   end
 
-  always @(up or dn or icp or vctrl) begin : norton
+  // pump_en gates up and dn in the pump's drivers, and the PFD runs on
+  always @(up or dn or pump_en or icp or vctrl) begin : norton
     real source, load, low, high, g;
     source = 0.0;
     load   = 0.0;
     low    = -FAR_V;
     high   = FAR_V;
-    if (up === 1'b1) begin
+    if (up === 1'b1 && pump_en === 1'b1) begin
       if (vctrl < up_knee) begin
         source += up_a[icp];
         high    = up_knee;
@@ -62,7 +64,7 @@ module model_cp (
         low     = up_knee;
       end
     end
-    if (dn === 1'b1) begin
+    if (dn === 1'b1 && pump_en === 1'b1) begin
       if (vctrl > dn_knee) begin
         source -= dn_a[icp];
         low     = dn_knee > low ? dn_knee : low;

@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// model_pfd.sv   Tristate PFD with reset pulse and pump enable
+// model_pfd.sv   Tristate PFD with reset pulse
 // ---------------------------------------------------------------------------
 
 `timescale 1s / 1fs
@@ -7,7 +7,6 @@
 module model_pfd (
   input  logic ref_in,
   input  logic fb,
-  input  logic pump_en,
   output logic up,
   output logic dn
 );
@@ -24,13 +23,13 @@ module model_pfd (
     clear_at = -1.0;
   end
 
-  // set on rising edges, unless held or clearing
+  // set on rising edges, unless clearing
   always @(posedge ref_in)
-    if (pump_en && $realtime > clear_at)
+    if ($realtime > clear_at)
       up = 1'b1;
 
   always @(posedge fb)
-    if (pump_en && $realtime > clear_at)
+    if ($realtime > clear_at)
       dn = 1'b1;
 
   // both set: both clear after the reset pulse, which is the overlap time
@@ -39,13 +38,6 @@ module model_pfd (
       clear_at = $realtime + reset_s;
       up <= #(reset_s) 1'b0;
       dn <= #(reset_s) 1'b0;
-    end
-
-  // held in reset while the pump is disabled
-  always @(pump_en)
-    if (!pump_en) begin
-      up = 1'b0;
-      dn = 1'b0;
     end
 
 endmodule

@@ -33,8 +33,8 @@ module txclk_model (
   model_div2   u_divref (.ck(ref_out), .rst_n(rst_n), .q(clk_logic));
 
   // -------------------------------------------------- detector, pump, filter
-  model_pfd     u_pfd     (.ref_in(ref_out), .fb(fb), .pump_en(pump_en), .up(up), .dn(dn));
-  model_cp      u_cp      (.up(up), .dn(dn), .icp(icp), .vctrl(vctrl), .current(pump_a),
+  model_pfd     u_pfd     (.ref_in(ref_out), .fb(fb), .up(up), .dn(dn));
+  model_cp      u_cp      (.up(up), .dn(dn), .pump_en(pump_en), .icp(icp), .vctrl(vctrl), .current(pump_a),
                            .conductance(pump_s), .low_v(pump_low_v), .high_v(pump_high_v));
   model_vpreset u_vpreset (.preset(preset), .conductance(preset_s), .voltage(preset_v));
   model_lpf     u_lpf     (.current(pump_a), .conductance(pump_s), .valid_low_v(pump_low_v),

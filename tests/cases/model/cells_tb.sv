@@ -13,7 +13,7 @@ module cells_tb;
   int         out;
   string      path;
 
-  model_cp          u_cp      (.up(up), .dn(dn), .icp(icp), .vctrl(vctrl), .current(current),
+  model_cp          u_cp      (.up(up), .dn(dn), .pump_en(1'b1), .icp(icp), .vctrl(vctrl), .current(current),
                                .conductance(conductance), .low_v(low_v), .high_v(high_v));
   model_window_comp #(.NAME("comp_hi")) u_hi (.clk(clk), .vin(vctrl), .q(q_hi));
   model_window_comp #(.NAME("comp_lo")) u_lo (.clk(clk), .vin(vctrl), .q(q_lo));

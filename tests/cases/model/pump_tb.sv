@@ -13,7 +13,7 @@ module pump_tb;
   int         updates, fd, out, setting;
   string      path;
 
-  model_cp  u_cp  (.up(up), .dn(dn), .icp(icp), .vctrl(vctrl), .current(current),
+  model_cp  u_cp  (.up(up), .dn(dn), .pump_en(1'b1), .icp(icp), .vctrl(vctrl), .current(current),
                    .conductance(conductance), .low_v(low_v), .high_v(high_v));
   model_lpf u_lpf (.current(current), .conductance(conductance), .valid_low_v(low_v),
                    .valid_high_v(high_v), .preset_conductance(0.0), .preset_voltage(0.0),
