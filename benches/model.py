@@ -54,6 +54,7 @@ def lock_point(trace, params, index, folder):
         "band": int(bands[-1]),
         "vctrl_v": float(np.mean(trace.vctrl[-HELD:])),
         "lock_s": modelsim.lock_time(trace),
+        "rest_offset_s": float(np.mean(trace.errors_s[-HELD:])),
         "margin_v": modelsim.vctrl_margin(trace, params),
     }
 
@@ -218,6 +219,8 @@ def noise_budget(runner, fit, points):
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
     for line in noise.figure_lines(result):
         print(line)
+    noise.write_result(runner.folder / f"phase_noise_{NOISE_CORNER}.json", result,
+                       f"model bench at {NOISE_CORNER}, schematic, {runner.folder}")
 
 
 def print_fits(fit):

@@ -11,10 +11,12 @@ and rest_offset_s, the resting phase of fb behind ref (positive when the up puls
 longer one; from the pump's DC mismatch when absent).
 """
 
+import json
 import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +40,7 @@ KICK_CHARGE      = 10e-15
 KICK_WIDTH       = 2e-12
 FIRST_KICK       = 8e-9
 FIT_FROM         = 5e-9
+FREE_MARGIN      = 0.02                  # kick-free run past the nominal period
 STEPS_PER_CYCLE  = 200
 SPLINE_KNOTS     = 24                    # cycles between knots of the drift spline
 ISF_HARMONICS    = 7
@@ -279,18 +282,31 @@ rpr icp_ref 0 10k
 """
 
 
-def kick_times(period):
-    return [FIRST_KICK + j * (KICK_SPACING + 1 / KICKS) * period for j in range(KICKS)]
+def kick_times(crossings, start=FIRST_KICK):
+    """Kick start times placed on the crossings of the kick-free run.
+
+    Kick j falls in the cycle KICK_SPACING j after the first crossing past start, centred at
+    (j + 1/2) / KICKS of that cycle, so that the tank kicks (even j) and the tail kicks (odd j)
+    each step evenly round the cycle and no kick straddles a crossing.
+    """
+    crossings = np.asarray(crossings, float)
+    first = int(np.searchsorted(crossings, start))
+    cycles = first + KICK_SPACING * np.arange(KICKS)
+    if cycles[-1] + 1 >= crossings.size:
+        raise BenchError(f"the kick-free run holds {crossings.size} crossings, too few to place {KICKS} kicks "
+                         f"{KICK_SPACING} cycles apart")
+    length = crossings[cycles + 1] - crossings[cycles]
+    return crossings[cycles] + (np.arange(KICKS) + 0.5) / KICKS * length - KICK_WIDTH / 2
 
 
-def kick_deck(code, control, period):
+def kick_deck(code, control, kicks, stop, step):
     pulses = {"tank": ["0 0"], "tail": ["0 0"]}
-    for j, start in enumerate(kick_times(period)):
+    for j, start in enumerate(kicks):
         pulses["tank" if j % 2 == 0 else "tail"] += [
             f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {2 * KICK_CHARGE / KICK_WIDTH:.6e}",
             f"{start + KICK_WIDTH:.6e} 0"]
-    stop = kick_times(period)[-1] + (KICK_SPACING + 1) * period
-    step = period / STEPS_PER_CYCLE
+    for points in pulses.values():
+        points.append(f"{stop:.6e} 0")
     lines = {node: "\n+ ".join(" ".join(points[k:k + 6]) for k in range(0, len(points), 6))
              for node, points in pulses.items()}
     # The tank kick enters at vco_p and leaves at vco_n, a differential charge. The tail kick
@@ -304,6 +320,26 @@ ikick_tail 0 xvco.tail pwl(
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .options method=trap
 """
+
+
+def kick_phases(crossings, kicks):
+    """Phase (rad) of each kick's centre after the last rising crossing, in that crossing's cycle.
+
+    The cycle is the one just before, which the kick has not yet moved.
+    """
+    crossings = np.asarray(crossings, float)
+    centre = np.asarray(kicks, float) + KICK_WIDTH / 2
+    last = np.searchsorted(crossings, centre) - 1
+    if np.any(last < 1):
+        raise BenchError("a kick comes before two crossings of the kick transient")
+    length = crossings[last] - crossings[last - 1]
+    return 2 * np.pi * ((centre - crossings[last]) / length % 1.0)
+
+
+def largest_gap(phase):
+    """Widest stretch of the cycle (rad) that holds no sample."""
+    ordered = np.sort(np.mod(phase, 2 * np.pi))
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
 
 
 def phase_steps(crossings, kicks, skip=KICK_SKIP, knots=SPLINE_KNOTS, start=FIT_FROM):
@@ -347,46 +383,66 @@ def phase_steps(crossings, kicks, skip=KICK_SKIP, knots=SPLINE_KNOTS, start=FIT_
     return settled * scale, residual * scale, float(tau)
 
 
-def vco_isf(runner, code, control, period_guess, bias_points=BIAS_POINTS):
-    """ISF from the kick transient, and the tank waveform over one settled cycle."""
-    runner.run("noise_kicks", kick_deck(code, control, period_guess),
-               "run\nwrdata noise_kicks.txt v(vco_p) v(vco_n) v(xvco.tail)", STAGE)
-    table = measure.read_table(runner.folder / "noise_kicks.txt", ["time", "v(vco_p)", "v(vco_n)", "v(xvco.tail)"])
-    time, positive, negative = table["time"], table["v(vco_p)"], table["v(vco_n)"]
-    edges = measure.crossings(time, positive - negative, 0.0)
-    kicks = np.array(kick_times(period_guess))
-    before = edges[(edges >= FIT_FROM) & (edges < kicks[0])]
-    if before.size < 6:
+def _tank_run(runner, name, body):
+    runner.run(name, body, f"run\nwrdata {name}.txt v(vco_p) v(vco_n) v(xvco.tail)", STAGE)
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(vco_p)", "v(vco_n)", "v(xvco.tail)"])
+    table["edges"] = measure.crossings(table["time"], table["v(vco_p)"] - table["v(vco_n)"], 0.0)
+    return table
+
+
+def free_run(runner, code, control, period_guess, bias_points=BIAS_POINTS):
+    """Kick-free run of the kick deck: kick times, and the tank waveform over one cycle.
+
+    The oscillator in this deck runs slightly off the lock point's nominal period, and its
+    slow nodes still drift while the kicks come, so the kicks are placed on this run's own
+    crossings rather than on a fixed spacing.
+    """
+    step = period_guess / STEPS_PER_CYCLE
+    stop = FIRST_KICK + (KICKS * KICK_SPACING + 2) * period_guess * (1 + FREE_MARGIN)
+    table = _tank_run(runner, "noise_free", kick_deck(code, control, [], stop, step))
+    time, positive, negative, edges = table["time"], table["v(vco_p)"], table["v(vco_n)"], table["edges"]
+    if edges[(edges >= FIT_FROM) & (edges < FIRST_KICK)].size < 6:
         raise BenchError("the VCO did not oscillate before the first kick")
-    period = float(np.mean(np.diff(before[-5:])))
+    kicks = kick_times(edges)
+    window = edges[(edges >= kicks[0]) & (edges <= kicks[-1])]
+    period = float(np.mean(np.diff(window)))
 
-    steps, residual, settling = phase_steps(edges, kicks)
-    centre = kicks + KICK_WIDTH / 2
-    last = edges[np.searchsorted(edges, centre) - 1]
-    phase = 2 * np.pi * ((centre - last) / period % 1.0)
-    gamma = -2 * np.pi * steps / period / KICK_CHARGE
-    if residual > 0.1 * np.max(np.abs(steps)):
-        raise BenchError(f"crossings scatter by {residual * 1e15:.2f} fs about the fit, "
-                         f"against steps of {np.max(np.abs(steps)) * 1e15:.2f} fs")
-    isf = {"period": period, "residual": residual, "settling": settling}
-    for node, picked in (("tank", slice(0, None, 2)), ("tail", slice(1, None, 2))):
-        ordered = np.sort(phase[picked])
-        gaps = np.diff(np.append(ordered, ordered[0] + 2 * np.pi))
-        if gaps.max() > 2 * np.pi / 8:
-            raise BenchError(f"the {node} kicks leave {np.degrees(gaps.max()):.0f} degrees of the cycle unsampled")
-        isf[node] = {"phase": phase[picked], "gamma": gamma[picked]}
-
-    # settled cycle just before the first kick, phase 0 at the rising differential crossing
-    origin = before[-2]
-    instants = origin + period * np.arange(bias_points) / bias_points
-    cycle = (time >= origin) & (time < origin + period)
+    # cycle in the middle of the kicks, phase 0 at the rising differential crossing
+    middle = int(np.searchsorted(edges, kicks[KICKS // 2]))
+    origin, length = edges[middle], edges[middle + 1] - edges[middle]
+    instants = origin + length * np.arange(bias_points) / bias_points
+    cycle = (time >= origin) & (time < origin + length)
     waveform = {"phase": 2 * np.pi * np.arange(bias_points) / bias_points,
                 "vco_p": np.interp(instants, time, positive), "vco_n": np.interp(instants, time, negative),
                 "common": float(np.mean(0.5 * (positive + negative)[cycle])),
                 "tail": float(np.mean(table["v(xvco.tail)"][cycle]))}
-    swing = positive[time >= before[0]] - negative[time >= before[0]]
-    isf["amplitude"] = float(0.5 * (swing.max() - swing.min()))
-    return isf, waveform
+    inside = (time >= window[0]) & (time <= window[-1])
+    swing = (positive - negative)[inside]
+    return {"kicks": kicks, "period": period, "step": step, "waveform": waveform,
+            "amplitude": float(0.5 * (swing.max() - swing.min()))}
+
+
+def vco_isf(runner, code, control, free):
+    """ISF of the tank and of the tail node from the kick transient."""
+    kicks, period = free["kicks"], free["period"]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    edges = _tank_run(runner, "noise_kicks", kick_deck(code, control, kicks, stop, free["step"]))["edges"]
+    steps, residual, settling = phase_steps(edges, kicks)
+    if residual > 0.1 * np.max(np.abs(steps)):
+        raise BenchError(f"crossings scatter by {residual * 1e15:.2f} fs about the fit, "
+                         f"against steps of {np.max(np.abs(steps)) * 1e15:.2f} fs")
+    phase = kick_phases(edges, kicks)
+    target = 2 * np.pi * (np.arange(KICKS) + 0.5) / KICKS
+    miss = np.angle(np.exp(1j * (phase - target)))
+    gamma = -2 * np.pi * steps / period / KICK_CHARGE
+    isf = {"period": period, "residual": residual, "settling": settling, "amplitude": free["amplitude"],
+           "placement_error": float(np.max(np.abs(miss)))}
+    for node, picked in (("tank", slice(0, None, 2)), ("tail", slice(1, None, 2))):
+        gap = largest_gap(phase[picked])
+        if gap > 2 * np.pi / 8:
+            raise BenchError(f"the {node} kicks leave {np.degrees(gap):.0f} degrees of the cycle unsampled")
+        isf[node] = {"phase": phase[picked], "gamma": gamma[picked]}
+    return isf
 
 
 # ------------------------------------------------------------------ VCO: held tank
@@ -637,8 +693,7 @@ def pump_output_density(states, f, fref, reset, offset):
 
 def budget(runner, params, lock):
     """Jitter estimate, shares and phase-noise spectra at the lock point."""
-    before = resource.getrusage(resource.RUSAGE_SELF)
-    spice_before = runner.cpu.get(STAGE, 0.0)
+    before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     ratio = int(_lookup(params, "ratio", 32))
     fref = float(_lookup(lock, "fref_hz"))
     code = int(_lookup(lock, "band"))
@@ -654,18 +709,20 @@ def budget(runner, params, lock):
     f = np.logspace(math.log10(low), math.log10(high), int(round(per_decade * math.log10(high / low))) + 1)
     loop = (icp, r_ohm, c1, network, kvco, ratio)
 
-    # VCO
-    isf, waveform = vco_isf(runner, code, control, 1 / carrier)
-    spectra, transfer = tank_noise(runner, code, control, waveform)
-    tail = tail_noise(runner, code, control, waveform)
+    # noise runs, the kick transient beside the others
+    free = free_run(runner, code, control, 1 / carrier)
+    waveform = free["waveform"]
+    with ThreadPoolExecutor(2) as pool:
+        kicked = pool.submit(vco_isf, runner, code, control, free)
+        spectra, transfer = tank_noise(runner, code, control, waveform)
+        tail = tail_noise(runner, code, control, waveform)
+        network_freqs, tuning = tuning_noise(runner, code, control)
+        pump_states = pump_noise(runner, control, trim, "up" if offset >= 0 else "dn")
+        isf = kicked.result()
+
+    # VCO, tuning path and filter, pump
     tank, gamma, tail_dc = vco_phase_noise(isf, waveform, spectra, transfer, tail, f)
-
-    # tuning path and filter
-    network_freqs, tuning = tuning_noise(runner, code, control)
     tuning_phase = {group: loglog(f, network_freqs, values) * (kvco / f) ** 2 for group, values in tuning.items()}
-
-    # pump
-    pump_states = pump_noise(runner, control, trim, "up" if offset >= 0 else "dn")
     pump_current = pump_output_density(pump_states, f, fref, reset, offset)
 
     # loop shaping
@@ -690,7 +747,8 @@ def budget(runner, params, lock):
     variance = {group: integrate_spectrum(f, values, *JITTER_BAND) for group, values in shaped.items()}
     whole = sum(variance.values())
     jitter = jitter_seconds(f, total, carrier)
-    after = resource.getrusage(resource.RUSAGE_SELF)
+    after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    used = [(end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime) for start, end in zip(before, after)]
 
     def dbc(values):
         return [round(float(10 * np.log10(value / 2)), 3) for value in values]
@@ -711,15 +769,22 @@ def budget(runner, params, lock):
                 "tail_pushing_hz_per_a": tail_dc / (2 * math.pi),
                 "fit_residual_s": isf["residual"], "settling_cycles": isf["settling"],
                 "amplitude_v": isf["amplitude"], "period_s": isf["period"],
+                "nominal_period_s": 1 / carrier,
+                "placement_error_deg": float(np.degrees(isf["placement_error"])),
                 "dc_over_rms": float(np.mean(gamma) / np.sqrt(np.mean(gamma ** 2)))},
         "pump": {"reset_s": reset, "offset_s": offset, "offset_from": offset_from,
                  "single_side": "up" if offset >= 0 else "dn"},
         "spectra": {"freqs_hz": f.tolist(), "total": dbc(total),
                     "sources": {group: dbc(values) for group, values in sorted(shaped.items())},
                     "vco_free": dbc(vco_free)},
-        "python_cpu_s": (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime),
-        "spice_cpu_s": runner.cpu.get(STAGE, 0.0) - spice_before,
+        "python_cpu_s": used[0],
+        "spice_cpu_s": used[1],
     }
+
+
+def write_result(path, result, run):
+    """The budget as JSON for the phase-noise plot, with the run that made it."""
+    Path(path).write_text(json.dumps(dict(result, run=run), indent=1) + "\n")
 
 
 def figure_lines(result):

@@ -191,6 +191,58 @@ def test_phase_steps_need_room_after_the_last_kick():
         noise.phase_steps(crossings, kicks)
 
 
+# ------------------------------------------------------------------ kick placement
+
+def drifting_crossings(count=700, period=204.29e-12, drift=2.5e-4, start=0.1e-9):
+    """Crossings of an oscillator whose period creeps up by drift over about 200 cycles."""
+    cycle = np.arange(count)
+    lengths = period * (1 + drift * (1 - np.exp(-cycle / 200.0)))
+    return start + np.concatenate([[0.0], np.cumsum(lengths[:-1])])
+
+
+def test_kicks_follow_the_measured_crossings():
+    # the nominal period is 0.04% short, as the lock point's was in the kick deck at ss
+    crossings = drifting_crossings()
+    kicks = noise.kick_times(crossings)
+    phase = noise.kick_phases(crossings, kicks)
+    target = 2 * np.pi * (np.arange(noise.KICKS) + 0.5) / noise.KICKS
+    assert phase == pytest.approx(target, abs=1e-3)
+    for picked in (slice(0, None, 2), slice(1, None, 2)):
+        assert noise.largest_gap(phase[picked]) == pytest.approx(4 * np.pi / noise.KICKS, rel=1e-3)
+    assert np.all(np.diff(np.searchsorted(crossings, kicks)) == noise.KICK_SPACING)
+
+
+def test_nominal_spacing_would_leave_a_gap():
+    # the same crossings with kicks a fixed (KICK_SPACING + 1/KICKS) nominal periods apart
+    crossings = drifting_crossings()
+    nominal = 204.2164e-12
+    kicks = noise.FIRST_KICK + np.arange(noise.KICKS) * (noise.KICK_SPACING + 1 / noise.KICKS) * nominal
+    assert noise.largest_gap(noise.kick_phases(crossings, kicks)[::2]) > 2 * np.pi / 8
+
+
+def test_kick_times_need_enough_crossings():
+    with pytest.raises(BenchError, match="too few to place"):
+        noise.kick_times(drifting_crossings(count=300))
+
+
+def test_largest_gap_wraps_round_the_cycle():
+    assert noise.largest_gap(np.radians([10, 100, 200, 300])) == pytest.approx(np.radians(100))
+    assert noise.largest_gap(np.radians([350, 20, 50])) == pytest.approx(np.radians(300))
+
+
+def test_kick_deck_alternates_tank_and_tail():
+    crossings = drifting_crossings()
+    kicks = noise.kick_times(crossings)
+    deck = noise.kick_deck(2, 0.85, kicks, 130e-9, 1e-12)
+    tank = deck.split("ikick_tank", 1)[1].split("ikick_tail", 1)[0]
+    tail = deck.split("ikick_tail", 1)[1].split(".ic", 1)[0]
+    peak = f"{2 * noise.KICK_CHARGE / noise.KICK_WIDTH:.6e}"
+    assert tank.count(peak) == tail.count(peak) == noise.KICKS // 2
+    assert f"{kicks[0]:.6e} 0" in tank and f"{kicks[1]:.6e} 0" in tail
+    free = noise.kick_deck(2, 0.85, [], 130e-9, 1e-12)
+    assert peak not in free and free.count("1.300000e-07 0)") == 2
+
+
 # ------------------------------------------------------------------ files and inputs
 
 def test_raw_file_generators():
