@@ -56,8 +56,9 @@ The findings are listed in the table below.
      - High
      - Kvco of 200 MHz/V +-15% in the lock window, the final band chosen in
        closed loop by two window comparators, and the preset at vdd/2.
-     - cp bench compliance at each corner (run). The model sweep of 32
-       reference frequencies with its vctrl_margin row is not yet run.
+     - cp bench compliance at each corner, and the model bench's sweep of 32
+       reference frequencies with its vctrl_margin row, at tt, ss and ff
+       (run).
    * - DR-4
      - The VCO's range had no margin for the DILFD rows: 5.31 GHz x 0.96 at ss
        fell below 5.1 GHz.
@@ -85,30 +86,33 @@ The findings are listed in the table below.
      - High
      - Lock and loss of lock use a running count difference that is never
        cleared while locked, and loss of lock fires at three counts.
-     - Logic bench case with Vctrl clipped 0.25% short. Not yet run.
+     - Logic bench case vctrl_clipped: loss of lock flagged, no steady lock
+       (run).
    * - DR-7
      - The band search hung waiting for a handshake from a dead fb2 domain.
      - Medium
      - Free-running Gray counters in the fb2 domain are sampled every
        clk_logic cycle, so a dead fb2 counts zero and cal_fail is set.
-     - Logic bench cases with fb2 held low and stopped mid-window. Not yet
-       run.
+     - Logic bench cases fb2_low_from_reset, fb2_stop_mid_window and
+       vco_dead: cal_fail within 1024 cycles (run).
    * - DR-8
      - Two decisions with swapped inputs say nothing when the input is smaller
        than the offset, so a 9 mV offset used most of the duty budget.
      - Medium
      - The whole 6-bit search runs direct and swapped and the mean code is
        loaded. The input pair is sized for an offset sigma of 5 mV.
-     - comp_trip bench (trip points, run). Logic bench offset cases and the
-       duty bench's 10 samples are not yet run.
+     - comp_trip bench (trip points, run). Logic bench cases duty_offset_plus
+       and duty_offset_minus at +-20 mV end on the zero-offset code (run).
+       The duty bench's 10 samples are not yet run.
    * - DR-9
      - The end-band rule set cal_fail for a target 0.6% inside the bottom
        band that the loop could reach.
      - Low
-     - cal_fail comes from the Vctrl check failing at an end band, or from two
-       band steps without lock.
-     - Logic bench cases at 0.6% inside and 1.5 steps beyond the bottom band.
-       Not yet run.
+     - cal_fail comes from the Vctrl check failing at an end band, from two
+       band steps without lock, or from no lock within 256 cycles after a
+       passing check.
+     - Logic bench cases bottom_band_inside (locks on band 7) and
+       bottom_band_beyond (cal_fail) (run).
    * - DR-10
      - The CI time budget left out the faults, which rerun their rows at every
        corner.
@@ -121,7 +125,8 @@ The findings are listed in the table below.
      - Low
      - The budget is taken at 75 MHz (10.3 us, 11.8 us with a second band
        step).
-     - Model lock-time row over the reference range. Not yet run.
+     - Model bench lock-time row over 32 reference frequencies at tt, ss and
+       ff (run).
    * - DR-12
      - A DILFD out of lock free-runs, the loop locks its free-running
        frequency, and fb2 counts right while the VCO is elsewhere.
@@ -129,8 +134,11 @@ The findings are listed in the table below.
      - No on-chip fix, because the logic has no independent measure of the
        VCO frequency. Design margin holds the hazard off.
      - dilfd_track at every corner and the divide ratio of 32 counted on
-       transistors by the loop bench (run). The model's assertion on the
-       tracking error is not yet run.
+       transistors by the loop bench (run). The model's DILFD asserts when
+       the VCO leaves its fitted locking range, and the model bench fails on
+       any such exit (run). The own_dilfd_tracking row on the free-running
+       DILFD against half the VCO (dilfd_free bench) holds the tracking
+       budget at every corner (run).
    * - R2-1
      - One comparator cell must decide at 0.45 V, 1.26 V and near the supply
        at 1.71 V. An NMOS pair is off at 0.45 V at ss and cold, a PMOS pair
@@ -140,8 +148,8 @@ The findings are listed in the table below.
        comparator. Each comparator's trip point is measured at its own
        threshold at every corner.
      - comp_trip bench at tt, ss and ff (run), with the NMOS cell's answer at
-       0.45 V printed beside it. Passing the trip points to the model is not
-       yet run.
+       0.45 V printed beside it. The model bench measures each comparator's
+       trip point and sign at its corner and hands them to the model (run).
    * - R2-2
      - The plan neither draws nor extracts the DILFD, so its rows can pass on
        the schematic while the drawn bank and wiring add about 7% of tank
@@ -154,3 +162,93 @@ The findings are listed in the table below.
        are matched to it.
      - Not yet run: the layout is not built. Until then the DILFD rows are
        judged on the schematic, and the layout stands in signoff/pending.
+   * - DR-13
+     - Each tank fed its varactor network through 20 kohm (VCO) and
+       100 kohm (DILFD), a pole near 4 MHz. The VCO's tuning node lagged
+       Vctrl by 21 degrees at 2.5 MHz, which gave about 59 degrees of phase
+       margin and 0.86 dB of peaking, not the 0.5 dB of a bare capacitor on
+       Vctrl.
+     - High
+     - The feed resistors are 2.0 kohm (VCO) and 9.3 kohm (DILFD), which puts
+       both poles above 55 MHz with equal RC. The settling run keeps both
+       varactor networks on transistors and drives the fitted VCO from its
+       tuning node. The model and the spur bench take the measured network.
+     - vctrl_ac sweep from 100 kHz to 100 MHz with its load and transfer
+       rows, and the model bench's bandwidth and peaking at every lock point,
+       at tt, ss and ff (run).
+   * - DR-14
+     - The pump had no enable, so during the band search it moved Vctrl about
+       0.1 V off vdd/2 through the preset's tap.
+     - Medium
+     - pump_en gates up and dn in the pump's drivers while the PFD runs on.
+       The logic holds it low while preset is closed and during the Vctrl
+       check.
+     - own_pump_off_current row of the cp bench with pump_en low, at tt, ss
+       and ff, and the model bench's lock-time sweep (run).
+   * - DR-15
+     - The sign-off's CPU budget failed on the plan's own numbers, 280 CPU
+       minutes with the faults against 200.
+     - High
+     - The settling run is shortened, the noise budget runs only in the model
+       bench at ss, and the DILFD fault reruns a 20-second bench.
+     - CPU minutes of the whole sign-off, printed by CI (run).
+   * - DR-16
+     - The logic's comparator polarities, its duty decision and its pump reset
+       code disagreed with the built cells.
+     - High
+     - The RTL follows the built cells: q_lo is high above 0.45 V, the duty
+       comparator inverts itself while chop is high and is read as it comes,
+       and icp resets to code 2 (200 uA). The model takes each comparator's
+       trip point and sign from its block run.
+     - comp_trip rows own_comp_low_decides and own_comp_chop_inverts with the
+       sign_lo figure, the cp bench's current at each trim code, the model
+       bench's sweep with measured signs, and the logic bench's window-edge
+       cases (run).
+   * - DR-17
+     - The DILFD gate fault patched the schematic, which no bench simulates
+       once the layout lands, and it reran a 6-minute bench at every corner.
+       It also did not move dilfd_fin_min at ss.
+     - High
+     - The fault is caught by own_dilfd_tracking on the dilfd_free bench, a
+       free-running DILFD against half the VCO, about 20 CPU seconds a
+       corner. Its patch must reach the layout script once the DILFD is
+       drawn.
+     - The fault entry, caught at tt, ss and ff (run). The layout part is not
+       yet run, because the DILFD is not drawn.
+   * - DR-18
+     - Trimming the VCO to follow the extracted DILFD would lose the 5.1 GHz
+       row at ss.
+     - High
+     - The DILFD's own fixed MIM is to be reduced by the extracted wiring
+       capacitance.
+     - Not yet run: the DILFD is not drawn.
+   * - DR-19
+     - own_vctrl_load held the load under 0.5 pF while the filter uses it as
+       C2.
+     - Low
+     - The row is replaced by own_vctrl_load_min (at least 1.2 pF),
+       own_vctrl_load_max (at most 2.4 pF) and own_vco_tune_transfer (at
+       least 0.707 at 20 MHz).
+     - vctrl_ac at tt, ss and ff (run). The minimum is missed at ss, where
+       the varactors' capacitance at the top of the window falls below
+       1.2 pF, and stands in signoff/pending.
+   * - DR-20
+     - The README's main job ran 18.5 minutes and exited with an error.
+     - Medium
+     - The loop bench prints every row's figure, model_error_pct included, and
+       the README gives its duration.
+     - make loop and make test on a fresh clone with an empty HOME (run).
+   * - DR-21
+     - At ff the loop could lock at the bottom of the window, where Kvco falls
+       to 117 MHz/V, which gave 1.73 MHz of bandwidth and 1.04 dB of
+       peaking. The band search kept a bank bit only at or above the target
+       count, so it always chose the slowest band still faster than the
+       target at vdd/2, and every lock lay up to one band step below the
+       preset.
+     - Medium
+     - The search keeps a bit down to one count under the target, which
+       centres the lock points on the preset, and the filter resistor is
+       raised from 11 to 12.6 kohm, so the lowest Kvco on a lock point still
+       gives at least 2.2 MHz and at most 0.7 dB.
+     - The model bench, which prints the local Kvco, bandwidth and peaking at
+       the lock point of every reference frequency, at tt, ss and ff (run).
