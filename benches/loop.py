@@ -2,180 +2,327 @@
 # ---------------------------------------------------------------------------
 # loop.py   Closed-loop lock bench of the transmit clock
 # ---------------------------------------------------------------------------
-"""Runs at one corner, inside a signoff command bench, in four parts.
 
-1. Tuning fit: the transistor VCO with its real loads (DILFD, CML divider, output buffer)
-   at the band chosen by a 3-step binary search at the preset Vctrl, then at five Vctrl
-   points on that band, plus an AC run of the Vctrl port of both tanks.
-2. Settling run: transistor refbuf, PFD, pump, filter and bias, with the VCO and divider
-   chain replaced by a phase integrator fitted to part 1 and the measured Vctrl load,
-   started from the preset Vctrl with more than 500 ps of phase error. Gives the settled
-   peak-to-peak phase error and the phase at which the loop rests.
-3. Transistors alone, reference idle: the whole of txclk_top, to find the VCO frequency at
-   the lock Vctrl and the time of fb's first edge after reset.
-4. Transistors alone, ten reference cycles from a started lock, twice: with fb 100 ps later
-   and 100 ps earlier than the resting phase. Gives the divide ratio of each run, the sign
-   of the Vctrl correction from the difference of the two, and the supply power.
-"""
-
+import math
 import os
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
 import loopmeas as measure  # noqa: E402
+import modelparams  # noqa: E402
+import modelsim  # noqa: E402
+from spicerun import BenchError, Runner, bits  # noqa: E402
 
 # ------------------------------------------------------------------ settings
 
 RATIO          = 32
 REF_TARGET     = 153.125e6      # middle of the 150 to 156.25 MHz reference range
-LAG            = 100e-12        # fb off its resting phase in the transistor runs
+EDGE           = 100e-12        # reference source rise and fall
+LAG            = 100e-12        # fb off its resting phase in the transistor run
 START_LAG      = 800e-12        # fb behind ref at the start of the settling run
-SETTLE_TIME    = 8e-6           # settling run length
-WINDOW_MARGIN  = 0.35           # pump compliance edge from either rail
-FIT_POINTS     = 5
-FIT_STOP       = 14e-9          # VCO fit run length
-FIT_FROM       = 6e-9           # amplitude settled by then
+STEP_AT        = 3.25e-6        # reference phase step, 0.3 us after the slowest corner (tt) settles
+PHASE_STEP     = 200e-12        # reference later by this much
+RESPONSE_TIME  = 0.45e-6        # step response recorded and compared
+CYCLES         = 10             # reference cycles of the transistor run
 RESET_RELEASE  = 4e-9
 SETTLED_FROM   = 2e-9           # VCO amplitude settled after its start kick
+IDLE_AFTER     = 3.2e-9         # fb's first edge comes within this of reset release
 STEP_FAST      = 4e-12          # 50 steps a 5 GHz cycle
-STEP_SLOW      = 100e-12        # PFD and pump edges set the step, not this cap
+STEP_SLOW      = 50e-12         # a 100 ps cap moved the resting phase by 20 ps and let it wander
 DAC_MID        = "100000"       # duty DAC at zero offset
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-
-
-class BenchError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------ runs
-
-class Runner:
-    def __init__(self, folder, header, netlist, root):
-        self.folder, self.header, self.netlist, self.root = Path(folder), header, netlist, Path(root)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
-        self.cpu = {}
-
-    def includes(self):
-        return "\n".join([
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {self.root / 'spice' / 'coil_vco.spice'}",
-            f".include {self.root / 'spice' / 'coil_dilfd.spice'}",
-            f".include {self.root / 'spice' / 'txclk_top.spice'}",
-        ])
-
-    def run(self, name, body, control, stage):
-        """Runs one deck and returns its log; any ngspice error is fatal."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* {name}\n{self.includes()}\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-                        f"option numdgt=12\n{control}\n.endc\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[stage] = self.cpu.get(stage, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines()
-               if any(word in line.lower() for word in ("error", "timestep too small", "singular matrix", "aborted", "no such vector"))]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck}: {bad[:3] or result.returncode}")
-        return log
+ALONG_BAND     = (0, 2, 6, 8)   # tuning grid points measured on the lock band, with the preset one
+MODEL_RELEASE  = 10e-9
+MODEL_SETTLE   = 15e-6          # model lock, band forced, from reset release
+REGISTER_WRITE = 60e-9          # after the logic's reset synchroniser, before its start wait ends
+BAND_REGISTER  = 1
+CTRL_REGISTER  = 0
+CTRL_MANUAL    = 0b0011         # enable, manual band
 
 
-def bits(code, width=3):
-    return ["vdd" if code >> bit & 1 else "0" for bit in reversed(range(width))]
+# ------------------------------------------------------------------ part 1: fits on the lock band
+
+class LockFit:
+    """The lock band's tuning table, the lock point and the model's parameter set."""
 
 
-# ------------------------------------------------------------------ part 1: tuning fit
+def lock_fits(runner, supply):
+    """The model's fit runs, on the band that a 3-step binary search picks at the preset Vctrl."""
+    volts, middle = fits.grid(supply), fits.GRID_POINTS // 2
+    target = RATIO * REF_TARGET
+    pool = fits.Pool()
+    tanks = {}
 
-def tank_deck(code, control_voltage):
-    band2, band1, band0 = bits(code)
-    dac = " ".join("vdd" if digit == "1" else "0" for digit in DAC_MID)
+    def at_preset(code):
+        tanks[code, middle] = fits.tank(runner, code, volts[middle])
+        return tanks[code, middle]["freq"]
+
+    # band search at the preset Vctrl, then the pump and the lock band along Vctrl
+    code, searched = measure.search_band(at_preset, target)
+    pump_job = pool.submit(fits.pump, runner, supply)
+    point = tanks[code, middle]
+    clock_job = pool.submit(fits.clocks, runner, supply, point["freq"] / 4, point["cml_amplitude"], point["cml_common"])
+    passive_job = pool.submit(fits.passives, runner, supply / 2)
+    jobs = {index: pool.submit(fits.tank, runner, code, volts[index]) for index in ALONG_BAND}
+    free = pool.submit(fits.dilfd_free, runner, code, volts[middle])
+    known = {index: job.result()["freq"] for index, job in jobs.items()}
+    known[middle] = point["freq"]
+    row = fits.complete_row(volts, known)
+    lock_voltage = measure.crossing_of_curve(volts, row, target)
+    network_job = pool.submit(fits.networks, runner, supply, [(code, lock_voltage)], "network_lock")
+
+    fit = LockFit()
+    fit.code, fit.searched, fit.volts, fit.row = code, searched, volts, row
+    fit.lock_voltage = lock_voltage
+    fit.kvco = fits.local_gain(volts, row, lock_voltage)
+    fit.point, fit.pump = point, pump_job.result()
+    fit.clocks, fit.passives = clock_job.result(), passive_job.result()
+    fit.network = network_job.result()[0]
+    fit.ratio = 2 * free.result() / point["freq"]
+    fit.params = lock_parameters(fit, supply)
+    fit.table_v = np.asarray(fit.params["vtune_v"])
+    fit.table_hz = np.asarray(fit.params["vco_hz"][code])
+    return fit
+
+
+def lock_parameters(fit, supply):
+    """The model's parameter set on the lock band.
+
+    Only the searched bands are measured at the preset Vctrl, and only the lock band along it;
+    each other band's row is the lock band's, scaled to a mid-point frequency interpolated
+    geometrically between the measured ones. The model runs with its band forced to the lock
+    band, so those rows are never read. The DILFD's rows follow the VCO's at the ratio measured
+    at the preset Vctrl on the lock band. The comparators, the duty path, the bias start and the
+    DILFD's locking range do not enter the step response and keep their nominal values.
+    """
+    volts, middle, code = fit.volts, fits.GRID_POINTS // 2, fit.code
+    measured = sorted(fit.searched)
+    logs = np.log([fit.searched[band] for band in measured])
+    slope = (logs[-1] - logs[0]) / (measured[-1] - measured[0])
+    rows = []
+    for band in range(modelparams.BANDS):
+        if band == code:
+            rows.append(fit.row)
+            continue
+        if band in fit.searched:
+            mid = fit.searched[band]
+        elif measured[0] < band < measured[-1]:
+            mid = math.exp(np.interp(band, measured, logs))
+        else:
+            nearest = min(measured, key=lambda other: abs(other - band))
+            mid = fit.searched[nearest] * math.exp(slope * (band - nearest))
+        rows.append(fits.shifted(fit.row, middle, mid))
+    vco = np.array(rows)
+    dilfd = vco * fit.ratio / 2
+
+    nominal = modelparams.nominal(supply)
+    pump, clock, passive = fit.pump, fit.clocks, fit.passives
+    direct, branches, vco_branch, dil_branch, worst = fits.fit_network(fit.network)
+    fit.network_fit_error = worst
+    fine, vco_fine = fits.model_grid(volts, vco)
+    _, dil_fine = fits.model_grid(volts, dilfd)
+    chain = (fit.point["dil_delay"] + fit.point["cml_delay"] + clock["c2c_delay"] + clock["tspc_delay"]
+             + clock["div4_delay"])
+    params = dict(nominal)
+    params.update({
+        "vdd":            supply,
+        "ratio":          RATIO,
+        "fref_hz":        REF_TARGET,
+        "ref_delay_s":    clock["ref_delay"],
+        "fb_delay_s":     chain,
+        "clk_delay_s":    clock["clk_delay"],
+        "pfd_reset_s":    clock["pfd_reset"],
+        "pump_lo_v":      pump["low"],
+        "pump_hi_v":      pump["high"],
+        "r_ohm":          passive["r"],
+        "c1_f":           passive["c1"],
+        "net_c0_f":       direct + passive["c_filter"],
+        "net_branches":   [list(branch) for branch in branches],
+        "net_vco_branch": vco_branch,
+        "net_dil_branch": dil_branch,
+        "preset_v":       passive["preset_v"],
+        "preset_r_ohm":   passive["preset_r"],
+        "icp_up_a":       list(pump["icp_up"]),
+        "icp_dn_a":       list(pump["icp_dn"]),
+        "vtune_v":        [float(value) for value in fine],
+        "vco_hz":         vco_fine.tolist(),
+        "dil_hz":         dil_fine.tolist(),
+    })
+    return modelparams.check(params)
+
+
+# ------------------------------------------------------------------ reference source
+
+def clock_pwl(edges, period):
+    """PWL text of a clock whose rises start at edges, high for half a period."""
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {{vdd}}",
+                   f"{start + period / 2:.6e} {{vdd}}", f"{start + period / 2 + EDGE:.6e} 0"]
+    lines = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def receiver_delays(runner, period):
+    """Delay of the reference receiver from its source's 50% point to ref, with the PFD as load,
+    and of a second receiver from the rising mid-level crossing of a sine at the reference
+    frequency, as the settling run's fb is made."""
+    start = 1e-9
+    body = f"""
+vsup vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {start:.3e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+rref refsrc ref_clk 50
+xrefbuf vdd 0 ref_clk ref refbuf
+bfb fbsine 0 v = {{vdd}} * 0.5 * (1 + sin(2 * pi * {1 / period:.6e} * (time - {start:.3e})))
+xfbbuf vdd 0 fbsine fb refbuf
+xpfd vdd 0 ref fb up dn pfd
+.tran 2p {start + period:.6e} 0 2p
+.options method=trap
+"""
+    runner.run("receivers", body, "run\nwrdata receivers.txt v(refsrc) v(ref) v(fb)", "receivers")
+    table = measure.read_table(runner.folder / "receivers.txt", ["time", "v(refsrc)", "v(ref)", "v(fb)"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    source = measure.crossings(table["time"], table["v(refsrc)"], supply / 2)
+    ref = measure.crossings(table["time"], table["v(ref)"], supply / 2)
+    fb = measure.crossings(table["time"], table["v(fb)"], supply / 2)
+    if source.size == 0 or ref.size == 0 or fb.size == 0:
+        raise BenchError("a receiver did not switch")
+    return float(ref[0] - source[0]), float(fb[0] - start)
+
+
+# ------------------------------------------------------------------ part 2: settling run
+
+def settle_deck(code, table_v, table_hz, lock_phase, edges, period, preset_voltage, stop):
+    band = " ".join(bits(code))
+    points = ", ".join(f"{v:.5f}, {f / RATIO:.6e}" for v, f in zip(table_v, table_hz))
+    center = 1 / period
     return f"""
 vsup vdd 0 {{vdd}}
-vctl vset 0 {control_voltage:.6f}
-rctl vset vctrl 1k
+vref refsrc 0 {clock_pwl(edges, period)}
+rref refsrc ref_clk 50
 xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
-xvco vdd 0 vctrl {band2} {band1} {band0} vco_p vco_n ib_vco vco
+rib1 ib_vco 0 10k
+rib2 ib_dil 0 10k
+rib3 ib_cml 0 10k
+rib4 ib_ob 0 10k
+xrefbuf vdd 0 ref_clk ref refbuf
+xpfd vdd 0 ref fb up dn pfd
+xcp vdd 0 up dn vdd vdd 0 icp_ref vctrl cp
+xlpf vctrl 0 lpf
+xpre vdd 0 0 vctrl vref_lo vref_hi vpreset
+* both tanks, tails off so that only their varactor networks act on Vctrl
+xvco vdd 0 vctrl {band} vco_p vco_n 0 vco
 xlv vco_p vco_n vdd coil_vco
-xdil vdd 0 vco_p vco_n vctrl {band2} {band1} {band0} dil_p dil_n dil_ct ib_dil dilfd
+xdil vdd 0 vco_p vco_n vctrl {band} dil_p dil_n dil_ct 0 dilfd
 xld dil_p dil_n dil_ct coil_dilfd
-xcml vdd 0 dil_p dil_n cml_p cml_n ib_cml cml_div2
-xc2c vdd 0 cml_p cml_n ck1g cml2cmos
-xob vdd 0 vco_p vco_n {dac} out_p out_n ib_ob outbuf
-cop out_p 0 50f
-con out_n 0 50f
-xdd 0 out_p out_n det_p det_n duty_det
-rpr icp_ref 0 10k
-.ic v(vco_p)={{vdd+0.1}} v(vco_n)={{vdd-0.1}} v(dil_p)=1.0 v(dil_n)=0.8 v(cml_p)=1.6 v(cml_n)=1.4
-.tran {STEP_FAST} {FIT_STOP} 0 {STEP_FAST}
+* fitted oscillator and divide-by-{RATIO} on the VCO's tuning node: excess phase of fb, in cycles
+bexcess 0 excess i = (pwl(v(xvco.vtune), {points}) - {center:.6e}) * 1e-9
+cexcess excess 0 1e-9
+rexcess excess 0 1e12
+* A sine crosses mid-level where the solver's straight steps put it; a sharp ideal edge
+* is placed only to within a step, which quantizes the detector. A receiver squares it.
+bfb fbsine 0 v = {{vdd}} * 0.5 * (1 + sin(2 * pi * ({center:.6e} * time + v(excess))))
+xfbbuf vdd 0 fbsine fb refbuf
+* Both detector flops start clear. Left to the operating point, one may start set, and the
+* first reference edge then ends its pulse and pairs each fb edge with the next cycle's.
+.ic v(vctrl)={preset_voltage:.5f} v(excess)={lock_phase:.6f} v(xpfd.xflop_up.sa)=0 v(xpfd.xflop_dn.sa)=0
+.tran {STEP_SLOW} {stop:.6e} 0 {STEP_SLOW}
 .options method=trap
 """
 
 
-def vco_frequency(runner, code, control_voltage):
-    name = f"fit_b{code}_v{int(round(control_voltage * 1000))}"
-    runner.run(name, tank_deck(code, control_voltage),
-               f"run\nwrdata {name}.txt v(vco_p) v(vco_n)", "fit")
-    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(vco_p)", "v(vco_n)"])
-    edges = measure.crossings(table["time"], table["v(vco_p)"] - table["v(vco_n)"], 0.0)
-    return measure.frequency(edges, start=FIT_FROM, least=20)
+def settling(runner, fit, supply, ref_delay, fb_delay):
+    """From the preset Vctrl with fb more than 500 ps late, settled, then a reference phase step.
+
+    The oscillators and the divider chain are the fitted phase integrator; everything else on
+    the path from the reference to Vctrl, both varactor networks included, is on transistors.
+    """
+    period = 1 / REF_TARGET
+    ref_start = 2e-9
+    first_step = math.ceil((STEP_AT - ref_start) / period)
+    stepped = ref_start + first_step * period
+    stop = stepped + RESPONSE_TIME + 1.5 * period
+    edges = measure.reference_edges(ref_start, period, math.ceil((stop - ref_start) / period) + 1,
+                                    step_at=stepped - 0.5 * period, step=PHASE_STEP)
+    arrival = EDGE / 2 + ref_delay
+    lock_phase = 1 - (ref_start + arrival + START_LAG - fb_delay) / period
+    if not 0 < lock_phase < 1:
+        raise BenchError(f"the start lag cannot be placed in the first cycle (phase {lock_phase:.3f})")
+    deck = settle_deck(fit.code, fit.table_v, fit.table_hz, lock_phase, edges, period, fit.passives["preset_v"], stop)
+    runner.run("settle", deck, "run\nwrdata settle.txt v(refsrc) v(fbsine) v(vctrl)", "settling")
+    table = measure.read_table(runner.folder / "settle.txt", ["time", "v(refsrc)", "v(fbsine)", "v(vctrl)"])
+
+    # Each edge at the PFD is moved by up to 5 ps by the other input's switching when the two
+    # come together, and is placed only to within a solver step. The phase error is therefore
+    # taken between the source and the sine, referred to the PFD by each receiver's own delay.
+    ref = measure.crossings(table["time"], table["v(refsrc)"], supply / 2) + ref_delay
+    fb = measure.crossings(table["time"], table["v(fbsine)"], supply / 2) + fb_delay
+    ref = ref[ref < stop - 0.5 * period]
+    boundary = stepped - 0.5 * period + arrival
+    time, response, rest, spread = measure.step_response(ref, fb, boundary, 10)
+    errors = measure.phase_errors(ref, fb)
+    before = table["time"] < boundary
+    return {
+        "start_error": abs(float(errors[0])),
+        "settled_pp": spread,
+        "rest": rest,
+        "rest_vctrl": float(table["v(vctrl)"][before][-1]),
+        "time": time,
+        "response": response,
+        "table": table,
+        "ref": ref,
+        "errors": errors,
+        "step_at": boundary,
+        "span": float(table["time"][-1]),
+    }
 
 
-def vctrl_load(runner, code, control_voltage):
-    """Capacitance of the two varactor networks at the Vctrl port, at 1 MHz."""
-    band2, band1, band0 = bits(code)
-    body = f"""
-vsup vdd 0 {{vdd}}
-vctl vctrl 0 dc {control_voltage:.6f} ac 1
-xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
-xvco vdd 0 vctrl {band2} {band1} {band0} vco_p vco_n ib_vco vco
-xlv vco_p vco_n vdd coil_vco
-xdil vdd 0 vco_p vco_n vctrl {band2} {band1} {band0} dil_p dil_n dil_ct ib_dil dilfd
-xld dil_p dil_n dil_ct coil_dilfd
-rpr icp_ref 0 10k
-.ac lin 1 1meg 1meg
-"""
-    runner.run("vctrl_ac", body, "run\nlet cload = -imag(i(vctl))/(2*pi*1e6)\nwrdata vctrl_ac.txt cload", "fit")
-    lines = (runner.folder / "vctrl_ac.txt").read_text().split()
-    try:
-        value = float(lines[-1])
-    except (ValueError, IndexError):
-        raise BenchError("vctrl_ac.txt holds no capacitance") from None
-    if not 0 < value < 20e-12:
-        raise BenchError(f"Vctrl load of {value:.4g} F is not a capacitance this port can have")
-    return value
+# ------------------------------------------------------------------ part 3: model
+
+def model_step(fit, folder):
+    """The model's response to the same reference step from lock, its band forced to the lock band."""
+    period = 1 / REF_TARGET
+    step_at = (math.floor((MODEL_RELEASE + MODEL_SETTLE) / period) + 0.5) * period
+    values = dict(fit.params, ref_phase_s=0.0, ref_step_at_s=step_at, ref_step_s=PHASE_STEP, ref_step_hz=0.0)
+    vvp = modelsim.compile(folder)
+    trace = modelsim.run(values, REF_TARGET, step_at - MODEL_RELEASE + RESPONSE_TIME + 2 * period, folder,
+                         plusargs=[f"+release={MODEL_RELEASE:.9e}"], vvp=vvp, name="step",
+                         registers=[(REGISTER_WRITE, BAND_REGISTER, fit.code),
+                                    (REGISTER_WRITE, CTRL_REGISTER, CTRL_MANUAL)])
+    boundary = step_at + fit.params["ref_delay_s"]
+    ref = trace.ref_s[trace.ref_s < trace.fb_s[-1] + 0.5 * period]
+    before = np.flatnonzero(ref < boundary)[-10:]
+    if before.size < 10 or np.any(trace.lock[before] != 1) or np.any(trace.band[before] != fit.code):
+        raise BenchError(f"the model is not locked on band {fit.code} before the phase step")
+    if trace.dil_errors:
+        raise BenchError(f"the model's DILFD left its locking range {trace.dil_errors} times")
+    time, response, rest, spread = measure.step_response(ref, trace.fb_s, boundary, 10)
+    return {"time": time, "response": response, "rest": rest, "settled_pp": spread,
+            "rest_vctrl": float(trace.vctrl[before][-1])}
 
 
-# ------------------------------------------------------------------ parts 3 and 4: transistors alone
+# ------------------------------------------------------------------ part 4: transistors alone
 
-def top_deck(code, lock_voltage, ref_start, ref_period, stop, supply):
+def top_deck(code, lock_voltage, reference, stop, supply):
     band2, band1, band0 = bits(code)
     dac = " ".join("vdd" if digit == "1" else "0" for digit in DAC_MID)
-    if ref_start is None:
-        reference = "vref refsrc 0 0"
-    else:
-        edge = 100e-12
-        reference = (f"vref refsrc 0 pulse(0 {{vdd}} {ref_start:.6e} {edge:.3e} {edge:.3e} "
-                     f"{ref_period / 2 - edge:.6e} {ref_period:.6e})")
     return f"""
 vsup vdd 0 {{vdd}}
 {reference}
 rref refsrc ref_clk 50
 vrst rstsrc 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {{vdd}})
 rrst rstsrc rst_n 1k
-xtop vdd 0 ref_clk rst_n vdd 0 {band2} {band1} {band0} vdd 0 {dac} 0 0 out_p out_n clk_logic fb2 q_duty q_hi q_lo vctrl txclk_top
+xtop vdd 0 ref_clk rst_n vdd 0 vdd {band2} {band1} {band0} vdd 0 {dac} 0 0 out_p out_n clk_logic fb2 q_duty q_hi q_lo vctrl txclk_top
 cop out_p 0 50f
 con out_n 0 50f
+* Both detector flops start clear. Without this the operating point failed at ff for some
+* lock voltages and fell back on a transient of many minutes.
 .ic v(vctrl)={lock_voltage:.6f} v(xtop.vco_p)={supply + 0.1:.4f} v(xtop.vco_n)={supply - 0.1:.4f}
 + v(xtop.dil_p)=1.0 v(xtop.dil_n)=0.8 v(xtop.cml_p)=1.6 v(xtop.cml_n)=1.4
++ v(xtop.xpfd.xflop_up.sa)=0 v(xtop.xpfd.xflop_dn.sa)=0
 .tran {STEP_FAST} {stop:.6e} 0 {STEP_FAST}
 .options method=trap
 """
@@ -189,39 +336,64 @@ def run_top(runner, name, deck):
     return measure.read_table(runner.folder / f"{name}.txt", ["time"] + TOP_VECTORS)
 
 
-# ------------------------------------------------------------------ part 2: settling run
+def transistors(runner, fit, supply, rest, ref_delay):
+    """The reference-idle run, then ten cycles with fb late for five and early for five."""
+    idle = run_top(runner, "top_idle", top_deck(fit.code, fit.lock_voltage, "vref refsrc 0 0",
+                                               RESET_RELEASE + IDLE_AFTER, supply))
+    fb_edges = measure.crossings(idle["time"], idle["v(xtop.fb)"], supply / 2)
+    fb_edges = fb_edges[fb_edges > RESET_RELEASE]
+    if fb_edges.size == 0:
+        raise BenchError(f"fb has no rising edge within {IDLE_AFTER * 1e9:.1f} ns of reset release")
+    if measure.crossings(idle["time"], idle["v(xtop.ref)"], supply / 2).size:
+        raise BenchError("ref moved while the reference source was idle")
 
-def settle_deck(controls, frequencies, load, lock_phase, ref_start, ref_period, preset_voltage):
-    points = ", ".join(f"{v:.5f}, {f / RATIO:.6e}" for v, f in zip(controls, frequencies))
-    center = 1 / ref_period
-    edge = 100e-12
-    return f"""
-vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {ref_start:.6e} {edge:.3e} {edge:.3e} {ref_period / 2 - edge:.6e} {ref_period:.6e})
-rref refsrc ref_clk 50
-xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
-xrefbuf vdd 0 ref_clk ref refbuf
-xpfd vdd 0 ref fb up dn pfd
-xcp vdd 0 up dn vdd 0 icp_ref vctrl cp
-xlpf vctrl 0 lpf
-xpre vdd 0 0 vctrl vref_lo vref_hi vpreset
-rib1 ib_vco 0 10k
-rib2 ib_dil 0 10k
-rib3 ib_cml 0 10k
-rib4 ib_ob 0 10k
-* measured load of both varactor networks
-cvar vctrl 0 {load:.5e}
-* fitted oscillator and divide-by-{RATIO}: excess phase of fb, in cycles
-bexcess 0 excess i = (pwl(v(vctrl), {points}) - {center:.6e}) * 1e-9
-cexcess excess 0 1e-9
-rexcess excess 0 1e12
-bfb fbsrc 0 v = {{vdd}} * 0.5 * (1 + tanh(sin(2 * pi * ({center:.6e} * time + v(excess))) / 0.02))
-rfb fbsrc fb 100
-cfb fb 0 5f
-.ic v(vctrl)={preset_voltage:.5f} v(excess)={lock_phase:.6f}
-.tran {STEP_SLOW} {SETTLE_TIME:.4e} 0 {STEP_SLOW}
-.options method=trap
-"""
+    # the first fb edge starts a down pulse that nothing ends, so the frequency is taken before it
+    vco_edges = measure.crossings(idle["time"], idle["v(xtop.vco_p)"] - idle["v(xtop.vco_n)"], 0.0)
+    started = measure.frequency(vco_edges[vco_edges < fb_edges[0]], start=SETTLED_FROM, least=10)
+    period = RATIO / started
+    if not 1 / 156.25e6 <= period <= 1 / 150e6:
+        raise BenchError(f"started VCO at {started / 1e9:.4f} GHz needs a reference outside 150 to 156.25 MHz")
+
+    # Five cycles with fb later and five with it earlier than where the loop rests, so that the
+    # sign comes from the difference and not from the resting phase.
+    half = CYCLES // 2
+    first_fb = fb_edges[0]
+    ref_start = first_fb - rest - LAG - EDGE / 2 - ref_delay
+    stop = max(first_fb, ref_start + EDGE / 2 + ref_delay) + CYCLES * period + 0.3e-9
+    edges = measure.reference_edges(ref_start, period, CYCLES + 2, step_at=ref_start + (half - 0.5) * period,
+                                    step=2 * LAG)
+    table = run_top(runner, "top_ten", top_deck(fit.code, fit.lock_voltage,
+                                                f"vref refsrc 0 {clock_pwl(edges, period)}", stop, supply))
+    t = table["time"]
+    vco = measure.crossings(t, table["v(xtop.vco_p)"] - table["v(xtop.vco_n)"], 0.0)
+    ref = measure.crossings(t, table["v(xtop.ref)"], supply / 2)
+    fb = measure.crossings(t, table["v(xtop.fb)"], supply / 2)
+    fb = fb[fb > RESET_RELEASE]
+    if ref.size < CYCLES:
+        raise BenchError(f"{ref.size} ref edges in the ten-cycle run, {CYCLES} needed")
+    errors = measure.phase_errors(ref[:CYCLES], fb)
+    filter_node = table["v(xtop.xlpf.rc)"]
+
+    def filter_at(time):
+        return float(np.interp(time, t, filter_node))
+
+    start = min(ref[0], fb[0]) - 0.2e-9
+    middle = 0.5 * (ref[half - 1] + ref[half])
+    end = ref[CYCLES - 1] + 0.5 * period
+    if end > t[-1]:
+        raise BenchError("the ten-cycle run ends before the last cycle's charge is in")
+    return {
+        "idle": idle,
+        "started": started,
+        "period": period,
+        "ratio": measure.divide_ratio(vco, fb, CYCLES),
+        "lag_late": float(np.mean(errors[:half])),
+        "lag_early": float(np.mean(errors[half:])),
+        "change_late": filter_at(middle) - filter_at(start),
+        "change_early": filter_at(end) - filter_at(middle),
+        "power": measure.mean_power(t, -table["i(vsup)"], supply, ref[CYCLES - 5], ref[CYCLES - 1]),
+        "span": float(t[-1]) + float(idle["time"][-1]),
+    }
 
 
 # ------------------------------------------------------------------ bench
@@ -235,137 +407,89 @@ def main():
         raise BenchError(f"{missing} is not set; run this through signoff") from None
     root = Path(__file__).resolve().parent.parent
     runner = Runner(folder, header, netlist, root)
-    target = RATIO * REF_TARGET
-    preset = supply / 2
-    low, high = WINDOW_MARGIN, supply - WINDOW_MARGIN
+    cpu = {}
+
+    def stage(name, since):
+        now = fits.cpu_seconds()
+        cpu[name] = cpu.get(name, 0.0) + now - since
+        return now
 
     # part 1
-    code, searched = measure.search_band(lambda trial: vco_frequency(runner, trial, preset), target)
-    controls = list(np.linspace(low, high, FIT_POINTS))
-    frequencies = [vco_frequency(runner, code, v) for v in controls]
-    gain = (frequencies[-1] - frequencies[0]) / (controls[-1] - controls[0])
-    lock_voltage = measure.crossing_of_curve(controls, frequencies, target)
-    load = vctrl_load(runner, code, lock_voltage)
-    for trial, found in sorted(searched.items()):
+    mark = fits.cpu_seconds()
+    fit = lock_fits(runner, supply)
+    ref_delay, fb_delay = receiver_delays(runner, 1 / REF_TARGET)
+    for trial, found in sorted(fit.searched.items()):
         print(f"search band {trial}: {found / 1e9:.4f} GHz at the preset Vctrl")
+    mark = stage("fit", mark)
 
-    # part 2: settling run, which also gives the phase offset at which the loop rests
-    delay = refbuf_delay(runner)
-    settle_ref_start = 2e-9
-    settle_period = 1 / REF_TARGET
-    lock_phase = 1 - (settle_ref_start + delay + START_LAG) / settle_period
-    runner.run("settle", settle_deck(controls, frequencies, load, lock_phase, settle_ref_start, settle_period, preset),
-               "run\nwrdata settle.txt v(ref) v(fb) v(vctrl)", "settling")
-    settle = measure.read_table(runner.folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
-    ref_s = measure.crossings(settle["time"], settle["v(ref)"], supply / 2)
-    fb_s = measure.crossings(settle["time"], settle["v(fb)"], supply / 2)
-    errors = measure.phase_errors(ref_s, fb_s)[:-1]
-    settled = measure.settled_pp(errors, 10)
-    rest = float(np.mean(errors[-10:]))
-    start_error = abs(errors[0])
+    # part 2
+    settle = settling(runner, fit, supply, ref_delay, fb_delay)
+    mark = stage("settling", mark)
     if plot:
-        plot_settling(plot, settle, ref_s, errors, supply)
+        plot_settling(plot, settle, supply)
 
-    # part 3: find fb's first edge with the reference idle
-    ref_guess = 1 / REF_TARGET
-    idle = run_top(runner, "top_idle", top_deck(code, lock_voltage, None, ref_guess, RESET_RELEASE + 8e-9, supply))
-    fb_edges = measure.crossings(idle["time"], idle["v(xtop.fb)"], supply / 2)
-    fb_edges = fb_edges[fb_edges > RESET_RELEASE]
-    if fb_edges.size == 0:
-        raise BenchError("fb has no rising edge after reset release: the divider chain does not run")
+    # part 3
+    model = model_step(fit, Path(folder) / "model")
+    peak, rms = measure.response_difference(settle["time"], settle["response"], model["time"], model["response"],
+                                            PHASE_STEP, RESPONSE_TIME)
+    mark = stage("model", mark)
 
-    # the first fb edge starts a down pulse that nothing ends, so the frequency is taken before it
-    vco_edges = measure.crossings(idle["time"], idle["v(xtop.vco_p)"] - idle["v(xtop.vco_n)"], 0.0)
-    started = measure.frequency(vco_edges[vco_edges < fb_edges[0]], start=SETTLED_FROM, least=10)
-    ref_period = RATIO / started
-    if not 1 / 156.25e6 <= ref_period <= 1 / 150e6:
-        raise BenchError(f"started VCO at {started / 1e9:.4f} GHz needs a reference outside 150 to 156.25 MHz")
-    if measure.crossings(idle["time"], idle["v(xtop.ref)"], supply / 2).size:
-        raise BenchError("ref moved while the reference source was idle")
-
-    # part 4: ten cycles from a started lock, once with fb later and once earlier than where
-    # the loop rests, so that the sign comes from the difference and not from the resting phase
-    cycles = 10
-    first_fb = fb_edges[0]
-    runs = {}
-    for name, shift in (("late", LAG), ("early", -LAG)):
-        ref_start = first_fb - rest - shift - delay
-        stop = max(first_fb, ref_start) + (cycles + 0.6) * ref_period
-        table = run_top(runner, f"top_{name}", top_deck(code, lock_voltage, ref_start, ref_period, stop, supply))
-        t = table["time"]
-        vco = measure.crossings(t, table["v(xtop.vco_p)"] - table["v(xtop.vco_n)"], 0.0)
-        ref = measure.crossings(t, table["v(xtop.ref)"], supply / 2)
-        fb = measure.crossings(t, table["v(xtop.fb)"], supply / 2)
-        fb = fb[fb > RESET_RELEASE]
-        if ref.size < cycles:
-            raise BenchError(f"{ref.size} ref edges in the {name} run, {cycles} needed")
-        filter_node = table["v(xtop.xlpf.rc)"]
-        runs[name] = {
-            "ratio": measure.divide_ratio(vco, fb, cycles),
-            "lag": float(np.mean(measure.phase_errors(ref[:cycles], fb))),
-            "change": float(filter_node[t >= ref[cycles - 1]][0] - filter_node[t >= min(ref[0], fb[0]) - 0.2e-9][0]),
-            "power": measure.mean_power(t, -table["i(vsup)"], supply, ref[cycles - 5], ref[cycles - 1]),
-            "span": float(t[-1]),
-        }
-    late, early = runs["late"], runs["early"]
-    sign = measure.correction_sign(late["lag"] - early["lag"], late["change"] - early["change"], gain)
+    # part 4
+    run = transistors(runner, fit, supply, settle["rest"], ref_delay)
+    mark = stage("transistors", mark)
+    sign = measure.correction_sign(run["lag_late"] - run["lag_early"], run["change_late"] - run["change_early"],
+                                   fit.kvco)
 
     # figures
-    rate = runner.cpu["transistors"] / (late["span"] + early["span"] + float(idle["time"][-1]))
-    print(f"band = {code}")
-    print(f"fref_mhz = {1e-6 / ref_period:.4f}")
-    print(f"fvco_started_ghz = {started / 1e9:.5f}")
-    print(f"lock_vctrl_v = {lock_voltage:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"vctrl_load_pf = {load * 1e12:.4f}")
-    print(f"rest_offset_ps = {rest * 1e12:.2f}")
-    for name, run in runs.items():
-        print(f"lag_{name}_ps = {run['lag'] * 1e12:.2f}")
-        print(f"c1_change_{name}_mv = {run['change'] * 1e3:.4f}")
-        print(f"divide_ratio = {run['ratio']:.4f}")
+    inside = settle["time"] <= RESPONSE_TIME
+    model_inside = model["time"] <= RESPONSE_TIME
+    rate = cpu["transistors"] / run["span"]
+    print(f"band = {fit.code}")
+    print(f"fref_mhz = {1e-6 / run['period']:.4f}")
+    print(f"fvco_started_ghz = {run['started'] / 1e9:.5f}")
+    print(f"lock_vctrl_v = {fit.lock_voltage:.4f}")
+    print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")
+    print(f"network_fit_error_pct = {100 * fit.network_fit_error:.2f}")
+    print(f"preset_vctrl_v = {fit.passives['preset_v']:.4f}")
+    print(f"rest_offset_ps = {settle['rest'] * 1e12:.2f}")
+    print(f"rest_vctrl_v = {settle['rest_vctrl']:.4f}")
+    print(f"start_error_ps = {settle['start_error'] * 1e12:.1f}")
+    print(f"settled_pp_ps = {settle['settled_pp'] * 1e12:.3f}")
+    print(f"step_ps = {PHASE_STEP * 1e12:.0f}")
+    print(f"step_window_ns = {RESPONSE_TIME * 1e9:.0f}")
+    print(f"step_overshoot_ps = {settle['response'][inside].max() * 1e12:.2f}")
+    print(f"model_rest_offset_ps = {model['rest'] * 1e12:.2f}")
+    print(f"model_rest_vctrl_v = {model['rest_vctrl']:.4f}")
+    print(f"model_settled_pp_ps = {model['settled_pp'] * 1e12:.3f}")
+    print(f"model_step_overshoot_ps = {model['response'][model_inside].max() * 1e12:.2f}")
+    print(f"model_error_rms_pct = {rms:.2f}")
+    print(f"model_error_pct = {peak:.2f}")
+    print(f"lag_late_ps = {run['lag_late'] * 1e12:.2f}")
+    print(f"lag_early_ps = {run['lag_early'] * 1e12:.2f}")
+    print(f"c1_change_late_mv = {run['change_late'] * 1e3:.4f}")
+    print(f"c1_change_early_mv = {run['change_early'] * 1e3:.4f}")
+    print(f"divide_ratio = {run['ratio']:.4f}")
     print(f"correction_sign = {sign}")
-    print(f"power_mw = {late['power'] * 1e3:.3f}")
-    print(f"start_error_ps = {start_error * 1e12:.1f}")
-    print(f"settled_pp_ps = {settled * 1e12:.3f}")
-    print(f"cpu_fit_s = {runner.cpu['fit']:.1f}")
-    print(f"cpu_transistors_s = {runner.cpu['transistors']:.1f}")
-    print(f"cpu_settling_s = {runner.cpu['settling']:.1f}")
-    print(f"transistor_settle_cpu_min_estimate = {rate * SETTLE_TIME / 60:.0f}")
+    print(f"power_mw = {run['power'] * 1e3:.3f}")
+    for name in ("fit", "settling", "model", "transistors"):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    print(f"transistor_settle_cpu_min_estimate = {rate * settle['span'] / 60:.0f}")
 
 
-def refbuf_delay(runner):
-    """Delay of the reference receiver from its source's 50% point to ref, with the PFD as load."""
-    edge, start = 100e-12, 1e-9
-    body = f"""
-vsup vdd 0 {{vdd}}
-vref refsrc 0 pulse(0 {{vdd}} {start:.3e} {edge:.3e} {edge:.3e} 3e-9 6.4e-9)
-rref refsrc ref_clk 50
-xrefbuf vdd 0 ref_clk ref refbuf
-xpfd vdd 0 ref 0 up dn pfd
-.tran 2p 3e-9 0 2p
-.options method=trap
-"""
-    runner.run("refbuf_delay", body, "run\nwrdata refbuf_delay.txt v(refsrc) v(ref)", "fit")
-    table = measure.read_table(runner.folder / "refbuf_delay.txt", ["time", "v(refsrc)", "v(ref)"])
-    supply = float(os.environ["SIGNOFF_VDD"])
-    source = measure.crossings(table["time"], table["v(refsrc)"], supply / 2)
-    out = measure.crossings(table["time"], table["v(ref)"], supply / 2)
-    if source.size == 0 or out.size == 0:
-        raise BenchError("the reference receiver did not switch")
-    return float(out[0] - source[0])
-
-
-def plot_settling(path, settle, ref_edges, errors, supply):
+def plot_settling(path, settle, supply):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    table, ref, errors = settle["table"], settle["ref"], settle["errors"]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    top.plot(settle["time"] * 1e6, settle["v(vctrl)"], linewidth=0.8)
+    top.plot(table["time"] * 1e6, table["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("Vctrl (V)")
-    bottom.plot(ref_edges[:errors.size] * 1e6, errors * 1e12, linewidth=0.8)
+    bottom.plot(ref[:errors.size] * 1e6, errors * 1e12, linewidth=0.8)
+    bottom.axvline(settle["step_at"] * 1e6, color="grey", linewidth=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (us)")
-    top.set_title(f"Settling run, typical corner, {supply:.2f} V (generated by make plots)", fontsize=8)
+    top.set_title(f"Settling run and {PHASE_STEP * 1e12:.0f} ps reference step, typical corner, {supply:.2f} V "
+                  "(generated by make plots)", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -373,6 +497,6 @@ def plot_settling(path, settle, ref_edges, errors, supply):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, modelsim.ModelError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

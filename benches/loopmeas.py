@@ -63,6 +63,16 @@ def frequency(edges, start=0.0, least=8):
 
 # ------------------------------------------------------------------ phase
 
+def reference_edges(start, period, count, step_at=None, step=0.0):
+    """Rising edges of a clock that moves by step from its first edge at or after step_at."""
+    if period <= 0 or count < 1:
+        raise MeasureError("a clock needs a positive period and at least one edge")
+    edges = start + period * np.arange(count)
+    if step_at is not None:
+        edges = np.where(edges >= step_at, edges + step, edges)
+    return edges
+
+
 def phase_errors(reference, feedback):
     """fb edge minus ref edge for each ref edge, pairing each with the nearest fb edge."""
     reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
@@ -79,6 +89,44 @@ def settled_pp(errors, cycles=10):
         raise MeasureError(f"{errors.size} phase errors, {cycles} needed")
     tail = errors[-cycles:]
     return float(tail.max() - tail.min())
+
+
+def step_response(reference, feedback, step_at, cycles=10):
+    """Phase error after a reference step, less its mean over the cycles before the step.
+
+    Returns the time of each ref edge from the first one at or after step_at, the error there
+    less the resting value, the resting value and the peak-to-peak error over those cycles.
+    """
+    reference = np.asarray(reference, float)
+    errors = phase_errors(reference, feedback)
+    before, after = reference < step_at, reference >= step_at
+    if np.count_nonzero(before) < cycles or np.count_nonzero(after) < 2:
+        raise MeasureError(f"{np.count_nonzero(before)} ref edges before the step and "
+                           f"{np.count_nonzero(after)} after it; {cycles} and 2 needed")
+    rest = float(np.mean(errors[before][-cycles:]))
+    start = reference[after][0]
+    return reference[after] - start, errors[after] - rest, rest, settled_pp(errors[before], cycles)
+
+
+def response_difference(time_a, response_a, time_b, response_b, step, window):
+    """Peak and RMS difference of two step responses over [0, window], in percent of the step.
+
+    Response b is interpolated onto the times of response a, and both must span the window.
+    """
+    time_a, response_a = np.asarray(time_a, float), np.asarray(response_a, float)
+    time_b, response_b = np.asarray(time_b, float), np.asarray(response_b, float)
+    if step == 0 or window <= 0:
+        raise MeasureError("a response difference needs a step and a window")
+    for time, response in ((time_a, response_a), (time_b, response_b)):
+        if time.size < 2 or time[0] > 0 or time[-1] < window or np.any(np.diff(time) <= 0):
+            raise MeasureError(f"a response does not span 0 to {window:.4g} s in rising time")
+        if time.shape != response.shape or not np.all(np.isfinite(response)):
+            raise MeasureError("a response is not one finite value for each time")
+    inside = time_a <= window
+    difference = response_a[inside] - np.interp(time_a[inside], time_b, response_b)
+    peak = float(np.max(np.abs(difference)))
+    rms = float(np.sqrt(np.mean(difference ** 2)))
+    return 100 * peak / abs(step), 100 * rms / abs(step)
 
 
 def divide_ratio(oscillator, feedback, cycles=10):

@@ -220,7 +220,7 @@ def noise_budget(runner, fit, points):
     for line in noise.figure_lines(result):
         print(line)
     noise.write_result(runner.folder / f"phase_noise_{NOISE_CORNER}.json", result,
-                       f"model bench at {NOISE_CORNER}, schematic, {runner.folder}")
+                       f"model bench at {NOISE_CORNER}, schematic")
 
 
 def print_fits(fit):

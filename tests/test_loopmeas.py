@@ -93,6 +93,87 @@ def test_settled_pp_needs_ten_cycles():
         measure.settled_pp([0.0] * 9)
 
 
+def test_reference_edges_move_from_the_step():
+    edges = measure.reference_edges(1e-9, 6.4e-9, 6, step_at=20e-9, step=200e-12)
+    assert np.allclose(np.diff(edges), [6.4e-9, 6.4e-9, 6.6e-9, 6.4e-9, 6.4e-9])
+    assert np.allclose(measure.reference_edges(1e-9, 6.4e-9, 3), [1e-9, 7.4e-9, 13.8e-9])
+
+
+def test_reference_edges_need_a_period():
+    with pytest.raises(measure.MeasureError):
+        measure.reference_edges(0.0, 0.0, 4)
+
+
+def decaying_loop(before=12, after=40, step=200e-12, rest=30e-12, cycles=8):
+    """ref and fb edges of a loop resting at rest that recovers exponentially from a ref step."""
+    period = 6.4e-9
+    reference = measure.reference_edges(0.0, period, before + after, step_at=(before - 0.5) * period, step=step)
+    recovery = np.concatenate([np.zeros(before), step * np.exp(-np.arange(after) / cycles)])
+    return reference, reference + rest - recovery, (before - 0.5) * period
+
+
+def test_step_response_known_answer():
+    reference, feedback, step_at = decaying_loop()
+    time, response, rest, spread = measure.step_response(reference, feedback, step_at)
+    assert rest == pytest.approx(30e-12)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    assert time[0] == 0 and time[1] == pytest.approx(6.4e-9)
+    assert response[0] == pytest.approx(-200e-12)
+    assert response[8] == pytest.approx(-200e-12 * np.exp(-1))
+
+
+def test_step_response_takes_rest_from_the_last_cycles():
+    reference, feedback, step_at = decaying_loop()
+    feedback[0] += 500e-12
+    feedback[11] += 3e-12
+    _, _, rest, spread = measure.step_response(reference, feedback, step_at)
+    assert rest == pytest.approx(30.3e-12)
+    assert spread == pytest.approx(3e-12)
+
+
+def test_step_response_needs_ten_cycles_before():
+    reference, feedback, step_at = decaying_loop(before=9)
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        measure.step_response(reference, feedback, step_at)
+
+
+def test_response_difference_known_answer():
+    time = np.linspace(0, 1e-6, 101)
+    response = -200e-12 * np.exp(-time / 200e-9)
+    peak, rms = measure.response_difference(time, response, time, response * 0.9, 200e-12, 1e-6)
+    assert peak == pytest.approx(10.0)
+    assert rms == pytest.approx(100 * 0.1 * np.sqrt(np.mean(np.exp(-2 * time / 200e-9))))
+    assert measure.response_difference(time, response, time, response, -200e-12, 1e-6) == (0.0, 0.0)
+
+
+def test_response_difference_interpolates_the_second():
+    time = np.linspace(0, 1e-6, 101)
+    other = np.linspace(0, 1e-6, 1001)
+    peak, _ = measure.response_difference(time, -time * 1e-4, other, -other * 1e-4, 1e-10, 1e-6)
+    assert peak == pytest.approx(0.0, abs=1e-9)
+
+
+def test_response_difference_only_inside_the_window():
+    time = np.linspace(0, 2e-6, 201)
+    other = np.where(time > 1e-6, 50e-12, 0.0)
+    peak, _ = measure.response_difference(time, np.zeros_like(time), time, other, 200e-12, 1e-6)
+    assert peak == pytest.approx(0.0)
+
+
+def test_response_difference_needs_the_whole_window():
+    time = np.linspace(0, 0.5e-6, 51)
+    with pytest.raises(measure.MeasureError, match="span"):
+        measure.response_difference(time, time * 0, np.linspace(0, 1e-6, 11), np.zeros(11), 2e-10, 1e-6)
+
+
+def test_response_difference_refuses_nan():
+    time = np.linspace(0, 1e-6, 11)
+    response = np.zeros(11)
+    response[3] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.response_difference(time, np.zeros(11), time, response, 2e-10, 1e-6)
+
+
 def test_divide_ratio_counts_32():
     oscillator = np.arange(0, 400) * 0.2e-9
     feedback = np.arange(0, 12) * 6.4e-9
