@@ -54,6 +54,9 @@ $(BLOCK_BENCHES): setup
 plots: setup
 	$(PYTHON) doc/plots/vco_tuning.py doc/vco_tuning_tt.png
 	LOOP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) doc/plots/model_lock.py build/signoff/txclk.sim.model/spec/model/tt/model/fref_00.trace \
+	    doc/model_lock_tt.png "tt, 150 MHz reference, model bench"
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/txclk.sim.model/spec/model/ss/phase_noise_ss.json doc/phase_noise_ss.png
 

@@ -17,107 +17,278 @@ supply (1.71 to 1.89 V) over -40 to 125 C on SKY130.
 
 An NMOS cross-coupled LC VCO with a 3-bit MIM bank and a PMOS varactor drives
 the output buffer and the first divider. The first divider is a tracking
-differential-injection-locking frequency divider (DILFD): a second NMOS
-cross-coupled tank at half the VCO frequency, with an NMOS switch between its
+differential-injection-locking frequency divider (DILFD), a second NMOS
+cross-coupled tank at half the VCO frequency with an NMOS switch between its
 outputs driven by the VCO. Its varactor takes the same Vctrl and its bank the
 same band code, so its free-running frequency follows half the VCO frequency
 over bands, Vctrl and corners. A CML divide-by-2, a converter to CMOS levels, a
 TSPC divide-by-2 and a static divide-by-4 complete the feedback divider. A
-tristate PFD drives a cascoded pump into a passive second-order filter.
+tristate PFD drives a cascoded pump into a passive filter whose second
+capacitor is the load of the two varactor networks. The control logic
+(txclk_logic) starts the loop, picks the band, checks Vctrl, detects lock and
+trims the output duty cycle.
 
-Every figure in this sheet comes from a transistor-level schematic simulation
-in ngspice on the kit's models, unless it says otherwise. No block is drawn
-yet, so no figure comes from an extracted layout.
+The figures in this sheet come from ngspice runs of the schematic on the kit's
+models, or from the real-number model fitted to schematic block runs at the
+same corner. Each table says which. No block is drawn yet, so no figure comes
+from an extracted layout. The three sign-off corners are tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C,
+resistors and capacitors low). Every figure named by a bench comes from the
+CI run of ``signoff run signoff/txclk.toml`` on a clean clone of this tree,
+which gives the same figures as ``signoff sim signoff/txclk.toml BENCH
+--corner C``. CPU times in section 12 come from single-bench runs on a shared
+machine and vary by 15 to 20% with its load.
 
 2. Blocks
 =========
 
-Each block is one hand-written SPICE subcircuit in spice/, and txclk_top.spice
-connects them. The coils are pi models with a Q of 10, outside the blocks. The
-table lists the blocks and their supply current at the typical corner, from
-the block benches named in section 5.
+Each analog block is one hand-written SPICE subcircuit in spice/, connected by
+txclk_top. The coils are pi models with a Q of 10, outside the blocks. The
+logic is SystemVerilog in rtl/, one module a file, and the model is
+real-number SystemVerilog in model/, one module a block. The table lists the
+blocks and the bench that judges each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 50 14 22
+   :widths: 16 60 24
 
    * - Block
      - Function
-     - Current
      - Bench
    * - bias
      - Beta multiplier with start-up, and the V/R leg for the pump
-     - 0.37 mA
      - bias
    * - refbuf
      - Reference receiver with hysteresis
-     - 0.01 mA
      - dividers
    * - div2
      - Static divide-by-2 with reset, for clk_logic and fb2
-     - (in chain)
      - dividers
    * - pfd
-     - Tristate PFD, reset pulse 107 to 185 ps over corners
-     - not measured alone
+     - Tristate PFD with a reset delay against the dead zone
      - pfd
    * - cp
-     - Cascoded pump steered at the cascode drains, 200 uA, 2-bit trim
-     - not measured alone
+     - Cascoded pump steered at the cascode drains, 2-bit trim, pump_en
+       gating up and dn while the PFD runs on
      - cp
    * - lpf
-     - R, C1 and C2 on res_high_po and cap_mim_m3_1
-     - 0
-     - loop
+     - R of 12.6 kohm (two res_high_po units) and C1 of 92 pF, with no C2
+       MIM
+     - model, loop
    * - vpreset
-     - Preset to vdd/2 and the window references
-     - 0.02 mA
+     - Preset tap at vdd/2 and the window references
      - bias
    * - comp, comp_lo
      - Clocked comparators, NMOS and PMOS input
-     - 0.008 mA each
      - comp_trip
    * - vco
-     - NMOS cross-coupled LC VCO, 3-bit bank, PMOS varactor slices
-     - 5.0 mA
-     - vco_tune
+     - NMOS cross-coupled LC VCO, 3-bit bank, PMOS varactor slices fed
+       through 2.0 kohm
+     - vco_tune, vctrl_ac
    * - dilfd
-     - Tracking DILFD, injection gate AC-coupled, tank near 0.95 V
-     - 1.1 mA
-     - dilfd_track
-   * - cml_div2
-     - CML master-slave divide-by-2, AC-coupled clock
-     - 0.76 mA
-     - cml_div2
-   * - cml2cmos
-     - CML to CMOS converter
-     - 0.17 mA
+     - Tracking DILFD, injection gate AC-coupled, varactor slices fed through
+       9.3 kohm
+     - dilfd_track, dilfd_free
+   * - cml_div2, cml2cmos
+     - CML master-slave divide-by-2 with AC-coupled clock, CML to CMOS
+       converter
      - cml_div2
    * - tspc_div2, div4
      - TSPC divide-by-2 and static divide-by-4
-     - 0.07 mA with div2
      - dividers
-   * - outbuf
-     - CML buffer with a 6-bit differential offset DAC
-     - 5.4 mA
+   * - outbuf, duty_det
+     - CML buffer with a 6-bit differential offset DAC, RC low-pass of each
+       output
      - outbuf
-   * - duty_det
-     - RC low-pass of each output, tau 10 ns
-     - 0
-     - outbuf
+   * - txclk_logic
+     - Sequencer, band search, Vctrl check, lock detect, registers and duty
+       SAR (section 3)
+     - logic
+   * - model
+     - Real-number model of every block, run with the logic RTL (section 9)
+     - model, loop
 
-3. Results
-==========
+3. Logic
+========
 
-The table gives the specification's rows at the three sign-off corners: tt
-(1.8 V, 27 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C,
-passives low). Every figure comes from ``signoff run signoff/txclk.toml`` on
-the schematic. The loop bench's figures come from two kinds of run, described
-after the table.
+3.1 Ports
+---------
+
+txclk_logic runs on clk_logic, the reference divided by 2 (75 to
+78.125 MHz). Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 10 10 10 20
+   :widths: 20 10 70
+
+   * - Port
+     - Dir
+     - Description
+   * - clk_logic
+     - in
+     - Reference divided by 2, 75 to 78.125 MHz
+   * - rst_n
+     - in
+     - Asynchronous reset, active low, synchronised inside
+   * - fb2
+     - in
+     - Feedback divided by 2, in its own clock domain
+   * - q_hi
+     - in
+     - High when Vctrl is above vdd - 0.45 V (comp)
+   * - q_lo
+     - in
+     - High when Vctrl is above 0.45 V (comp_lo)
+   * - q_duty
+     - in
+     - Duty comparator, whose cell inverts its own decision while chop is
+       high
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - Register write, synchronous to clk_logic
+   * - reg_rdata[7:0]
+     - out
+     - Register read, registered, one cycle after reg_addr
+   * - en
+     - out
+     - Bias enable
+   * - preset
+     - out
+     - Holds Vctrl at vdd/2
+   * - pump_en
+     - out
+     - Lets up and dn reach the pump
+   * - clk_win
+     - out
+     - Clock of both window comparators, one pulse in each Vctrl check
+   * - chop
+     - out
+     - Swaps the duty comparator's inputs
+   * - band[2:0]
+     - out
+     - Bank code of the VCO and the DILFD. Code 0 is the fastest band
+   * - icp[1:0]
+     - out
+     - Pump trim
+   * - dac[5:0]
+     - out
+     - Duty DAC code
+   * - lock
+     - out
+     - Lock indicator
+
+fb2 drives two free-running 4-bit Gray counters in its own domain, one on
+each edge, and clk_logic samples both through two-flop synchronisers. Every
+count in the logic is a difference of these samples, so a dead fb2 counts
+zero and nothing waits on a handshake.
+
+3.2 Start-up and calibration
+----------------------------
+
+After reset the bias is off, preset is closed, pump_en is low and the band
+code is 4. The sequence below then runs without software. Cycles are
+clk_logic cycles.
+
+1. en rises and the logic waits 32 cycles for the bias and both oscillators,
+   with Vctrl held at vdd/2 by the preset.
+2. The band is searched from the top bit down in three steps. Each trial
+   settles for 16 cycles and then counts both fb2 edges over 64 cycles, which
+   gives 128 on target. A set bank bit adds capacitance and lowers the
+   frequency, so a trial bit is kept when the window reads at least 127.
+3. preset opens and pump_en rises. The loop acquires for 118 cycles (1.5 us
+   at 78.125 MHz).
+4. pump_en falls for a 7-cycle Vctrl check, so that the comparators see the
+   voltage on C1 rather than the pump's pulses across R. clk_win pulses once,
+   in the fourth cycle. Vctrl above vdd - 0.45 V steps the band code down
+   (faster), and below 0.45 V steps it up, after which the loop acquires
+   again. At most two steps are taken.
+5. pump_en rises and lock detection starts. A running count of fb2 edges
+   less two a cycle is kept and never cleared. Lock is asserted when it stays
+   within one count of its starting value for 128 cycles, and loss of lock is
+   flagged when it drifts by three counts from where lock was found.
+6. After lock the duty SAR runs a 6-bit search with chop low and again with
+   chop high, 6 cycles a decision, and loads the mean of the two codes, which
+   cancels the comparator's offset. duty_fail is set when either search ends
+   at code 0 or 63.
+
+cal_fail is set when the comparators report Vctrl both above and below the
+window, when the check asks for a step beyond band 0 or band 7 or for a third
+step, and when lock does not follow a passing check within 256 cycles. The
+pump then stays enabled at the last band. With relock set, a loss of lock
+restarts the sequence from step 1. With manual band set, steps 2 to 4 are
+skipped and the forced band is used.
+
+3.3 Registers
+-------------
+
+The register map is given below (rtl/txclk_registers.sv). Unused bits read 0
+and addresses 6 to 15 read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 10 14 10 48
+
+   * - Addr
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Contents
+   * - 0
+     - CTRL
+     - 3:0
+     - read, write
+     - 0x01
+     - bit 0 enable, bit 1 manual band, bit 2 manual duty, bit 3 relock on
+       loss of lock
+   * - 1
+     - BAND
+     - 2:0
+     - read, write
+     - 0x04
+     - Write: forced band (reset 4). Read: band in use
+   * - 2
+     - ICP
+     - 1:0
+     - read, write
+     - 0x02
+     - Pump trim, 100, 150, 200 and 250 uA for codes 0 to 3. The loop is
+       designed at code 2
+   * - 3
+     - DUTY
+     - 5:0
+     - read, write
+     - 0x20
+     - Write: forced DAC code (reset 32). Read: DAC code in use
+   * - 4
+     - STATUS
+     - 5:0
+     - read, bit 1 cleared by writing 1
+     - 0x00
+     - bit 0 lock, bit 1 loss of lock (sticky, and writing 1 clears it and
+       restarts lock detection), bit 2 cal_fail, bit 3 duty_fail, bit 4 search
+       done, bit 5 duty trim done
+   * - 5
+     - COUNT
+     - 7:0
+     - read
+     - 0x00
+     - fb2 edges in the last search window (128 on target), held at 255
+
+4. Results
+==========
+
+4.1 Specification rows
+----------------------
+
+The table gives every row of the specification at the three corners. The run
+column names the bench, and whether the figure comes from the schematic or
+from the model fitted to the schematic at that corner. The loop bench's two
+kinds of run are described in section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 23
 
    * - Row
      - Limit
@@ -125,47 +296,95 @@ after the table.
      - ss
      - ff
      - Run
-   * - Lowest output frequency
-     - <= 4.8 GHz
+   * - Lowest output frequency (GHz)
+     - <= 4.8
      - 4.395
-     - 4.201
+     - 4.206
      - 4.623
-     - vco_tune
-   * - Highest output frequency
-     - >= 5.0 GHz
-     - 5.405
-     - 5.196
-     - 5.588
-     - vco_tune
-   * - Worst band overlap, share of a step
-     - >= 20 %
-     - 75.0
-     - 53.1
-     - 76.5
-     - vco_tune
-   * - DILFD lowest divided input, tracking
-     - <= 4.7 GHz
+     - vco_tune, schematic
+   * - Highest output frequency (GHz)
+     - >= 5.0
+     - 5.403
+     - 5.199
+     - 5.583
+     - vco_tune, schematic
+   * - Worst band overlap, share of a step (%)
+     - >= 20
+     - 74.7
+     - 50.1
+     - 74.8
+     - vco_tune, schematic
+   * - DILFD lowest divided input, tracking (GHz)
+     - <= 4.7
      - 4.429
      - 4.228
      - 4.667
-     - dilfd_track
-   * - DILFD highest divided input, tracking
-     - >= 5.1 GHz
-     - 5.480
-     - 5.260
-     - 5.692
-     - dilfd_track
-   * - Settled phase error, peak to peak
-     - <= 5 ps
-     - 0.001
-     - 0.000
-     - 0.206
+     - dilfd_track, schematic
+   * - DILFD highest divided input, tracking (GHz)
+     - >= 5.1
+     - 5.479
+     - 5.259
+     - 5.690
+     - dilfd_track, schematic
+   * - Loop bandwidth over 32 references (MHz)
+     - 2 to 4
+     - 2.65 to 3.42
+     - 2.91 to 3.48
+     - 2.53 to 3.48
+     - model
+   * - Loop peaking, worst (dB)
+     - <= 1
+     - 0.49
+     - 0.42
+     - 0.66
+     - model
+   * - Lock time from reset, worst (us)
+     - <= 15
+     - 7.05
+     - 8.29
+     - 7.05
+     - model
+   * - Vctrl margin to the pump's compliance (mV)
+     - >= 50
+     - 317
+     - 190
+     - 369
+     - model
+   * - Integrated jitter, 10 kHz to 20 MHz, estimate (ps)
+     - <= 1.5, stretch 1.2
+     -
+     - 0.353
+     -
+     - model and noise budget
+   * - Reference spur (dBc)
+     - <= -42, stretch -45
+     - -86.9
+     - -87.1
+     - -92.2
+     - spur, schematic
+   * - Duty cycle after trim, corners and 10 mismatch samples (%)
+     - 48 to 52
+     - not built
+     - not built
+     - not built
+     - duty
+   * - Supply power in lock, logic excluded (mW)
+     - <= 36 at tt
+     - 25.14
+     -
+     -
+     - loop, ten-cycle run
+   * - Settled phase error, peak to peak (ps)
+     - <= 5
+     - 1.199
+     - 0.878
+     - 1.531
      - loop, settling run
-   * - Phase error at the start
-     - >= 500 ps
-     - 772.7
-     - 726.1
-     - 768.6
+   * - Phase error at the start of the settling run (ps)
+     - >= 500
+     - 819.1
+     - 800.8
+     - 808.6
      - loop, settling run
    * - VCO cycles per reference cycle
      - 31.99 to 32.01
@@ -179,27 +398,242 @@ after the table.
      - +1
      - +1
      - loop, ten-cycle runs
-   * - Supply power in lock, logic excluded
-     - <= 36 mW
-     - 25.16
+   * - Model against the settling run, phase step (%)
+     - <= 20
+     - 7.04
+     - 5.83
+     - 15.61
+     - loop, settling run and model
+   * - Logic bench failures, cases
+     - 0, at least 4
+     - 0, 22
      -
      -
-     - loop, ten-cycle run
+     - logic, RTL and model
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - logic, RTL in Icarus
+   * - Flow violations, slack at slow and fast Liberty
+     - 0, >= 0 ns
+     - not built
+     -
+     -
+     - flow
 
-The settling run keeps refbuf, pfd, cp, lpf and bias on transistors, with the
-VCO and divider chain replaced by a phase integrator fitted at that corner to
-five transistor runs of the VCO with its real loads, and with the Vctrl load
-of both varactor networks from an AC run. It starts at the preset Vctrl with
-fb more than 500 ps behind the reference and runs for 8 us. A settling run
-with every block on transistors would take 11 to 13 hours of CPU a corner
-(an estimate from the CPU rate of the transistor runs), so
-it is replaced by this run and by the ten-cycle runs, in which txclk_top runs
-whole on transistors from a started lock for ten reference cycles, once with
-fb 100 ps later and once 100 ps earlier than where the settling run rests.
+Both stretch rows (jitter at most 1.2 ps, spur at most -45 dBc) are met. The
+model rows are printed as the worst over 32 reference frequencies from 150 to
+156.25 MHz.
 
-The loop rests with fb 31 ps (tt), 61 ps (ss) and 27 ps (ff) behind the
-reference, from the pump's residual charge at zero offset. The supporting
-figures of the loop bench are listed below.
+4.2 Own rows
+------------
+
+The project's own rows hold the block budgets that the loop relies on. The
+table gives each at the three corners, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 11 11 11 17
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - own_pump_compliance_low (V)
+     - <= 0.35
+     - 0.176
+     - 0.209
+     - 0.156
+     - cp
+   * - own_pump_compliance_high, margin over vdd - 0.35 V (V)
+     - >= 0
+     - 0.134
+     - 0.123
+     - 0.133
+     - cp
+   * - own_pump_off_current, pump_en low (uA)
+     - <= 1
+     - 4.0e-5
+     - 6.0e-5
+     - 9.3e-5
+     - cp
+   * - own_vctrl_load_min, 1 MHz (pF)
+     - >= 1.2
+     - 1.343
+     - 1.131, missed
+     - 1.458
+     - vctrl_ac
+   * - own_vctrl_load_max, 1 MHz (pF)
+     - <= 2.4
+     - 2.292
+     - 2.085
+     - 2.379
+     - vctrl_ac
+   * - own_vco_tune_transfer, 20 MHz
+     - >= 0.707
+     - 0.927
+     - 0.923
+     - 0.935
+     - vctrl_ac
+   * - own_kvco_mid (MHz/V)
+     - 170 to 230
+     - 193.7
+     - 175.2
+     - 208.5
+     - vco_tune
+   * - own_dilfd_lock_low_4p7 (%)
+     - >= 3
+     - 10.5
+     - 4
+     - 15.5
+     - dilfd_track
+   * - own_dilfd_lock_high_4p7 (%)
+     - >= 3
+     - 11
+     - 6
+     - 15.5
+     - dilfd_track
+   * - own_dilfd_lock_low_5p1 (%)
+     - >= 3
+     - 15
+     - 7.5
+     - 15.5
+     - dilfd_track
+   * - own_dilfd_lock_high_5p1 (%)
+     - >= 3
+     - 15.5
+     - 9.5
+     - 15.5
+     - dilfd_track
+   * - own_dilfd_tracking (%)
+     - <= 1.5
+     - 0.44
+     - 0.90
+     - 0.49
+     - dilfd_free
+   * - own_cml_ratio
+     - 1.999 to 2.001
+     - 2.000
+     - 2.000
+     - 2.000
+     - cml_div2
+   * - own_cml_ratio_dilfd
+     - 3.99 to 4.01
+     - 4.000
+     - 4.001
+     - 4.000
+     - cml_div2
+   * - own_tspc_ratio
+     - 1.999 to 2.001
+     - 2.000
+     - 2.000
+     - 2.000
+     - dividers
+   * - own_div4_ratio
+     - 3.999 to 4.001
+     - 4.000
+     - 4.000
+     - 4.000
+     - dividers
+   * - own_div2_ratio
+     - 1.999 to 2.001
+     - 2.000
+     - 2.000
+     - 2.000
+     - dividers
+   * - own_pfd_reset_pulse (ps)
+     - 100 to 200
+     - 138.6
+     - 184.8
+     - 106.6
+     - pfd
+   * - own_pfd_sign
+     - 1
+     - 1
+     - 1
+     - 1
+     - pfd
+   * - own_comp_low_decides, own_comp_high_decides,
+       own_comp_duty_decides, own_comp_chop_inverts
+     - 1
+     - 1
+     - 1
+     - 1
+     - comp_trip
+   * - own_bias_start (ns)
+     - <= 400
+     - 103.2
+     - 123.2
+     - 81.8
+     - bias
+   * - own_outbuf_amplitude (mV)
+     - >= 250
+     - 299.8
+     - 285.7
+     - 305.3
+     - outbuf
+   * - own_duty_trim_low, DAC code 0 (%)
+     - <= 46
+     - 44.80
+     - 44.79
+     - 44.36
+     - outbuf
+   * - own_duty_trim_high, DAC code 63 (%)
+     - >= 54
+     - 55.01
+     - 55.00
+     - 55.44
+     - outbuf
+   * - own_logic_lint, own_logic_latches, own_logic_synthesis
+     - 0
+     - 0, 0, 0
+     -
+     -
+     - logic
+
+Every own row is met at every corner except own_vctrl_load_min at ss
+(section 11). The logic rows have no corner.
+
+5. Loop dynamics
+================
+
+The loop is a third-order type-II loop. The budget is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Parameter
+     - Value
+   * - Pump current
+     - 200 uA at trim code 2 from the V/R leg, so Icp R moves only with the
+       supply and resistor matching (cp at tt: 99, 149, 200 and 251 uA for
+       codes 0 to 3)
+   * - R, C1
+     - 12.6 kohm (two res_high_po units), 92 pF cap_mim_m3_1
+   * - C2
+     - No MIM. The varactor networks of both tanks, 1.13 to 2.38 pF at
+       1 MHz over the corners and the Vctrl window (vctrl_ac, schematic)
+   * - Tuning feeds
+     - 2.0 kohm (VCO) and 9.3 kohm (DILFD), with equal RC. The VCO's tuning
+       node is at least 0.92 of Vctrl at 20 MHz (vctrl_ac, schematic)
+   * - Kvco in the middle of the window
+     - 200 MHz/V +-15%
+   * - Divide ratio
+     - 32
+
+Each tank feeds its varactor slices from Vctrl through its own resistor, so
+Vctrl sees a network and not a capacitor. The model bench measures the Vctrl
+port's admittance and its transfer to both tuning nodes with an AC run at each
+lock point, and fits it at the central band and vdd/2 with a direct capacitor
+and RC branches. The first branch is the tuning feed. The second is the slow
+relaxation of the varactor slices' own gate bias networks, which puts part of
+the load behind a pole near the loop bandwidth. The fitted parameters are
+given below (model bench, fitted to the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -209,157 +643,571 @@ figures of the loop bench are listed below.
      - tt
      - ss
      - ff
-   * - Band picked at the preset Vctrl
+   * - Central band
      - 4
      - 2
      - 6
-   * - Vctrl in lock (V)
-     - 1.128
-     - 0.891
-     - 1.065
-   * - Kvco on that band (MHz/V)
-     - 187
-     - 206
-     - 160
-   * - Vctrl load of both tanks (pF)
-     - 1.55
-     - 1.52
-     - 1.75
-   * - Resting phase, fb after ref (ps)
-     - 31.3
-     - 61.3
-     - 27.3
+   * - Pump current, code 2 (uA)
+     - 198.3
+     - 157.6
+     - 249.0
+   * - R (kohm), C1 (pF)
+     - 12.58, 92.1
+     - 15.05, 103.4
+     - 10.52, 81.5
+   * - Icp R (V)
+     - 2.49
+     - 2.37
+     - 2.62
+   * - Direct capacitance (pF)
+     - 0.28
+     - 0.29
+     - 0.27
+   * - Feed branch R (kohm), C (pF), pole (MHz)
+     - 1.89, 1.10, 76
+     - 2.14, 1.06, 70
+     - 1.68, 1.09, 87
+   * - Relaxation branch R (kohm), C (pF), pole (MHz)
+     - 68.3, 0.72, 3.2
+     - 96.8, 0.61, 2.7
+     - 50.6, 0.82, 3.9
+   * - Worst error of the fit (%)
+     - 0.59
+     - 0.65
+     - 0.74
 
-The block benches give the project's own rows, each at every corner. All are
-met except the Vctrl load.
+Bandwidth and peaking are taken from the linear loop at the lock point of
+each of the 32 reference frequencies, with the pump current, R and C1 fitted
+at that corner, the network measured at that band and Vctrl, and the local
+Kvco from the band's tuning table. The results are given below (model bench).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 13 13 14
+   :widths: 40 20 20 20
 
-   * - Row
-     - Limit
+   * - Figure
      - tt
      - ss
      - ff
-   * - Pump compliance, low end (V)
-     - <= 0.35
-     - 0.176
-     - 0.209
-     - 0.156
-   * - Pump compliance, high end (V)
-     - >= vdd - 0.35
-     - 1.584
-     - 1.483
-     - 1.673
-   * - Vctrl load of both varactor networks (pF)
-     - <= 0.5
-     - 2.06
-     - 1.86
-     - 2.18
-   * - Kvco mid window (MHz/V)
-     - 170 to 230
-     - 194
-     - 178
-     - 208
-   * - DILFD locking range at 4.7 GHz, low and high side (%)
-     - >= 3
-     - 10.5, 11
-     - 4, 6
-     - 15.5, 15.5
-   * - DILFD locking range at 5.1 GHz, low and high side (%)
-     - >= 3
-     - 15, 15.5
-     - 7.5, 9.5
-     - 15.5, 15.5
-   * - VCO cycles per converter cycle, VCO to DILFD to CML
-     - 3.99 to 4.01
-     - 4.000
-     - 4.001
-     - 4.000
-   * - PFD reset pulse (ps)
-     - 100 to 200
-     - 139
-     - 184
-     - 107
-   * - Comparators decide at 0.45 V, vdd - 0.45 V, vdd - 0.2 V
-     - all
-     - yes
-     - yes
-     - yes
+   * - Lock bands
+     - 3 to 5
+     - 1 to 3
+     - 5 to 7
+   * - Vctrl at the lock points (V)
+     - 0.61 to 1.25
+     - 0.40 to 1.16
+     - 0.61 to 1.30
+   * - Kvco at the lock points (MHz/V)
+     - 169 to 218
+     - 193 to 233
+     - 153 to 211
+   * - -3 dB bandwidth (MHz)
+     - 2.65 to 3.42
+     - 2.91 to 3.48
+     - 2.53 to 3.48
+   * - Peaking (dB)
+     - 0.44 to 0.49
+     - 0.33 to 0.42
+     - 0.55 to 0.66
+   * - Reference, band and Vctrl of the lowest bandwidth
+     - 150.000 MHz, 5, 1.177 V
+     - 150.000 MHz, 3, 1.019 V
+     - 151.411 MHz, 7, 1.296 V
+   * - Kvco there, table and direct (MHz/V)
+     - 169.1, 169.9
+     - 193.0, 193.8
+     - 153.3, 159.8
 
-The Vctrl load is four times the plan's share of C2. The pump and filter were
-therefore scaled by two (Icp 200 uA, R 11 kohm, C1 92 pF, no MIM for C2), which
-by calculation keeps the C2 pole above three times crossover with the measured
-load. The model must confirm bandwidth and peaking with it, so the row stays
-pending.
+The direct Kvco is the chord of two VCO runs 25 mV either side of the lock
+point, a check on the table's slope at the worst points. It agrees within 5%.
 
-4. Items not met or not built
-=============================
+Bandwidth follows Kvco, which falls towards both ends of the Vctrl window. The
+band search therefore keeps a trial bit down to one count under the 128
+target, which is about a third of a band step slow. With a threshold of 128
+the search chose the slowest band still faster than the target at vdd/2, so
+every lock point lay up to one band step below the preset. In an earlier model
+bench run at ff with that rule and the 11 kohm resistor, the loop locked at
+0.475 V with Kvco at 117 MHz/V, which gave 1.73 MHz and 1.04 dB. With 127 the
+lock points are centred on the preset (0.90 V at tt). The filter resistor was
+also raised 15%, from 11 to 12.6 kohm, so that the lowest Kvco on a lock point
+still gives at least 2.2 MHz and at most 0.7 dB. The model bench prints the
+rise in Icp R that would still be needed for 2.2 MHz, which is 0% at every
+corner.
 
-Every row of the specification that is not met, and every part that is not
-built, stands in signoff/pending with its reason. CI prints that list. The
-main items are listed below.
+The model takes the VCO's gain from its tuning node as flat in frequency.
+The relaxation of the varactor slices' gate bias also delays the frequency
+itself, and that response is not yet in the model (section 11).
 
-The specification's rows that need the model (bandwidth, peaking, lock time,
-jitter, Vctrl margin, model agreement), the spur bench, the duty bench with
-the SAR trim, and the logic with its bench and flow are not built yet. The
-DILFD is not drawn, so its rows and the loop run on its schematic. Of the four
-faults, the DILFD injection gate biased from the supply is planted; the
-circuit fault that must move a model row, the logic fault and the layout fault
-wait for their parts.
+6. Lock from reset
+==================
 
-The window comparators load Vctrl with tens of millivolts of kickback at each
-decision, so the logic must clock them only for the Vctrl check after
-acquisition. The preset now takes C1 to within 39 mV (tt) and 48 mV (ss) of
-vdd/2 in 1 us, because C1 doubled.
-
-5. Benches
-==========
-
-Each bench is a plain ngspice deck, except the loop bench, which is a Python
-command that writes and runs its own decks through signoff. The table gives
-the CPU time of each bench at one corner on one thread. The whole sign-off
-run, with the fault, took 124 CPU minutes and 32 minutes on 8 cores in a CI
-run on a clean clone.
+Lock time is measured in the model with the logic RTL, from reset release to
+the later of the lock flag and the phase error staying within 50 ps, over 32
+reference frequencies at each corner. The worst is 7.05 us at tt and ff and
+8.29 us at ss, against 15 us (model bench). No lock point needed a band step
+in the Vctrl check at any corner. The sequence at the 75 MHz logic clock of
+the lowest reference is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 52 30
+   :widths: 50 20 30
+
+   * - Step
+     - Cycles
+     - Time at 75 MHz (us)
+   * - Bias and oscillator start
+     - 32
+     - 0.43
+   * - Band search, 3 x (16 + 64)
+     - 240
+     - 3.20
+   * - Acquisition with the pump on
+     - 118
+     - 1.57
+   * - Vctrl check with the pump off
+     - 7
+     - 0.09
+   * - Lock detection, 128 cycles within one count
+     - 128
+     - 1.71
+   * - State changes and synchronisers
+     - 4
+     - 0.05
+   * - Lock flag, no band step
+     - 529
+     - 7.05
+   * - Each band step in the check
+     - 125
+     - 1.67
+
+At tt and ff the lock flag sets the lock time in every run. At ss the phase
+settles later than the flag in 14 of the 32 runs. There the filter zero's
+time constant is longest (R C1 is 1.55 us, against 1.16 us at tt), and the
+acquisition's slow tail decays with about 1.5 us and reaches 50 ps at up to
+8.29 us.
+
+.. figure:: model_lock_tt.png
+
+   Lock from reset of the model with the logic RTL at tt and 150 MHz, one run
+   of the model bench (model fitted to the schematic). The search tries bands
+   4, 6 and 5, the loop locks on band 5 at 1.18 V, and lock is flagged at
+   7.05 us. Top: Vctrl and the VCO's tuning node. Middle: band and lock.
+   Bottom: fb against ref, clipped at +-2 ns, with lines at +-50 ps.
+
+7. Jitter
+=========
+
+The integrated jitter at ss, 10 kHz to 20 MHz, is an estimate of 0.353 ps
+against 1.5 ps (model bench at ss, noise budget on the schematic). It is
+taken at the lock point of the reference nearest 153.125 MHz (153.024 MHz,
+band 2, Vctrl 0.848 V). The share of each source in the jitter variance is
+given below, with the jitter that each would give alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - Share (%)
+     - Alone, estimate (ps)
+   * - Bias references (VCO tail and pump reference)
+     - 44.7
+     - 0.236
+   * - Charge pump
+     - 27.0
+     - 0.183
+   * - VCO tank and its tuning feed
+     - 20.9
+     - 0.161
+   * - Loop filter resistor
+     - 7.3
+     - 0.096
+   * - DILFD varactor network
+     - 0.15
+     - 0.014
+
+The free-running VCO with its bias has an estimated phase noise of
+-101.7 dBc/Hz at 1 MHz.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the budget combines simulated sensitivities with device noise.
+The VCO's impulse sensitivity function comes from 48 charge kicks of 10 fC in
+one transient, placed on the tank and on the tail node in turn. .noise of the
+tank held at 32 operating points over one cycle gives each device's noise
+current there, and the ISF turns it into phase noise, with the tail source
+and the bias that feeds it taken through the tail node's ISF. .noise of the
+Vctrl network gives the noise of the feed resistors, varactor bias networks
+and filter resistor at each tuning node, which Kvco turns into phase. .noise
+of the pump with both sides on and with one side on, gated by the PFD's reset
+pulse and the resting phase offset, gives the pump's output current noise.
+Each source is shaped by the loop's transfer with the measured network at
+the lock point, and the sum is integrated from 10 kHz to 20 MHz.
+
+.. figure:: phase_noise_ss.png
+
+   Output phase noise by source at ss, an estimate from schematic .noise and
+   the ISF (model bench at ss). The shaded band is the integration range.
+
+8. Reference spur
+=================
+
+The spur bench runs the reference receiver, PFD, pump, filter, bias, preset
+and both varactor networks on transistors. The tanks are present with their
+tails off, so only their varactor networks load Vctrl, and a phase integrator
+fitted to VCO runs around the lock point drives a second reference receiver
+that makes fb. Vctrl is first held at the lock point while fb is moved
+through three phases, and the charge the pump gives at each places the
+resting phase. The loop is then released there and runs 16 cycles to settle
+and 20 more, over which the ripple V1 at the reference frequency on the VCO's
+tuning node is fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results
+at 153.125 MHz are given below (spur, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, lock Vctrl (V)
+     - 4, 1.132
+     - 2, 0.896
+     - 6, 1.066
+   * - Kvco there (MHz/V)
+     - 183.1
+     - 200.4
+     - 177.9
+   * - Resting phase, fb after ref (ps)
+     - -2.85
+     - -1.84
+     - 0.34
+   * - Ripple at fref on Vctrl (uV)
+     - 150.4
+     - 155.1
+     - 80.4
+   * - Ripple at fref on the tuning node, V1 (uV)
+     - 75.8
+     - 67.8
+     - 42.1
+   * - Reference spur (dBc)
+     - -86.9
+     - -87.1
+     - -92.2
+
+The loop rests within 3 ps of zero phase offset at every corner, and the
+tuning feed passes about half of the ripple on Vctrl at the reference
+frequency to the tuning node.
+
+9. Model and the loop bench
+===========================
+
+The model contains one module a block (model/), each written as its
+equations, and runs with the logic RTL in Icarus. The pump is a current into
+the filter and the fitted Vctrl network, which model_lpf solves as state
+equations between PFD edges. The VCO is a phase integrator over a table of
+band and tuning-node voltage. The DILFD divides by two only while the VCO
+stays within its fitted locking range around twice its own free-running
+frequency, and asserts otherwise, which fails the bench. The dividers carry
+their measured delays, the comparators their trip points and signs, and the
+duty path its DAC steps and comparator offset. In the model bench every
+parameter comes from block runs that the bench makes at its corner through
+the sign-off's header and netlist. The loop bench fits only the lock band and
+what enters the step response, and keeps the architecture's values for the
+comparators, the duty path and the bias start.
+
+The loop bench closes the loop on transistors in two runs, because a settling
+run with every block on transistors would take many CPU hours a corner
+(292 CPU minutes at tt by the bench's own estimate).
+It first picks the band with a 3-step search of VCO runs at the preset Vctrl,
+measures that band along Vctrl, and measures the Vctrl network at the lock
+point.
+
+- The settling run keeps the reference receiver, PFD, pump, filter, preset,
+  bias and both varactor networks on transistors. The tanks are present with
+  their tails off. The VCO and the divider chain are a phase integrator,
+  fitted at that corner and driven from the VCO's tuning node, and its fb is
+  squared by a second reference receiver. It starts at the preset Vctrl with fb
+  800 ps late, settles, and then takes a 200 ps reference phase step. The
+  settled phase error is taken over the ten cycles before the step.
+- The ten-cycle runs place every block of txclk_top on transistors from a
+  started lock, five cycles with fb 100 ps later and five with it 100 ps
+  earlier than the settling run's resting phase. They count VCO cycles per
+  reference cycle and take the sign of the correction from the change on C1.
+
+The model, with its band forced to the same band through the registers, is
+locked and given the same 200 ps step. model_error_pct is the largest
+difference between the two phase-error responses over the 450 ns after the
+step, each less its mean over the 10 cycles before the step, as a percentage
+of the step. model_error_rms_pct is the RMS of the same difference. The
+figures are given below (loop bench, settling run on the schematic and
+model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock band, Vctrl (V)
+     - 4, 1.096
+     - 2, 0.863
+     - 6, 1.031
+   * - Resting phase, fb after ref (ps)
+     - 1.1
+     - -7.0
+     - 32.5
+   * - Step overshoot, settling run (ps)
+     - 11.7
+     - 9.5
+     - 1.9
+   * - Step overshoot, model (ps)
+     - 13.7
+     - 13.6
+     - 16.3
+   * - model_error_pct (peak)
+     - 7.04
+     - 5.83
+     - 15.61
+   * - model_error_rms_pct
+     - 4.48
+     - 3.66
+     - 10.75
+
+.. figure:: lock_transient_tt.png
+
+   Settling run of the loop bench at tt and its 200 ps reference phase step
+   (reference path, pump, filter and varactor networks on the schematic,
+   fitted phase integrator for the VCO and dividers). Top: Vctrl. Bottom: fb
+   against ref, with a grey line at the step.
+
+10. Logic bench
+===============
+
+The logic bench runs the RTL inside the model in Icarus around the cases in
+tests/cases/logic/, each a parameter set with its expected outcome. It also
+runs a reset test of the RTL alone in Icarus, which fails on any unknown
+output in three reset styles, Verilator lint with every warning on, and Yosys
+synthesis. The cases use the model's nominal parameter set (the
+architecture's figures, with a linear VCO at 200 MHz/V), not a corner fit.
+The run gave 0 failures in 22 cases, 0 unknown outputs, 0 lint warnings,
+0 latches and 0 synthesis problems (logic bench). The cases are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Case
+     - Purpose
+     - Result
+   * - nominal
+     - Middle reference on the nominal model: search, lock by 15 us, duty trim
+     - Pass, band 4, lock at 6.90 us, DAC 32
+   * - ref_low_slow_vco
+     - Lowest reference, oscillator tables 4% slow
+     - Pass, band 3, lock at 7.04 us
+   * - ref_high_fast_vco
+     - Highest reference, oscillator tables 4% fast
+     - Pass, band 5, lock at 6.76 us
+   * - vco_slow_end
+     - Target on band 7 at 0.6 V
+     - Pass, band 7, lock at 7.51 us
+   * - vco_fast_end
+     - Target on band 0 at vdd - 0.6 V
+     - Pass, band 0, lock at 6.32 us
+   * - bottom_band_inside
+     - Target 0.6% inside the bottom band must still lock
+     - Pass, band 7, lock at 7.46 us
+   * - bottom_band_beyond
+     - Target 1.5 band steps below the bottom band must set cal_fail
+     - Pass, cal_fail at cycle 401
+   * - miss_window_fast
+     - Every band 12% fast, so calibration cannot succeed
+     - Pass, band 7, cal_fail at cycle 401
+   * - miss_window_slow
+     - Every band 12% slow, so calibration cannot succeed
+     - Pass, band 0, cal_fail at cycle 401
+   * - window_edge_high
+     - Lock 50 mV inside the high window edge keeps the band
+     - Pass, band 0, Vctrl 1.300 V
+   * - window_edge_low
+     - Lock 50 mV inside the low window edge keeps the band
+     - Pass, band 4, Vctrl 0.500 V
+   * - window_step_down
+     - Vctrl left above the window, the check steps the band down
+     - Pass, band 2 after 1 step, lock at 8.18 us
+   * - window_step_up
+     - Vctrl left below the window, the check steps the band up
+     - Pass, band 5 after 1 step, lock at 8.81 us
+   * - vctrl_clipped
+     - Loop held 0.25% short of the target must flag loss of lock
+     - Pass, cal_fail, loss of lock at 12.81 us
+   * - ref_step_loss
+     - 8% reference step after lock raises loss of lock
+     - Pass, loss of lock at 9.33 us
+   * - relock
+     - Same step with relock set, the search runs again and locks
+     - Pass, loss at 9.33 us, locks again on band 0
+   * - manual_band
+     - Band 5 forced through BAND and CTRL, no search
+     - Pass, band 5, lock at 2.17 us
+   * - fb2_low_from_reset
+     - fb2 held low at the logic from reset
+     - Pass, cal_fail at cycle 651
+   * - fb2_stop_mid_window
+     - fb2 stopped in the second search window
+     - Pass, cal_fail at cycle 657
+   * - vco_dead
+     - No oscillation, so neither fb nor fb2 has an edge
+     - Pass, cal_fail at cycle 401
+   * - duty_offset_plus
+     - Duty comparator offset of +20 mV
+     - Pass, first pass 10, DAC 32
+   * - duty_offset_minus
+     - Duty comparator offset of -20 mV
+     - Pass, first pass 53, DAC 32
+
+11. Items not met or not built
+==============================
+
+Every row that is not met and every part that is not built stands in the
+project's pending list (signoff/pending) with its reason, and CI prints it.
+The items are described below.
+
+- The duty bench is not built, so the duty rows at the corners and in ten
+  mismatch samples have no figure. The SAR is in the RTL and is exercised
+  around the model's duty path by the logic bench.
+- The OpenROAD flow script for the logic is not built, so routing violations
+  and slack at the slow and fast corners have no figure. Yosys synthesis
+  reports no latch and no problem.
+- The DILFD is not drawn. Its rows and the loop run on its schematic, the
+  layout fault waits for the layout, and the DILFD fault's patch must then
+  also reach the layout script.
+- own_vctrl_load_min is missed at ss, 1.131 pF against at least 1.2 pF at the
+  top of the Vctrl window (vctrl_ac, schematic), and at the ff, 125 C, 1.71 V
+  crossing (1.121 pF). Temperature sets it, and the spread from the 125 C
+  minimum to the ff maximum is wider than the row's 2:1 range, so no fixed
+  capacitance closes it. The loop rows at ss are met with this load.
+- The model and the linear loop take the VCO's gain from its tuning node as
+  flat in frequency (fm_transfer). Each varactor slice's 48 kohm gate bias
+  with its 0.46 pF coupling relaxes between 1 and 10 MHz. A transistor run
+  with a 20 mV Vctrl step at the ff lock point of least Kvco before the
+  band-search change (band 5, 0.476 V) gave a transfer of 0.78 at
+  -10 degrees at 1.6 MHz, which in the linear loop there lowered the
+  bandwidth from 1.73 to 1.55 MHz and raised the peaking from 1.04 to
+  1.62 dB. This response is not measured into the model, so the bandwidth
+  and peaking in section 5 leave it out.
+
+12. Benches
+===========
+
+Each block bench is an ngspice deck. The model, loop and spur benches are
+Python commands that write and run their own decks through the sign-off's
+header and netlist, and the logic bench is a command with no corners. The
+table gives each bench's CPU time at tt on one thread, measured on the runs
+named in this sheet. The block benches take 13 CPU minutes in all at tt.
+
+The whole sign-off, the three faults included, took 163.6 CPU minutes and
+41.7 minutes of wall time on 8 cores in the CI run on a clean clone, against
+200 CPU minutes and 40 minutes. Two or three single-core runs of the loop
+bench shared the machine during that run, so the wall-time figure is not one
+of an idle machine, and the 40-minute limit is not shown to be met. The loop
+bench is the long pole, at 15 to 20 CPU minutes a corner against its
+15-minute share.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60 24
 
    * - Bench
      - Runs
-     - CPU at one corner
+     - CPU at tt
    * - vco_tune
-     - VCO over 8 bands, Vctrl at the compliance ends and mid window
-     - about 45 s
+     - VCO over 8 bands, Vctrl at both compliance ends and mid window
+     - 42 s
    * - dilfd_track
-     - VCO driving the DILFD with tracking, and a sine-driven locking search
-     - about 330 s
+     - VCO driving the DILFD with tracking, and a sine-driven locking
+       search at 4.7 and 5.1 GHz
+     - 310 s
+   * - dilfd_free
+     - Free-running DILFD against half the VCO, bands 0, 4 and 7 across
+       the window
+     - 21 s
    * - vctrl_ac
-     - AC run of the Vctrl port with both tanks
-     - about 2 s
+     - Load and tuning-node transfer of the Vctrl port of both tanks,
+       100 kHz to 100 MHz at three Vctrl points
+     - 3 s
    * - cml_div2
      - CML divider from sines and from the VCO and DILFD
-     - 80 to 110 s
+     - 72 s
    * - dividers
      - TSPC, divide-by-4, divide-by-2 and refbuf
-     - about 60 s
+     - 72 s
    * - pfd
-     - PFD at +-200 ps and 0 offset
-     - about 35 s
+     - PFD at +-200 ps and zero offset
+     - 37 s
    * - cp
-     - Pump currents, compliance and pulse charge
-     - about 105 s
+     - Pump currents at every trim code, compliance, pulse charge, off
+       current with pump_en low
+     - 153 s
    * - bias
      - Bias start-up and preset
-     - about 4 s
+     - 7 s
    * - comp_trip
-     - Trip points of both comparators at their thresholds
-     - 33 to 44 s
+     - Trip points of both comparators at their thresholds, chop
+     - 43 s
    * - outbuf
      - Output buffer amplitude and duty trim range
-     - 35 to 43 s
+     - 40 s
+   * - model
+     - Block runs and fits, the model over 32 references, noise budget at ss
+     - 285 s at tt, 689 s at ss (414 s of it the noise budget)
+   * - spur
+     - Band and gain fit, held start, lock run of the reference path
+       with both varactor networks
+     - 136 s
+   * - logic
+     - 22 cases around the model, reset test, lint, synthesis (no corner)
+     - 42 s
    * - loop
-     - Tuning fit, settling run and two ten-cycle transistor runs
-     - 24 to 28 min
+     - Fits on the lock band, settling run with phase step, model step,
+       two ten-cycle transistor runs
+     - 18.8 min
+
+The sign-off's fault check applies three patches, each to a copy of the
+project. The table gives each fault and the row it must
+fail, with the result of the bench run on a patched copy outside the
+sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 20 48
+
+   * - Fault
+     - Row
+     - Patched copy
+   * - DILFD injection gate biased from the supply
+     - own_dilfd_tracking
+     - dilfd_free counts no free-running oscillation and prints no figure
+       at tt, ss and ff
+   * - Logic band-search decision inverted
+     - logic_failures
+     - 17 of 22 cases fail
+   * - Filter resistor at half its value
+     - loop_bandwidth
+     - 1.43 MHz and 1.33 dB in the model bench at tt
+
+The fourth fault, in the layout, waits for the DILFD to be drawn.
+
+13. Corner crossings
+====================
+
+Every block bench has also been run once, outside CI, at crossings of the
+corners (slow and cold, fast and hot at 1.71 V, and typical with the passives
+at either end), dilfd_track at the first two only. The commands and figures
+are in fescue-txclk corner crossings, section 2. Every row is met there except
+own_vctrl_load_min at fast and hot at 1.71 V (1.121 pF against 1.2 pF). The
+loop, model, spur and logic benches were not run at the crossings.

@@ -7,62 +7,87 @@ fescue-txclk is a 4.8 to 5.0 GHz integer-N transmit clock for a 10 Gb/s serializ
 The signal path is shown below. Coils are pi models with a Q of 10, outside the blocks. Every connection from a tank to a gate is AC-coupled through MIM and biased through res_high_po.
 
 ```
- ref_clk ─► refbuf ─┬─► div2 ─► clk_logic ─► logic (not built yet): sequencer, band search,
-                    │                          lock detect, registers, duty SAR
-                    ▼
-                   pfd ─up/dn─► cp ─► lpf ─ vctrl ─┬─► vco (coil_vco) ─┬─► outbuf ─► out_p/out_n ─► duty_det ─► comp
-                    ▲                  ▲ vpreset   │      │ inj        │    ▲ dac[5:0]
-                    │  comp, comp_lo ◄─┘ (window)  └──► dilfd (coil_dilfd)
-                    │                                     │ 2.4 to 2.5 GHz
+ ref_clk ─► refbuf ─┬─► div2 ─► clk_logic ─────────────► txclk_logic ◄── reg_addr, reg_wdata, reg_we
+                    │                                     │  sequencer, band search, lock detect,
+                    │                                     │  registers, duty SAR ──► reg_rdata, lock
+                    │          en, preset, pump_en, band[2:0], icp[1:0], clk_win, chop, dac[5:0]
+                    ▼                                     ▼
+                   pfd ─up/dn─► cp ─► lpf ─ vctrl ─┬─► vco (coil_vco) ─┬─► outbuf ─► out_p/out_n
+                    ▲                  ▲ vpreset   │      │ inj        │    ▲ dac[5:0]   │
+                    │  comp, comp_lo ◄─┘ (window)  └──► dilfd (coil_dilfd)  duty_det ◄───┘
+                    │   q_hi, q_lo ──► logic              │ 2.4 to 2.5 GHz    └─► comp ─► q_duty ─► logic
+                    │                                     ▼
                    fb ◄─ div4 ◄─ tspc_div2 ◄─ cml2cmos ◄─ cml_div2
-                    └─► div2 ─► fb2
+                    └─► div2 ─► fb2 ─► logic
 ```
 
 ## 2. Results
 
-All figures below come from transistor-level schematic simulation in ngspice, from `signoff run signoff/txclk.toml` on this tree at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from the model, which is not built yet. The table gives the specification's rows.
+The table gives every row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Each figure comes from the CI run of `signoff run signoff/txclk.toml` on a clean clone of this tree (the same figures as `signoff sim signoff/txclk.toml BENCH --corner C`), on the schematic or from the model fitted to the schematic at that corner, as the last column says. No block is drawn yet, so no figure comes from an extracted layout. The datasheet gives the project's own rows and the supporting figures.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency | at most 4.8 GHz | 4.395 | 4.201 | 4.623 | vco_tune, schematic |
-| Highest output frequency | at least 5.0 GHz | 5.405 | 5.196 | 5.588 | vco_tune, schematic |
-| Band overlap, share of a step | at least 20% | 75.0 | 53.1 | 76.5 | vco_tune, schematic |
-| DILFD lowest divided input, with tracking | at most 4.7 GHz | 4.429 | 4.228 | 4.667 | dilfd_track, schematic (extracted layout pending) |
-| DILFD highest divided input, with tracking | at least 5.1 GHz | 5.480 | 5.260 | 5.692 | dilfd_track, schematic (extracted layout pending) |
-| Settled phase error, peak to peak, last ten cycles | at most 5 ps | 0.001 | 0.000 | 0.206 | loop, settling run |
-| Phase error at the start of the settling run | at least 500 ps | 772.7 | 726.1 | 768.6 | loop, settling run |
-| VCO cycles per reference cycle | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | loop, ten-cycle transistor runs |
-| Sign of the Vctrl correction | +1 | +1 | +1 | +1 | loop, ten-cycle transistor runs |
-| Supply power in lock | at most 36 mW | 25.16 | | | loop, ten-cycle transistor run (fb late) |
-| Loop bandwidth | 2 to 4 MHz | pending | pending | pending | model, not built |
-| Loop peaking | at most 1 dB | pending | pending | pending | model, not built |
-| Lock time from reset | at most 15 us | pending | pending | pending | model, not built |
-| Integrated jitter, 10 kHz to 20 MHz (estimate) | at most 1.5 ps at ss | | pending | | model and noise budget, not built |
-| Vctrl margin to the pump's compliance | at least 50 mV | pending | pending | pending | model, not built |
-| Reference spur | at most -42 dBc | pending | pending | pending | spur bench, not built |
-| Duty cycle after trim, corners and ten mismatch samples | 48 to 52% | pending | pending | pending | duty bench and logic, not built |
-| Model against transistors, phase step | at most 20% | pending | pending | pending | model, not built |
-| Logic bench, reset test, flow and slack | no failure, no negative slack | pending | | | logic and flow, not built |
+| Lowest output frequency (GHz) | <= 4.8 | 4.395 | 4.206 | 4.623 | vco_tune, schematic |
+| Highest output frequency (GHz) | >= 5.0 | 5.403 | 5.199 | 5.583 | vco_tune, schematic |
+| Worst band overlap, share of a step (%) | >= 20 | 74.7 | 50.1 | 74.8 | vco_tune, schematic |
+| DILFD lowest divided input, tracking (GHz) | <= 4.7 | 4.429 | 4.228 | 4.667 | dilfd_track, schematic |
+| DILFD highest divided input, tracking (GHz) | >= 5.1 | 5.479 | 5.259 | 5.690 | dilfd_track, schematic |
+| Loop bandwidth over 32 references (MHz) | 2 to 4 | 2.65 to 3.42 | 2.91 to 3.48 | 2.53 to 3.48 | model |
+| Loop peaking, worst (dB) | <= 1 | 0.49 | 0.42 | 0.66 | model |
+| Lock time from reset, worst (us) | <= 15 | 7.05 | 8.29 | 7.05 | model |
+| Vctrl margin to the pump's compliance (mV) | >= 50 | 317 | 190 | 369 | model |
+| Integrated jitter, 10 kHz to 20 MHz, estimate (ps) | <= 1.5 at ss, stretch 1.2 | | 0.353 | | model and noise budget |
+| Reference spur (dBc) | <= -42, stretch -45 | -86.9 | -87.1 | -92.2 | spur, schematic |
+| Duty cycle after trim, corners and 10 mismatch samples (%) | 48 to 52 | not built | not built | not built | duty |
+| Supply power in lock, logic excluded (mW) | <= 36 at tt | 25.14 | | | loop, ten-cycle run |
+| Settled phase error, peak to peak (ps) | <= 5 | 1.199 | 0.878 | 1.531 | loop, settling run |
+| Phase error at the start of the settling run (ps) | >= 500 | 819.1 | 800.8 | 808.6 | loop, settling run |
+| VCO cycles per reference cycle | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | loop, ten-cycle runs |
+| Sign of the Vctrl correction | +1 | +1 | +1 | +1 | loop, ten-cycle runs |
+| Model against the settling run, phase step (%) | <= 20 | 7.04 | 5.83 | 15.61 | loop, settling run and model |
+| Logic bench failures, cases | 0, at least 4 | 0, 22 | | | logic, RTL and model |
+| Outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Flow violations, slack at slow and fast Liberty | 0, >= 0 ns | not built | | | flow |
 
-The loop bench runs in two ways because a settling run with every block on transistors would take 11 to 13 hours of CPU a corner (estimated from the CPU rate of the transistor runs, which depends on the load of the machine, and printed by the bench as transistor_settle_cpu_min_estimate). The settling run keeps the reference receiver, PFD, pump, filter and bias on transistors and replaces the VCO and divider chain by a phase integrator fitted at that corner to five transistor runs of the VCO with its real loads, with the measured Vctrl load of both varactor networks on Vctrl. It starts from the preset Vctrl (vdd/2) on the band that a 3-step binary search picks, with fb more than 500 ps behind the reference, and runs for 8 us. The ten-cycle runs then place every block on transistors (txclk_top, with the DILFD, CML divider, TSPC and static dividers real), start in lock at the fitted Vctrl with the reference set to the measured VCO frequency over 32, and run ten reference cycles twice, with fb 100 ps later and 100 ps earlier than the phase at which the settling run rests. The divide ratio is counted in each, and the sign of the correction is taken from the difference in the filter's C1 voltage between the two. The power excludes the logic, which is not built.
+The closed loop is checked on transistors by the loop bench in two runs, because a settling run with every block on transistors would take many CPU hours a corner. The settling run keeps the reference receiver, PFD, pump, filter, preset, bias and both varactor networks on transistors, with the VCO and divider chain replaced by a phase integrator fitted at that corner and driven from the VCO's tuning node. It starts at the preset Vctrl with fb 800 ps late, settles, and then takes a 200 ps reference phase step. The ten-cycle runs place every block of txclk_top on transistors from a started lock, with fb 100 ps later and then 100 ps earlier than where the settling run rests, and count the divide ratio and the sign of the correction. The model, with the logic RTL and parameters fitted to block runs at the same corner, takes the same step, and model_error_pct is the largest difference between the two responses over 450 ns, as a percentage of the step. Cold start, calibration and the sweep over 32 reference frequencies run on the model alone (model bench).
 
-The project's own rows, from the block benches, are met at every corner except one. The Vctrl load of both varactor networks is 1.86 to 2.18 pF against the plan's 0.5 pF (vctrl_ac, schematic), so the pump and filter were scaled by two (200 uA, 11 kohm, 92 pF) to keep the C2 pole above three times crossover; that row stays pending until the model checks bandwidth and peaking with the measured load. Every unmet row and every part not built stands in signoff/pending, which CI prints.
+The rows not met and the parts not built are listed in signoff/pending, which CI prints: the duty bench, the logic's OpenROAD flow, the DILFD layout with its layout fault, the least Vctrl load at ss (own_vctrl_load_min), and the VCO's frequency response behind its varactor bias networks, which the model does not yet carry (fm_transfer).
 
-Two plots are generated by `make plots`: doc/vco_tuning_tt.png (tuning curves of the 8 bands at tt, schematic) and doc/lock_transient_tt.png (the settling run of the loop bench at tt).
+`make plots` remakes four plots: doc/vco_tuning_tt.png (tuning curves of the 8 bands at tt, schematic), doc/lock_transient_tt.png (the loop bench's settling run and phase step at tt), doc/model_lock_tt.png (lock from reset of the model with the RTL at tt, 150 MHz reference) and doc/phase_noise_ss.png (output phase noise by source at ss, an estimate from the model bench's noise budget).
 
 ## 3. Tools and commands
 
-The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/txclk.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
+The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, Icarus Verilog, Verilator and Yosys for the logic, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/txclk.toml` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
 
-On a fresh machine, these two commands do all the set-up. The first runs the main job (the closed loop at the typical corner, printing its figures) and the second passes the tests:
+On a fresh machine, these two commands do all the set-up. The first runs the main job and the second passes the tests:
 
 ```
 make loop
 make test
 ```
 
-Other targets: `make blocks` runs every block bench at the typical corner (`CORNER=ss` or `ff` for the others), `make signoff` runs the whole sign-off, and `make plots` remakes the PNGs in doc/. CI runs .ci/run, which installs what it uses, runs `make test`, then `signoff run signoff/txclk.toml`, and prints signoff/pending and the CPU minutes of the sign-off run.
+`make loop` runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 24 minutes of wall time on a fresh clone with an empty HOME, beside the CI run on the same 8-core machine; its own CPU time at tt is about 18 minutes.
+
+The other targets are listed below. Each bench target takes `CORNER=ss` or `CORNER=ff` in place of tt.
+
+| Target | Runs |
+|---|---|
+| `make model` | The model with the logic RTL over 32 reference frequencies, with the noise budget at ss |
+| `make logic` | The logic bench, reset test, lint and synthesis (no corner) |
+| `make spur` | The reference spur bench |
+| `make blocks` | Every block bench |
+| `make signoff` | The whole sign-off, `signoff run signoff/txclk.toml` |
+| `make plots` | The four plots named in section 2, rerunning the loop bench at tt and the model bench at tt and ss |
+
+CI runs .ci/run, which installs what it uses, runs `make test`, then `signoff run signoff/txclk.toml`, and prints signoff/pending and the CPU minutes of the sign-off run. The last CI run on a clean clone ended SIGNOFF OPEN after 163.6 CPU minutes and 41.7 minutes of wall time on 8 cores, with other simulations sharing the machine.
 
 ## 4. Documents
 
-The datasheet is doc/datasheet.rst. The findings of the design review, with the test or run that covers each, are in doc/design_review.rst, and each design failure met so far has a short note with its cause and fix in doc/failures/.
+The documents are listed below.
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.rst | Description, blocks, logic and registers, results at every corner, loop dynamics, lock, jitter, spur, model, logic bench, open items, benches |
+| doc/design_review.rst | Findings of the design review, each with its fix and the test or run that covers it |
+| doc/crossings.rst | Block rows at the corner crossings, run once outside CI |
+| doc/failures/ | A short note for each design failure met, with its cause and fix |
