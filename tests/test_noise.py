@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import noise  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases" / "noise"
 FREQS = np.logspace(3, 8, 51)
 
 
@@ -245,24 +244,62 @@ def test_kick_deck_alternates_tank_and_tail():
 
 # ------------------------------------------------------------------ files and inputs
 
-def test_raw_file_generators():
-    found = noise.generators(noise.read_raw(CASES / "two_devices.raw"))
+def raw_text(rows):
+    """A small ASCII noise raw file: two devices at two frequencies."""
+    names = ["frequency\tfrequency grid=3", "inoise_spectrum\tvoltage-density",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8\tvoltage-density",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.1overf\tvoltage-density",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id\tvoltage-density",
+             "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.rd\tvoltage-density",
+             "onoise_r.xb.xr1.rbody_1overf\tvoltage-density",
+             "onoise_r.xb.xr1.rbody_thermal\tvoltage-density",
+             "onoise_spectrum\tvoltage-density"]
+    lines = ["Title: * two devices", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 2", "Variables:"]
+    lines += [f"\t{index}\t{name}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+RAW_ROWS = [[1e3, 1e-6, 5e-9, 4e-9, 3e-9, 0.0, 1e-9, 2e-9, 6e-9],
+            [1e6, 1e-6, 3e-9, 1e-10, 3e-9, 4e-10, 1e-11, 2e-9, 4e-9]]
+
+
+def raw_file(folder, edit=None):
+    text = raw_text(RAW_ROWS)
+    if edit:
+        text = edit(text)
+    path = folder / "noise.raw"
+    path.write_text(text)
+    return path
+
+
+def test_raw_file_generators(tmp_path):
+    found = noise.generators(noise.read_raw(raw_file(tmp_path)))
     assert set(found) == {("xa.xm1", "flicker"), ("xa.xm1", "thermal"), ("xb.xr1.rbody", "flicker"),
                           ("xb.xr1.rbody", "thermal")}
     assert found["xa.xm1", "thermal"] == pytest.approx([9e-18, 9e-18 + 1.6e-19])
     assert found["xa.xm1", "flicker"] == pytest.approx([1.6e-17, 1e-20])
 
 
-@pytest.mark.parametrize("name, words", [
-    ("missing.raw", "no such raw file"),
-    ("garbled.raw", "unreadable number"),
-    ("short.raw", "numbers for 2 points"),
-    ("complex.raw", "not an ASCII raw file of a real plot"),
-    ("unknown_vector.raw", "form this budget does not read"),
-])
-def test_raw_file_refused(name, words):
+def test_missing_raw_file_refused(tmp_path):
+    with pytest.raises(BenchError, match="no such raw file"):
+        noise.generators(noise.read_raw(tmp_path / "missing.raw"))
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace("4.000000000000000e-09", "4.0000x0e-09"), "unreadable number"),
+    (lambda text: text[:text.index(" 1\t")].rsplit("\n\t", 6)[0] + "\n", "numbers for 2 points"),
+    (lambda text: text.replace("Flags: real", "Flags: complex"), "not an ASCII raw file of a real plot"),
+    (lambda text: text.replace("onoise_r.xb.xr1.rbody_thermal", "onoise_d.xb.xd1.shot"),
+     "form this budget does not read"),
+], ids=["garbled", "short", "complex", "unknown_vector"])
+def test_raw_file_refused(tmp_path, edit, words):
     with pytest.raises(BenchError, match=words):
-        noise.generators(noise.read_raw(CASES / name))
+        noise.generators(noise.read_raw(raw_file(tmp_path, edit)))
 
 
 def test_unknown_device_has_no_group():
