@@ -1131,33 +1131,46 @@ def measure_corner(runner, supply):
     return fit
 
 
-def parameters(fit):
-    """The model's parameter set from the runs."""
-    pump_fit, clock_fit, comp, passive, duty_fit = fit.pump, fit.clocks, fit.comp, fit.passives, fit.duty
-    direct, branches, vco_branch, dil_branch, worst = fit_network(fit.model_network)
-    fit.network_fit_error = worst
-    fine, vco = model_grid(fit.volts, fit.vco)
-    _, dilfd = model_grid(fit.volts, fit.dilfd)
-    chain = (fit.point["dil_delay"] + fit.point["cml_delay"] + clock_fit["c2c_delay"]
-             + clock_fit["tspc_delay"] + clock_fit["div4_delay"])
-    params = dict(modelparams.nominal(fit.supply))
+def loop_parameters(supply, pump, clocks, passives, point, network, volts, vco, dilfd):
+    """The model's parameters that the loop's dynamics depend on, and the network fit's error."""
+    direct, branches, vco_branch, dil_branch, worst = fit_network(network)
+    fine, vco_fine = model_grid(volts, vco)
+    _, dil_fine = model_grid(volts, dilfd)
+    chain = (point["dil_delay"] + point["cml_delay"] + clocks["c2c_delay"] + clocks["tspc_delay"]
+             + clocks["div4_delay"])
+    params = dict(modelparams.nominal(supply))
     params.update({
-        "vdd":              fit.supply,
+        "vdd":              supply,
         "ratio":            RATIO,
-        "ref_delay_s":      clock_fit["ref_delay"],
+        "ref_delay_s":      clocks["ref_delay"],
         "fb_delay_s":       chain,
-        "clk_delay_s":      clock_fit["clk_delay"],
-        "pfd_reset_s":      clock_fit["pfd_reset"],
-        "pump_lo_v":        pump_fit["low"],
-        "pump_hi_v":        pump_fit["high"],
-        "r_ohm":            passive["r"],
-        "c1_f":             passive["c1"],
-        "net_c0_f":         direct + passive["c_filter"],
+        "clk_delay_s":      clocks["clk_delay"],
+        "pfd_reset_s":      clocks["pfd_reset"],
+        "pump_lo_v":        pump["low"],
+        "pump_hi_v":        pump["high"],
+        "r_ohm":            passives["r"],
+        "c1_f":             passives["c1"],
+        "net_c0_f":         direct + passives["c_filter"],
         "net_branches":     [list(branch) for branch in branches],
         "net_vco_branch":   vco_branch,
         "net_dil_branch":   dil_branch,
-        "preset_v":         passive["preset_v"],
-        "preset_r_ohm":     passive["preset_r"],
+        "preset_v":         passives["preset_v"],
+        "preset_r_ohm":     passives["preset_r"],
+        "icp_up_a":         list(pump["icp_up"]),
+        "icp_dn_a":         list(pump["icp_dn"]),
+        "vtune_v":          [float(value) for value in fine],
+        "vco_hz":           vco_fine.tolist(),
+        "dil_hz":           dil_fine.tolist(),
+    })
+    return params, worst
+
+
+def parameters(fit):
+    """The model's parameter set from the runs."""
+    comp, passive, duty_fit = fit.comp, fit.passives, fit.duty
+    params, fit.network_fit_error = loop_parameters(fit.supply, fit.pump, fit.clocks, passive, fit.point,
+                                                    fit.model_network, fit.volts, fit.vco, fit.dilfd)
+    params.update({
         "vctrl_init_v":     0.0,
         "dil_lock_lo_pct":  fit.lock[0],
         "dil_lock_hi_pct":  fit.lock[1],
@@ -1171,12 +1184,7 @@ def parameters(fit):
         "det_v_per_pct":    duty_fit["det_v_per_pct"],
         "det_tau_s":        passive["det_tau"],
         "bias_start_s":     fit.bias_start,
-        "icp_up_a":         list(pump_fit["icp_up"]),
-        "icp_dn_a":         list(pump_fit["icp_dn"]),
-        "vtune_v":          [float(value) for value in fine],
         "duty_pct":         list(duty_fit["duty_pct"]),
-        "vco_hz":           vco.tolist(),
-        "dil_hz":           dilfd.tolist(),
     })
     return modelparams.check(params)
 

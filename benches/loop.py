@@ -118,39 +118,9 @@ def lock_parameters(fit, supply):
     vco = np.array(rows)
     dilfd = vco * fit.ratio / 2
 
-    nominal = modelparams.nominal(supply)
-    pump, clock, passive = fit.pump, fit.clocks, fit.passives
-    direct, branches, vco_branch, dil_branch, worst = fits.fit_network(fit.network)
-    fit.network_fit_error = worst
-    fine, vco_fine = fits.model_grid(volts, vco)
-    _, dil_fine = fits.model_grid(volts, dilfd)
-    chain = (fit.point["dil_delay"] + fit.point["cml_delay"] + clock["c2c_delay"] + clock["tspc_delay"]
-             + clock["div4_delay"])
-    params = dict(nominal)
-    params.update({
-        "vdd":            supply,
-        "ratio":          RATIO,
-        "fref_hz":        REF_TARGET,
-        "ref_delay_s":    clock["ref_delay"],
-        "fb_delay_s":     chain,
-        "clk_delay_s":    clock["clk_delay"],
-        "pfd_reset_s":    clock["pfd_reset"],
-        "pump_lo_v":      pump["low"],
-        "pump_hi_v":      pump["high"],
-        "r_ohm":          passive["r"],
-        "c1_f":           passive["c1"],
-        "net_c0_f":       direct + passive["c_filter"],
-        "net_branches":   [list(branch) for branch in branches],
-        "net_vco_branch": vco_branch,
-        "net_dil_branch": dil_branch,
-        "preset_v":       passive["preset_v"],
-        "preset_r_ohm":   passive["preset_r"],
-        "icp_up_a":       list(pump["icp_up"]),
-        "icp_dn_a":       list(pump["icp_dn"]),
-        "vtune_v":        [float(value) for value in fine],
-        "vco_hz":         vco_fine.tolist(),
-        "dil_hz":         dil_fine.tolist(),
-    })
+    params, fit.network_fit_error = fits.loop_parameters(supply, fit.pump, fit.clocks, fit.passives, fit.point,
+                                                         fit.network, volts, vco, dilfd)
+    params["fref_hz"] = REF_TARGET
     return modelparams.check(params)
 
 
