@@ -7,7 +7,7 @@ CONFIG  := signoff/txclk.toml
 CORNER  ?= tt
 BLOCK_BENCHES := vco_tune dilfd_track dilfd_free vctrl_ac cml_div2 dividers pfd cp bias comp_trip outbuf
 
-.PHONY: all setup loop model logic spur test signoff blocks plots $(BLOCK_BENCHES) clean
+.PHONY: all setup layout loop model logic spur test signoff blocks plots $(BLOCK_BENCHES) clean
 
 all: setup test
 
@@ -18,21 +18,49 @@ setup: .setup.done
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
+# ---------------------------------------------------------------- layout
+# The drawn DILFD: Magic runs layout/dilfd.tcl in build/layout, which writes
+# dilfd.gds, and layout/extract.tcl, whose capacitance netlist becomes
+# dilfd.pex.spice, the one that the benches simulate, once layout/merge.py has
+# merged its parallel fingers. Magic does not exit non-zero on a
+# script error, so each rule removes its output first and fails unless the
+# script wrote it again.
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/dilfd.gds
+PEX     := build/layout/dilfd.pex.spice
+
+layout: $(LAYOUT) $(PEX)
+
+$(LAYOUT): layout/dilfd.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/dilfd.tcl </dev/null >magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "layout/dilfd.tcl wrote no GDS"; exit 1; }
+
+$(PEX): $(LAYOUT) layout/extract.tcl layout/merge.py
+	rm -f $@
+	rm -f build/layout/dilfd_flat.spice
+	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
+	    || { tail -n 20 extract.log; exit 1; }
+	@test -s build/layout/dilfd_flat.spice || { tail -n 20 build/layout/extract.log; echo "layout/extract.tcl wrote no netlist"; exit 1; }
+	$(PYTHON) layout/merge.py build/layout/dilfd_flat.spice $@ dilfd
+
 # ---------------------------------------------------------------- main job
 # The closed loop at the typical corner, every block on transistors.
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ---------------------------------------------------------------- model, logic, spur
 # The real-number model with the RTL over 32 reference frequencies (with the
 # noise budget at ss), the logic bench, and the reference spur.
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic: setup
 	signoff sim $(CONFIG) logic
 
-spur: setup
+spur: setup layout
 	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
@@ -40,18 +68,19 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- sign-off
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------- block benches
 blocks: $(BLOCK_BENCHES)
 
-$(BLOCK_BENCHES): setup
+$(BLOCK_BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- plots
 # Every PNG in doc/ is generated; the commands below remake them.
-plots: setup
+plots: setup layout
+	$(PYTHON_EXE) doc/plots/dilfd_layout.py $(LAYOUT) doc/dilfd_layout.png
 	$(PYTHON) doc/plots/vco_tuning.py doc/vco_tuning_tt.png
 	LOOP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) model --corner tt

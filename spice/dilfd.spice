@@ -4,18 +4,6 @@
 
 .subckt dilfd vdd vss inj_p inj_n vctrl band2 band1 band0 tank_p tank_n ct ibias
 
-* ---------------------------------------------------------------- wire loads
-cw_tank_p  tank_p  vss  10f             ; wire estimate, tank to coil and divider
-cw_tank_n  tank_n  vss  10f             ; wire estimate, tank to coil and divider
-cw_ct      ct      vss  5f              ; wire estimate, to the coil centre tap
-cw_inj_p   inj_p   vss  10f             ; wire estimate, from the VCO tank
-cw_inj_n   inj_n   vss  10f             ; wire estimate, from the VCO tank
-cw_vctrl   vctrl   vss  5f              ; wire estimate, from the loop filter
-cw_band2   band2   vss  2f              ; wire estimate, from the logic
-cw_band1   band1   vss  2f              ; wire estimate, from the logic
-cw_band0   band0   vss  2f              ; wire estimate, from the logic
-cw_ibias   ibias   vss  5f              ; wire estimate, from the bias block
-
 * ---------------------------------------------------------------- centre-tap source
 xm_ref   ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                      ; 50 uA diode
@@ -55,14 +43,17 @@ xm_dum   ct  gate_dum  ct  vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8
 * ---------------------------------------------------------------- fixed capacitance
 * The tank is the VCO tank scaled to 0.2 of its capacitance, with 20 times the
 * inductance, so each part keeps its share and the ratio of the two frequencies
-* stays at 2. The fixed MIM is trimmed for the larger share of parasitics here.
-xc_fixed   tank_p  tank_n  sky130_fd_pr__cap_mim_m3_1 w=6.56 l=6.56          ; 90 fF differential
+* stays at 2. The fixed MIM is made smaller by the drawn cell's extracted wiring
+* capacitance, because the VCO's range has no margin to give.
+xc_fixed   tank_p  tank_n  sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24          ; 59 fF differential
 
 * ---------------------------------------------------------------- band bank
-* Plates are 0.2 of the VCO's with 4% more area, and switches 0.2 of its width.
-xbank0  tank_p  tank_n  band0  vbias1  vss  dilfd_bankcell  cap_w=3.73   switch_w=8   switch_nf=4
-xbank1  tank_p  tank_n  band1  vbias1  vss  dilfd_bankcell  cap_w=5.34   switch_w=16  switch_nf=8
-xbank2  tank_p  tank_n  band2  vbias1  vss  dilfd_bankcell  cap_w=7.63   switch_w=32  switch_nf=16
+* Plates are 0.2 of the VCO's with 13% more area, and switches 0.2 of its width.
+* The extra area restores each bit's step, which the drawn plates' bottom-plate
+* capacitance shortens when the switch is off.
+xbank0  tank_p  tank_n  band0  vbias1  vss  dilfd_bankcell  cap_w=3.89   switch_w=8   switch_nf=4
+xbank1  tank_p  tank_n  band1  vbias1  vss  dilfd_bankcell  cap_w=5.58   switch_w=16  switch_nf=8
+xbank2  tank_p  tank_n  band2  vbias1  vss  dilfd_bankcell  cap_w=7.97   switch_w=32  switch_nf=16
 
 * ---------------------------------------------------------------- varactor bias ladder
 * 10 uA, taps at 0.8, 1.25 and 1.6 V as in the VCO
