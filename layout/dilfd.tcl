@@ -610,6 +610,13 @@ foreach {net x} $rails {
 }
 wire m2 -$tune_x $ytune $tune_x $ytune
 via 2 3 0 [dict get $lines vbias1]
+
+# inner nets that benches probe, named as in the schematic
+foreach {net y} $lines {
+    if {$net eq "vdd"} continue
+    box [um 0] [um $y] [um 0] [um $y]
+    label $net c m2
+}
 set ypin [expr {$row_fixed + 4.0}]
 pin vdd 1 m3 [expr {-[dict get $rails vdd] - 0.5}] $ypin [expr {-[dict get $rails vdd] + 0.5}] [expr {$ypin + 2}]
 pin vss 2 m3 [expr {-[dict get $rails vss] - 0.5}] [expr {$ypin - 4}] [expr {-[dict get $rails vss] + 0.5}] [expr {$ypin - 2}]
