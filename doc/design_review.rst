@@ -210,18 +210,20 @@ The findings are listed in the table below.
        It also did not move dilfd_fin_min at ss.
      - High
      - The fault is caught by own_dilfd_tracking on the dilfd_free bench, a
-       free-running DILFD against half the VCO, about 20 CPU seconds a
-       corner. Its patch must reach the layout script once the DILFD is
-       drawn.
-     - The fault entry, caught at tt, ss and ff (run). The layout part is not
-       yet run, because the DILFD is not drawn.
+       free-running DILFD against half the VCO, about 30 CPU seconds a
+       corner. Its patch changes the layout script as well as the schematic,
+       and its build step draws and extracts the layout again.
+     - The fault entry, caught at tt, ss and ff in the CI run on the
+       extracted layout (run).
    * - DR-18
      - Trimming the VCO to follow the extracted DILFD would lose the 5.1 GHz
        row at ss.
      - High
-     - The DILFD's own fixed MIM is to be reduced by the extracted wiring
-       capacitance.
-     - Not yet run: the DILFD is not drawn.
+     - The DILFD's own fixed MIM is reduced from 6.56 to 5.24 um a side for
+       the extracted wiring capacitance, and its bank plates are enlarged by
+       9% in area to restore each bit's step. The VCO is unchanged.
+     - dilfd_free, dilfd_track and dilfd_lock on the extracted layout at tt,
+       ss and ff in the CI run (run).
    * - DR-19
      - own_vctrl_load held the load under 0.5 pF while the filter uses it as
        C2.

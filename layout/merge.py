@@ -7,7 +7,11 @@ Magic extracts every finger as a transistor of its own and puts the whole
 area of a shared diffusion on one of them. Fingers with the same terminals,
 model, width and length become one instance with m, and the areas and
 perimeters on each terminal are summed and shared out evenly, so the totals
-that ngspice multiplies back by m are those of the fingers."""
+that ngspice multiplies back by m are those of the fingers.
+
+Magic ends the names of unlabelled nets with '#'. ngspice leaves such nodes
+out of the state that it writes for a later run's .ic lines, so the '#' is
+dropped."""
 
 import re
 import sys
@@ -69,6 +73,7 @@ def main():
     source, target, name = sys.argv[1:4]
     lines = open(source).read().splitlines()
     lines = [re.sub(r"^\.subckt \S+", f".subckt {name}", line) for line in lines]
+    lines = [line.replace("#", "") for line in lines]
     if any(line.startswith("+") for line in lines):
         raise SystemExit("merge.py: continuation lines are not expected in Magic's netlist")
     merged = merge(lines)
