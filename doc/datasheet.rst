@@ -28,14 +28,16 @@ capacitor is the load of the two varactor networks. The control logic
 (txclk_logic) starts the loop, picks the band, checks Vctrl, detects lock and
 trims the output duty cycle.
 
-The figures in this sheet come from ngspice runs of the schematic on the kit's
-models, or from the real-number model fitted to schematic block runs at the
-same corner. Each table says which. No block is drawn yet, so no figure comes
-from an extracted layout. The three sign-off corners are tt (1.8 V, 27 C), ss
+The figures in this sheet come from ngspice runs on the kit's models, or from
+the real-number model fitted to block runs at the same corner. The DILFD is
+the one block drawn (section 2.1), and every run that holds it simulates its
+extracted layout, with every other block as a schematic. Each table says which
+run a figure comes from. The three sign-off corners are tt (1.8 V, 27 C), ss
 (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C,
-resistors and capacitors low). Every figure named by a bench comes from the
-CI run of ``signoff run signoff/txclk.toml`` on a clean clone of this tree,
-which gives the same figures as ``signoff sim signoff/txclk.toml BENCH
+resistors and capacitors low). Unless a table names an earlier run, every
+figure named by a bench comes from the CI run of ``signoff run
+signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml`` on a clean clone
+of 60141dd, which gives the same figures as ``signoff sim CONFIG BENCH
 --corner C``. CPU times in section 12 come from single-bench runs on a shared
 machine and vary by 15 to 20% with its load.
 
@@ -87,8 +89,8 @@ blocks and the bench that judges each.
      - vco_tune, vctrl_ac
    * - dilfd
      - Tracking DILFD, injection gate AC-coupled, varactor slices fed through
-       9.3 kohm
-     - dilfd_track, dilfd_free
+       9.3 kohm, drawn in Magic (section 2.1)
+     - dilfd_track, dilfd_free, and dilfd_lock alone
    * - cml_div2, cml2cmos
      - CML master-slave divide-by-2 with AC-coupled clock, CML to CMOS
        converter
@@ -107,6 +109,111 @@ blocks and the bench that judges each.
    * - model
      - Real-number model of every block, run with the logic RTL (section 9)
      - model, loop
+
+2.1 Drawn DILFD
+---------------
+
+The DILFD is the one block drawn so far. layout/dilfd.tcl places the kit's
+Magic device generators in rows and draws straight wires between them, and
+``make layout`` runs it and writes build/layout/dilfd.gds. The tank_p half lies
+left of the centre line and the tank_n half mirrors it. From the bottom, the
+rows hold the bias mirror, the centre-tap source and the varactor bias ladder,
+then the injection switch with its dummy, the cross-coupled pair, the fixed
+MIM, the three bank bits and the four varactor slices. tank_p and tank_n run
+on 3 um metal4 spines over their MIM columns, and the coil connects at their
+metal5 pins and at ct, also on metal5. Every port is labelled on metal in the
+top cell. Each resistor is one snake device of the generator, and vss is the
+only net that taps the substrate. The layout is shown in
+doc/dilfd_layout.png.
+
+The cell is extracted for capacitance only. layout/extract.tcl runs Magic's
+extraction, and layout/merge.py merges parallel fingers into one device with
+m, with the diffusion areas and perimeters summed on each terminal. The
+sign-off's LVS matches this netlist against spice/dilfd.spice, and every bench
+that holds the DILFD simulates it, in both configurations. The figures below
+come from the CI run (drawn checks of ``signoff run signoff/dilfd.toml``) and
+from the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Source
+   * - Area (um2)
+     - 18018
+     - lvs, layout
+   * - Extracted capacitance, all nets (fF)
+     - 720.3
+     - pex, extracted layout
+   * - Extracted capacitance on tank_p, tank_n (fF)
+     - 51.3, 55.5
+     - extracted netlist
+   * - of which to vss, and between tank_p and tank_n (fF)
+     - 11.1 and 14.3, 7.3
+     - extracted netlist
+   * - Extracted capacitance on the varactors' tuning node (fF)
+     - 73.2
+     - extracted netlist
+   * - Devices and ports matched by LVS
+     - 68, 12
+     - lvs
+
+Before any trim, with the wire estimates taken out of the schematic, the
+drawn cell ran 5.9%, 4.4% and 3.1% below half the VCO in bands 0, 4 and 7 at
+tt (dilfd_free). From the coil's 16 nH this is about 29 fF in band 0 and 24 fF
+in band 7 on a differential tank of 209 to 320 fF, 8 to 14% against the 5 to
+10% that the plan expected. Part of the excess is Magic's capacitance at each
+MIM's edge, about 0.17 fF/um, which the kit's MIM model also carries. The
+VCO's range was left as it is. The fixed MIM was reduced from 6.56 um to
+5.24 um a side (90 to 59 fF), and the bank plates were enlarged by 9% in area,
+because the plates' bottom-plate capacitance shortens each bit's step when it
+is off. The notes in doc/failures/ give the attempts.
+
+The DILFD alone (dilfd_lock) is driven by a sine through the VCO tank's
+measured resistance, at the VCO's measured swing and common mode, at the
+lowest-frequency setting (band 7, Vctrl 0.35 V) and the highest (band 0,
+Vctrl vdd - 0.35 V). Each side of twice the free-running frequency is
+bisected between 0 and 16% in 1% steps, so a range is a lower bound and 15%
+means that the whole search locked. The table gives the CI run's figures on
+the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Free-running frequency, band 7 and band 0 (GHz)
+     -
+     - 2.219, 2.741
+     - 2.126, 2.659
+     - 2.323, 2.830
+   * - Locking range, band 7, below and above (%)
+     - >= 3
+     - 10, 10
+     - 4, 4
+     - 15, 15
+   * - Locking range, band 0, below and above (%)
+     - >= 3
+     - 15, 15
+     - 13, 13
+     - 15, 15
+   * - dilfd_locking_range, least of the four (%)
+     - >= 3
+     - 10
+     - 4
+     - 15
+
+At ss in band 7, 40 ns scratch runs outside CI locked at 4.5% and slipped at
+5% on each side, so the bench's 4% reads the range there half a step low. The
+drive's swing a side is 0.30 V and 0.55 V at tt (bands 7 and 0), 0.23 V and
+0.50 V at ss and 0.37 V and 0.60 V at ff, from the VCO's own runs in the
+bench. Its bias comes from the bias block, as in the loop.
 
 3. Logic
 ========
@@ -281,9 +388,11 @@ and addresses 6 to 15 read 0.
 4.1 Specification rows
 ----------------------
 
-The table gives every row of the specification at the three corners. The run
-column names the bench, and whether the figure comes from the schematic or
-from the model fitted to the schematic at that corner. The loop bench's two
+The table gives every row of the specification at the three corners, from the
+CI run of 60141dd. The run column names the bench. Every bench that holds
+the DILFD simulates its extracted layout with the other blocks as schematics,
+and the model is fitted to those netlists at each corner. The DILFD's own row
+comes from the DILFD's configuration. The loop bench's two
 kinds of run are described in section 9.
 
 .. list-table::
@@ -316,52 +425,58 @@ kinds of run are described in section 9.
      - vco_tune, schematic
    * - DILFD lowest divided input, tracking (GHz)
      - <= 4.7
-     - 4.429
+     - 4.430
      - 4.228
-     - 4.667
-     - dilfd_track, schematic
+     - 4.668
+     - dilfd_track, extracted DILFD
    * - DILFD highest divided input, tracking (GHz)
      - >= 5.1
-     - 5.479
-     - 5.259
-     - 5.690
-     - dilfd_track, schematic
+     - 5.480
+     - 5.260
+     - 5.692
+     - dilfd_track, extracted DILFD
+   * - DILFD alone, least locking range (%)
+     - >= 3
+     - 10
+     - 4
+     - 15
+     - dilfd_lock, extracted DILFD
    * - Loop bandwidth over 32 references (MHz)
      - 2 to 4
-     - 2.65 to 3.42
-     - 2.91 to 3.48
-     - 2.53 to 3.48
+     - 2.67 to 3.42
+     - 2.91 to 3.47
+     - 2.54 to 3.49
      - model
    * - Loop peaking, worst (dB)
      - <= 1
      - 0.49
-     - 0.42
+     - 0.44
      - 0.66
      - model
    * - Lock time from reset, worst (us)
      - <= 15
      - 7.05
-     - 8.29
+     - 8.18
      - 7.05
      - model
    * - Vctrl margin to the pump's compliance (mV)
      - >= 50
-     - 317
-     - 190
-     - 369
+     - 322
+     - 187
+     - 363
      - model
    * - Integrated jitter, 10 kHz to 20 MHz, estimate (ps)
      - <= 1.5, stretch 1.2
      -
-     - 0.353
+     - 0.355
      -
      - model and noise budget
    * - Reference spur (dBc)
      - <= -42, stretch -45
-     - -86.9
-     - -87.1
-     - -92.2
-     - spur, schematic
+     - -86.8
+     - -87.3
+     - -92.8
+     - spur, extracted DILFD
    * - Duty cycle after trim, corners and 10 mismatch samples (%)
      - 48 to 52
      - not built
@@ -376,15 +491,15 @@ kinds of run are described in section 9.
      - loop, ten-cycle run
    * - Settled phase error, peak to peak (ps)
      - <= 5
-     - 1.199
-     - 0.878
-     - 1.531
+     - 1.519
+     - 0.885
+     - 3.787
      - loop, settling run
    * - Phase error at the start of the settling run (ps)
      - >= 500
-     - 819.1
-     - 800.8
-     - 808.6
+     - 818.6
+     - 800.5
+     - 807.9
      - loop, settling run
    * - VCO cycles per reference cycle
      - 31.99 to 32.01
@@ -400,9 +515,9 @@ kinds of run are described in section 9.
      - loop, ten-cycle runs
    * - Model against the settling run, phase step (%)
      - <= 20
-     - 7.04
-     - 5.83
-     - 15.61
+     - 7.34
+     - 6.01
+     - 9.63
      - loop, settling run and model
    * - Logic bench failures, cases
      - 0, at least 4
@@ -431,7 +546,9 @@ model rows are printed as the worst over 32 reference frequencies from 150 to
 ------------
 
 The project's own rows hold the block budgets that the loop relies on. The
-table gives each at the three corners, on the schematic.
+table gives each at the three corners, from the CI run of 60141dd. The
+benches that hold the DILFD (vctrl_ac, dilfd_track, dilfd_free, cml_div2)
+simulate its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -463,15 +580,15 @@ table gives each at the three corners, on the schematic.
      - cp
    * - own_vctrl_load_min, 1 MHz (pF)
      - >= 1.2
-     - 1.343
-     - 1.131, missed
-     - 1.458
+     - 1.410
+     - 1.197, missed
+     - 1.526
      - vctrl_ac
    * - own_vctrl_load_max, 1 MHz (pF)
      - <= 2.4
-     - 2.292
-     - 2.085
-     - 2.379
+     - 2.357
+     - 2.148
+     - 2.445, missed
      - vctrl_ac
    * - own_vco_tune_transfer, 20 MHz
      - >= 0.707
@@ -488,32 +605,32 @@ table gives each at the three corners, on the schematic.
    * - own_dilfd_lock_low_4p7 (%)
      - >= 3
      - 10.5
-     - 4
+     - 3
      - 15.5
      - dilfd_track
    * - own_dilfd_lock_high_4p7 (%)
      - >= 3
-     - 11
+     - 10.5
      - 6
      - 15.5
      - dilfd_track
    * - own_dilfd_lock_low_5p1 (%)
      - >= 3
-     - 15
-     - 7.5
+     - 14.5
+     - 7
      - 15.5
      - dilfd_track
    * - own_dilfd_lock_high_5p1 (%)
      - >= 3
-     - 15.5
-     - 9.5
+     - 15
+     - 10
      - 15.5
      - dilfd_track
    * - own_dilfd_tracking (%)
      - <= 1.5
-     - 0.44
-     - 0.90
-     - 0.49
+     - 0.34
+     - 1.27
+     - 1.33
      - dilfd_free
    * - own_cml_ratio
      - 1.999 to 2.001
@@ -524,7 +641,7 @@ table gives each at the three corners, on the schematic.
    * - own_cml_ratio_dilfd
      - 3.99 to 4.01
      - 4.000
-     - 4.001
+     - 4.000
      - 4.000
      - cml_div2
    * - own_tspc_ratio
@@ -600,6 +717,12 @@ Every own row is met at every corner except own_vctrl_load_min at ss
 
 5. Loop dynamics
 ================
+
+The tables of fitted parameters, lock bands and lock points in sections 5 and
+6 come from the CI run on a clean clone of 5b192e6, made before the DILFD was
+drawn, with the DILFD as a schematic. The bandwidth, peaking, Kvco, lock-time,
+jitter, spur and loop-bench figures in sections 5 to 9 come from the CI run
+with the drawn DILFD, as do those of section 4.
 
 The loop is a third-order type-II loop. The budget is given below.
 
@@ -698,13 +821,13 @@ Kvco from the band's tuning table. The results are given below (model bench).
      - 0.40 to 1.16
      - 0.61 to 1.30
    * - Kvco at the lock points (MHz/V)
-     - 169 to 218
+     - 170 to 218
      - 193 to 233
-     - 153 to 211
+     - 154 to 212
    * - -3 dB bandwidth (MHz)
-     - 2.65 to 3.42
-     - 2.91 to 3.48
-     - 2.53 to 3.48
+     - 2.67 to 3.42
+     - 2.91 to 3.47
+     - 2.54 to 3.49
    * - Peaking (dB)
      - 0.44 to 0.49
      - 0.33 to 0.42
@@ -744,7 +867,7 @@ itself, and that response is not yet in the model (section 11).
 Lock time is measured in the model with the logic RTL, from reset release to
 the later of the lock flag and the phase error staying within 50 ps, over 32
 reference frequencies at each corner. The worst is 7.05 us at tt and ff and
-8.29 us at ss, against 15 us (model bench). No lock point needed a band step
+8.18 us at ss, against 15 us (model bench). No lock point needed a band step
 in the Vctrl check at any corner. The sequence at the 75 MHz logic clock of
 the lowest reference is given below.
 
@@ -784,7 +907,7 @@ At tt and ff the lock flag sets the lock time in every run. At ss the phase
 settles later than the flag in 14 of the 32 runs. There the filter zero's
 time constant is longest (R C1 is 1.55 us, against 1.16 us at tt), and the
 acquisition's slow tail decays with about 1.5 us and reaches 50 ps at up to
-8.29 us.
+8.29 us in the run before the DILFD was drawn (8.18 us with it).
 
 .. figure:: model_lock_tt.png
 
@@ -797,10 +920,13 @@ acquisition's slow tail decays with about 1.5 us and reaches 50 ps at up to
 7. Jitter
 =========
 
-The integrated jitter at ss, 10 kHz to 20 MHz, is an estimate of 0.353 ps
-against 1.5 ps (model bench at ss, noise budget on the schematic). It is
-taken at the lock point of the reference nearest 153.125 MHz (153.024 MHz,
-band 2, Vctrl 0.848 V). The share of each source in the jitter variance is
+The integrated jitter at ss, 10 kHz to 20 MHz, is an estimate of 0.355 ps
+against 1.5 ps (model bench at ss, noise budget on the VCO's schematic and
+the DILFD's extracted layout). It is taken at the lock point of the
+reference nearest 153.125 MHz (153.024 MHz, band 2, Vctrl 0.845 V). The shares
+are 44.9% bias, 26.7% pump, 21.0% VCO, 7.2% filter and 0.18% DILFD network.
+The table below, with the jitter that each source would give alone, comes
+from the run before the DILFD was drawn. The share of each source in the jitter variance is
 given below, with the jitter that each would give alone.
 
 .. list-table::
@@ -860,7 +986,8 @@ through three phases, and the charge the pump gives at each places the
 resting phase. The loop is then released there and runs 16 cycles to settle
 and 20 more, over which the ripple V1 at the reference frequency on the VCO's
 tuning node is fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results
-at 153.125 MHz are given below (spur, schematic).
+at 153.125 MHz are given below (spur bench, with the DILFD as a schematic in
+the run before it was drawn, and its last row with the drawn DILFD).
 
 .. list-table::
    :header-rows: 1
@@ -894,6 +1021,10 @@ at 153.125 MHz are given below (spur, schematic).
      - -86.9
      - -87.1
      - -92.2
+   * - Reference spur, drawn DILFD (dBc)
+     - -86.8
+     - -87.3
+     - -92.8
 
 The loop rests within 3 ps of zero phase offset at every corner, and the
 tuning feed passes about half of the ripple on Vctrl at the reference
@@ -940,8 +1071,8 @@ locked and given the same 200 ps step. model_error_pct is the largest
 difference between the two phase-error responses over the 450 ns after the
 step, each less its mean over the 10 cycles before the step, as a percentage
 of the step. model_error_rms_pct is the RMS of the same difference. The
-figures are given below (loop bench, settling run on the schematic and
-model).
+figures are given below (loop bench and model, in the run before the DILFD
+was drawn, and in the last three rows with the drawn DILFD).
 
 .. list-table::
    :header-rows: 1
@@ -975,6 +1106,18 @@ model).
      - 4.48
      - 3.66
      - 10.75
+   * - Drawn DILFD: resting phase (ps)
+     - 1.4
+     - -7.2
+     - 8.8
+   * - Drawn DILFD: step overshoot, settling run and model (ps)
+     - 10.3, 14.0
+     - 9.8, 14.2
+     - 25.2, 16.6
+   * - Drawn DILFD: model_error_pct, peak and rms
+     - 7.34, 4.31
+     - 6.01, 3.82
+     - 9.63, 5.52
 
 .. figure:: lock_transient_tt.png
 
@@ -1083,14 +1226,18 @@ The items are described below.
 - The OpenROAD flow script for the logic is not built, so routing violations
   and slack at the slow and fast corners have no figure. Yosys synthesis
   reports no latch and no problem.
-- The DILFD is not drawn. Its rows and the loop run on its schematic, the
-  layout fault waits for the layout, and the DILFD fault's patch must then
-  also reach the layout script.
-- own_vctrl_load_min is missed at ss, 1.131 pF against at least 1.2 pF at the
-  top of the Vctrl window (vctrl_ac, schematic), and at the ff, 125 C, 1.71 V
-  crossing (1.121 pF). Temperature sets it, and the spread from the 125 C
-  minimum to the ff maximum is wider than the row's 2:1 range, so no fixed
-  capacitance closes it. The loop rows at ss are met with this load.
+- own_vctrl_load_min is missed at ss, 1.197 pF against at least 1.2 pF at the
+  top of the Vctrl window (vctrl_ac, drawn DILFD; 1.131 pF with the DILFD as a
+  schematic), and at the ff, 125 C, 1.71 V crossing (1.121 pF, schematic).
+  Temperature sets it, and the spread from the 125 C minimum to the ff
+  maximum is wider than the row's 2:1 range, so no fixed capacitance closes
+  it. The loop rows at ss are met with this load.
+- own_vctrl_load_max is missed at ff since the DILFD was drawn, 2.445 pF
+  against at most 2.4 pF at the bottom of the Vctrl window (vctrl_ac, drawn
+  DILFD; 2.379 pF with the DILFD as a schematic). The drawn varactor n-wells
+  add 38 fF to the substrate and 31 fF to the varactor gate wiring on the
+  DILFD's tuning node. The wells are drawn tight to the devices, and any
+  capacitance taken off would deepen the miss of own_vctrl_load_min.
 - The model and the linear loop take the VCO's gain from its tuning node as
   flat in frequency (fm_transfer). Each varactor slice's 48 kohm gate bias
   with its 0.46 pF coupling relaxes between 1 and 10 MHz. A transistor run
@@ -1110,13 +1257,17 @@ header and netlist, and the logic bench is a command with no corners. The
 table gives each bench's CPU time at tt on one thread, measured on the runs
 named in this sheet. The block benches take 13 CPU minutes in all at tt.
 
-The whole sign-off, the three faults included, took 163.6 CPU minutes and
-41.7 minutes of wall time on 8 cores in the CI run on a clean clone, against
-200 CPU minutes and 40 minutes. Two or three single-core runs of the loop
-bench shared the machine during that run, so the wall-time figure is not one
-of an idle machine, and the 40-minute limit is not shown to be met. The loop
-bench is the long pole, at 15 to 20 CPU minutes a corner against its
-15-minute share.
+The whole sign-off of both configurations, the four faults included, took
+195.1 CPU minutes and 41.4 minutes of wall time on 8 cores in the CI run on a
+clean clone of 60141dd, against 200 CPU minutes and 40 minutes. No other
+simulation ran on the machine during that run. The transmit clock's rows took
+29.5 minutes, until the last loop bench ended, and its fault check 11.9
+minutes, until the model bench at ss under the filter fault ended. The DILFD's
+configuration runs within that fault check. The 40-minute limit is missed by
+1.4 minutes and stands in the pending list. The loop bench is the long pole
+of the rows, at 18 to 24 CPU minutes a corner in that run against its
+15-minute share, and the model bench's noise budget at ss that of the fault
+check.
 
 .. list-table::
    :header-rows: 1
@@ -1136,6 +1287,10 @@ bench is the long pole, at 15 to 20 CPU minutes a corner against its
      - Free-running DILFD against half the VCO, bands 0, 4 and 7 across
        the window
      - 21 s
+   * - dilfd_lock
+     - DILFD alone, sine-driven at the VCO's measured swing, locking range
+       at bands 7 and 0 (DILFD configuration)
+     - 155 s
    * - vctrl_ac
      - Load and tuning-node transfer of the Vctrl port of both tanks,
        100 kHz to 100 MHz at three Vctrl points
@@ -1177,35 +1332,38 @@ bench is the long pole, at 15 to 20 CPU minutes a corner against its
        two ten-cycle transistor runs
      - 18.8 min
 
-The sign-off's fault check applies three patches, each to a copy of the
-project. The table gives each fault and the row it must
-fail, with the result of the bench run on a patched copy outside the
-sign-off.
+The sign-off's fault checks apply four patches, each to a copy of the
+project, three in the transmit clock's configuration and one in the DILFD's.
+The two that change the DILFD draw and extract its layout again in the copy.
+The table gives each fault, the row or check it must fail, and the result in
+the CI run.
 
 .. list-table::
    :header-rows: 1
    :widths: 32 20 48
 
    * - Fault
-     - Row
-     - Patched copy
-   * - DILFD injection gate biased from the supply
+     - Row or check
+     - Result
+   * - DILFD injection gate biased from the supply, in the schematic and the
+       layout script
      - own_dilfd_tracking
-     - dilfd_free counts no free-running oscillation and prints no figure
-       at tt, ss and ff
+     - Caught: dilfd_free prints no tracking error at tt, ss and ff
    * - Logic band-search decision inverted
      - logic_failures
-     - 17 of 22 cases fail
+     - Caught: 17 of 22 cases fail
    * - Filter resistor at half its value
      - loop_bandwidth
-     - 1.43 MHz and 1.33 dB in the model bench at tt
-
-The fourth fault, in the layout, waits for the DILFD to be drawn.
+     - Caught: 1.437 MHz at tt, and 1.44 to 1.50 MHz at the three corners
+   * - Injection switch's gate wire left out of the layout script
+     - lvs (DILFD configuration)
+     - Caught: 38 nets in the layout against 37, gate_inj split in two
 
 13. Corner crossings
 ====================
 
-Every block bench has also been run once, outside CI, at crossings of the
+Every block bench has also been run once, outside CI, with the DILFD still a
+schematic, at crossings of the
 corners (slow and cold, fast and hot at 1.71 V, and typical with the passives
 at either end), dilfd_track at the first two only. The commands and figures
 are in fescue-txclk corner crossings, section 2. Every row is met there except
