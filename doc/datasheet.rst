@@ -37,8 +37,11 @@ run a figure comes from. The three sign-off corners are tt (1.8 V, 27 C), ss
 resistors and capacitors low). Unless a table names an earlier run, every
 figure named by a bench comes from the CI run of ``signoff run
 signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml`` on a clean clone
-of 60141dd, which gives the same figures as ``signoff sim CONFIG BENCH
---corner C``. CPU times in section 12 come from single-bench runs on a shared
+of 60141dd. ``signoff sim CONFIG BENCH --corner C`` runs the same benches.
+Magic writes the DILFD's extracted elements in a different order on each
+extraction, and ngspice's results move slightly with that order. The loop
+bench at tt gave a settled phase error of 1.519 ps in the CI run and 1.191 ps
+in ``make loop`` on a fresh clone of the same commit. CPU times in section 12 come from single-bench runs on a shared
 machine and vary by 15 to 20% with its load.
 
 2. Blocks

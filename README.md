@@ -23,7 +23,7 @@ The signal path is shown below. Coils are pi models with a Q of 10, outside the 
 
 ## 2. Results
 
-The table gives every row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Each figure comes from the CI run of `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` on a clean clone of 60141dd (the same figures as `signoff sim CONFIG BENCH --corner C`), on the schematic, on the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The datasheet gives the project's own rows and the supporting figures.
+The table gives every row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Each figure comes from the CI run of `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` on a clean clone of 60141dd (`signoff sim CONFIG BENCH --corner C` runs the same benches, and section 3 gives how far one figure moved between two runs), on the schematic, on the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The datasheet gives the project's own rows and the supporting figures.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ make loop
 make test
 ```
 
-`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 21.4 minutes of wall time on a fresh clone of 60141dd with an empty HOME, alone on the machine. That run gave a settled phase error of 1.191 ps and model_error_pct of 7.16% at tt, against 1.519 ps and 7.34% in the CI run of the same commit; the cause of the difference has not been looked into.
+`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 21.4 minutes of wall time on a fresh clone of 60141dd with an empty HOME, alone on the machine. That run gave a settled phase error of 1.191 ps and model_error_pct of 7.16% at tt, against 1.519 ps and 7.34% in the CI run of the same commit. The extracted DILFD netlist holds the same elements in both, in a different order, because Magic writes them in a different order on each extraction, and ngspice's results move slightly with that order.
 
 The other targets are listed below. Each bench target takes `CORNER=ss` or `CORNER=ff` in place of tt.
 
