@@ -492,37 +492,37 @@ kinds of run are described in section 9.
      - 25.14
      -
      -
-     - loop, ten-cycle run
+     - loop, ten-cycle run, extracted DILFD
    * - Settled phase error, peak to peak (ps)
      - <= 5
      - 1.519
      - 0.885
      - 3.787
-     - loop, settling run
+     - loop, settling run, extracted DILFD
    * - Phase error at the start of the settling run (ps)
      - >= 500
      - 818.6
      - 800.5
      - 807.9
-     - loop, settling run
+     - loop, settling run, extracted DILFD
    * - VCO cycles per reference cycle
      - 31.99 to 32.01
      - 32.000
      - 32.000
      - 32.000
-     - loop, ten-cycle runs
+     - loop, ten-cycle runs, extracted DILFD
    * - Sign of the Vctrl correction
      - +1
      - +1
      - +1
      - +1
-     - loop, ten-cycle runs
+     - loop, ten-cycle runs, extracted DILFD
    * - Model against the settling run, phase step (%)
      - <= 20
      - 7.34
      - 6.01
      - 9.63
-     - loop, settling run and model
+     - loop, settling run and model, extracted DILFD
    * - Logic bench failures, cases
      - 0, at least 4
      - 0, 22
