@@ -38,11 +38,10 @@ resistors and capacitors low). Unless a table names an earlier run, every
 figure named by a bench comes from the CI run of ``signoff run
 signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml`` on a clean clone
 of 60141dd. ``signoff sim CONFIG BENCH --corner C`` runs the same benches.
-In that commit Magic's extracted elements came out in a different order on
-each extraction, and ngspice's results moved slightly with the order: the loop
+Magic writes the DILFD's extracted elements in a different order on each
+extraction, and ngspice's results move slightly with that order. The loop
 bench at tt gave a settled phase error of 1.519 ps in the CI run and 1.191 ps
-in ``make loop`` on a fresh clone. layout/merge.py now sorts the elements, so
-two extractions of the layout give one netlist. CPU times in section 12 come from single-bench runs on a shared
+in ``make loop`` on a fresh clone of the same commit. CPU times in section 12 come from single-bench runs on a shared
 machine and vary by 15 to 20% with its load.
 
 2. Blocks

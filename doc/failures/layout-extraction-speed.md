@@ -5,5 +5,3 @@ The first drawn DILFD passed DRC and LVS, and its netlist as the sign-off extrac
 Each resistor is now one snake device of the kit's generator, so Magic extracts one res_high_po for each schematic resistor. The project extracts the cell itself (layout/extract.tcl, capacitance only, as the sign-off does) and layout/merge.py merges parallel fingers into one device with m, summing the drain and source areas and perimeters on each terminal and sharing them out evenly, so the junction capacitance is that of the fingers. The configurations name this netlist with `extracted`, and the sign-off's LVS matches it against the schematic. On the same layout, the merged and unmerged netlists gave the same tracking errors to 0.01% (dilfd_free, tt), and dilfd_free at tt now takes 27 s.
 
 Magic's own `ext2spice merge aggressive` was tried first and not kept. It keeps the first finger's areas and perimeters, which can hold the whole shared diffusion, and ngspice multiplies them by m.
-
-A later pair of runs of the same commit gave the loop bench's settled phase error at tt as 1.519 ps (CI) and 1.191 ps (`make loop` on a fresh clone). The two extracted netlists held the same elements in a different order, since Magic writes them in no fixed order, and ngspice's results move slightly with the order. layout/merge.py now sorts and renumbers the elements, and two extractions of the layout give byte-identical netlists.
