@@ -41,7 +41,8 @@ of 60141dd. ``signoff sim CONFIG BENCH --corner C`` runs the same benches.
 Magic writes the DILFD's extracted elements in a different order on each
 extraction, and ngspice's results move slightly with that order. The loop
 bench at tt gave a settled phase error of 1.519 ps in the CI run and 1.191 ps
-in ``make loop`` on a fresh clone of the same commit. CPU times in section 12 come from single-bench runs on a shared
+in ``make loop`` on a fresh clone of the same commit. At ff a run with the
+elements sorted gave 5.206 ps against the 5 ps limit (section 11). CPU times in section 12 come from single-bench runs on a shared
 machine and vary by 15 to 20% with its load.
 
 2. Blocks
@@ -1241,6 +1242,11 @@ The items are described below.
   add 38 fF to the substrate and 31 fF to the varactor gate wiring on the
   DILFD's tuning node. The wells are drawn tight to the devices, and any
   capacitance taken off would deepen the miss of own_vctrl_load_min.
+- The loop's settled phase error at ff is marginal on the drawn DILFD: 3.787 ps
+  in the CI run of 60141dd, and 5.206 ps against 5 ps in a CI run of e12f158,
+  which differed only in the order of the extracted elements. Its step
+  overshoot at ff rose from 1.9 to 25.2 ps with the drawn cell. The cause is
+  not analysed (loop_ff_settling).
 - The model and the linear loop take the VCO's gain from its tuning node as
   flat in frequency (fm_transfer). Each varactor slice's 48 kohm gate bias
   with its 0.46 pF coupling relaxes between 1 and 10 MHz. A transistor run

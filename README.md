@@ -67,7 +67,7 @@ make loop
 make test
 ```
 
-`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 21.4 minutes of wall time on a fresh clone of 60141dd with an empty HOME, alone on the machine. That run gave a settled phase error of 1.191 ps and model_error_pct of 7.16% at tt, against 1.519 ps and 7.34% in the CI run of the same commit. The extracted DILFD netlist holds the same elements in both, in a different order, because Magic writes them in a different order on each extraction, and ngspice's results move slightly with that order.
+`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 21.4 minutes of wall time on a fresh clone of 60141dd with an empty HOME, alone on the machine. That run gave a settled phase error of 1.191 ps and model_error_pct of 7.16% at tt, against 1.519 ps and 7.34% in the CI run of the same commit. The extracted DILFD netlist holds the same elements in both, in a different order, because Magic writes them in a different order on each extraction, and ngspice's results move slightly with that order. At ff a CI run with the elements sorted gave 5.206 ps against the 5 ps limit, so that row is marginal there (loop_ff_settling in signoff/pending).
 
 The other targets are listed below. Each bench target takes `CORNER=ss` or `CORNER=ff` in place of tt.
 
