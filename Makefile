@@ -2,14 +2,31 @@
 # Makefile   Builds, runs and checks the transmit clock
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIG  := signoff/txclk.toml
-CORNER  ?= tt
+PYTHON     ?= python3
+CONFIG     := signoff/txclk.toml
+CORNER     ?= tt
+CORNERS    := tt ss ff ss_cold ff_hot
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
+export PDK_ROOT
+
 BLOCK_BENCHES := vco_tune dilfd_track dilfd_free vctrl_ac cml_div2 dividers pfd cp bias comp_trip outbuf
 
-.PHONY: all setup layout loop model logic flow spur test signoff blocks plots $(BLOCK_BENCHES) clean
+.PHONY: all setup layout loop model logic flow spur test signoff blocks plots $(BLOCK_BENCHES) clean \
+        corner-check kit-check
 
 all: setup test
+
+# ---------------------------------------------------------------- input checks
+# A bench target with an empty or unknown CORNER would reach signoff as a bad
+# argument, and Magic without the kit fails on errors that never name it.
+corner-check:
+	@case " $(CORNERS) " in *" $(strip $(CORNER)) "*) [ -n "$(strip $(CORNER))" ] ;; *) false ;; esac \
+	    || { echo "CORNER must be one of: $(CORNERS) (got '$(CORNER)')"; exit 1; }
+
+kit-check:
+	@test -f $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A kit; set PDK_ROOT to the folder of the process kits"; exit 1; }
 
 # ---------------------------------------------------------------- set-up
 setup: .setup.done
@@ -24,21 +41,22 @@ setup: .setup.done
 # dilfd.pex.spice, the one that the benches simulate, once layout/merge.py has
 # merged its parallel fingers. Magic does not exit non-zero on a
 # script error, so each rule removes its output first and fails unless the
-# script wrote it again.
+# script wrote it again. The GDS rule removes the extracted netlist too, so a
+# failed drawing never leaves an old extraction beside it.
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/dilfd.gds
 PEX     := build/layout/dilfd.pex.spice
 
 layout: $(LAYOUT) $(PEX)
 
-$(LAYOUT): layout/dilfd.tcl
+$(LAYOUT): layout/dilfd.tcl | kit-check
 	mkdir -p build/layout
-	rm -f $@
+	rm -f $@ $(PEX) build/layout/dilfd_flat.spice
 	cd build/layout && $(MAGIC) ../../layout/dilfd.tcl </dev/null >magic.log 2>&1 \
 	    || { tail -n 20 magic.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "layout/dilfd.tcl wrote no GDS"; exit 1; }
 
-$(PEX): $(LAYOUT) layout/extract.tcl layout/merge.py
+$(PEX): $(LAYOUT) layout/extract.tcl layout/merge.py | kit-check
 	rm -f $@
 	rm -f build/layout/dilfd_flat.spice
 	cd build/layout && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
@@ -48,13 +66,13 @@ $(PEX): $(LAYOUT) layout/extract.tcl layout/merge.py
 
 # ---------------------------------------------------------------- main job
 # The closed loop at the typical corner, every block on transistors.
-loop: setup layout
+loop: corner-check setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ---------------------------------------------------------------- model, logic, flow, spur
 # The real-number model with the RTL over 32 reference frequencies (with the
 # noise budget at ss), the logic bench, and the reference spur.
-model: setup layout
+model: corner-check setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 logic: setup
@@ -64,7 +82,7 @@ logic: setup
 flow: setup
 	signoff sim $(CONFIG) flow
 
-spur: setup layout
+spur: corner-check setup layout
 	signoff sim $(CONFIG) spur --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
@@ -78,12 +96,14 @@ signoff: setup layout
 # ---------------------------------------------------------------- block benches
 blocks: $(BLOCK_BENCHES)
 
-$(BLOCK_BENCHES): setup layout
+$(BLOCK_BENCHES): corner-check setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- plots
 # Every PNG in doc/ is generated; the commands below remake them.
 plots: setup layout
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null \
+	    || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it"; exit 1; }
 	$(PYTHON_EXE) doc/plots/dilfd_layout.py $(LAYOUT) doc/dilfd_layout.png
 	$(PYTHON) doc/plots/vco_tuning.py doc/vco_tuning_tt.png
 	LOOP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim $(CONFIG) loop --corner tt
