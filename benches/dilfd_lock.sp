@@ -3,24 +3,26 @@ dilfd_lock   DILFD locking range, sine-driven at the VCO's measured swing
 * dilfd_lock.sp   DILFD locking range at the band and Vctrl extremes
 * ---------------------------------------------------------------------------
 
+* Each .lib section below is a circuit, and benches/deckrun.py writes it out
+* with the corner's header and cells. The control section measures the VCO
+* first and then loads the sine-driven DILFD in its place, so a stopped tank
+* never costs device evaluations.
+
 .include spice/bias.spice
 .include spice/vco.spice
 .include spice/coil_vco.spice
 .include spice/coil_dilfd.spice
-.csparam vdd_value = {vdd}
 
-* ---------------------------------------------------------------- supplies
-* The VCO and its load DILFD run from vdd_vco. For the lock search vco_on is
-* set to 0 and the circuit reset, which leaves them unpowered and without a
-* start-up kick. Kicked while unpowered, their tanks ring below ground, which
-* raises the iterations by a third and moves Vctrl by 20 mV.
-.param vco_on = 1
-vdd      vdd      0  {vdd}
-vdd_vco  vdd_vco  0  {vdd*vco_on}
-
-* ---------------------------------------------------------------- controls
+* ---------------------------------------------------------------- controls and bias
 * Vctrl, the band and the bias enable through 1 kohm, as from the loop filter
-* and the logic, shared by the VCO and the DILFDs as in the loop.
+* and the logic, shared by the VCO and the DILFDs as in the loop. The bias
+* block feeds the VCO and the sine-driven DILFD as in the loop, and its output
+* buffer reference feeds the VCO's load DILFD. Outputs that a circuit leaves
+* unused go into diodes like their consumers' inputs.
+.lib common
+.csparam vdd_value = {vdd}
+vdd      vdd  0  {vdd}
+
 vctrl    vctrl_drive  0  {vdd/2}
 vband2   band2_drive  0  0
 vband1   band1_drive  0  0
@@ -32,22 +34,22 @@ rband1   band1_drive  band1  1k
 rband0   band0_drive  band0  1k
 ren      en_drive     en     1k
 
-* ---------------------------------------------------------------- bias
-* The bias block feeds the VCO and the sine-driven DILFD as in the loop. Its
-* output buffer reference feeds the load DILFD, and the unused outputs go
-* into diodes like their consumers' inputs.
 xbias    vdd 0 en ib_vco ib_div ib_cml ib_load icp_ref bias
 xm_cml   ib_cml   ib_cml   0  0  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_pump  icp_ref  icp_ref  0  0  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
+.endl common
 
 * ---------------------------------------------------------------- VCO with its loads
 * The VCO is loaded as in the loop, by a DILFD's injection inputs and the
 * output buffer's input, so that its swing and common mode can be measured.
-xvco     vdd_vco 0 vctrl band2 band1 band0 vco_p vco_n ib_vco vco
-xlvco    vco_p vco_n vdd_vco coil_vco
-xload    vdd_vco 0 vco_p vco_n vctrl band2 band1 band0 load_p load_n load_ct ib_load dilfd
+* The probe is open in every transient. In the AC run it drives 1 A across the
+* tank, so the tank's differential impedance reads directly in volts.
+.lib vco_loaded
+xvco     vdd 0 vctrl band2 band1 band0 vco_p vco_n ib_vco vco
+xlvco    vco_p vco_n vdd coil_vco
+xload    vdd 0 vco_p vco_n vctrl band2 band1 band0 load_p load_n load_ct ib_load dilfd
 xlload   load_p load_n load_ct coil_dilfd
 * output buffer input, 70 fF a side
 cbuf_p   vco_p   0  70f
@@ -56,14 +58,21 @@ cbuf_n   vco_n   0  70f
 cload_p  load_p  0  30f
 cload_n  load_n  0  30f
 
-* The probe is open in every transient. In the AC run it drives 1 A across the
-* tank, so the tank's differential impedance reads directly in volts.
 iprobe   vco_n  vco_p  dc 0  ac 1
+
+* sine-driven DILFD's bias input
+xm_div   ib_div   ib_div   0  0  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up kick for both tanks
+.ic v(vco_p)={vdd+0.1} v(vco_n)={vdd-0.1} v(load_p)=1.0 v(load_n)=0.8
+.endl vco_loaded
 
 * ---------------------------------------------------------------- sine-driven DILFD
 * The sine stands for the VCO tank as seen from the injection inputs. Its common
 * mode, amplitude and source resistance are set from the VCO's own runs. Its AC
 * drive is used only to measure the inputs' loss of swing.
+.lib sine_driven
 vsine_p  sine_p  0  dc {vdd} ac 1      sin({vdd} 0 4.9e9)
 vsine_n  sine_n  0  dc {vdd} ac 1 180  sin({vdd} 0 4.9e9)
 rsine_p  sine_p  inj_p  125
@@ -75,12 +84,19 @@ xldiv    div_p div_n div_ct coil_dilfd
 cdiv_p   div_p   0  30f
 cdiv_n   div_n   0  30f
 
-* start-up kick for the three tanks
-.ic v(vco_p)={vco_on*(vdd+0.1)} v(vco_n)={vco_on*(vdd-0.1)} v(load_p)={vco_on} v(load_n)={vco_on*0.8}
+* bias inputs of the VCO and its load DILFD
+xm_vco   ib_vco   ib_vco   0  0  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_load  ib_load  ib_load  0  0  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up kick
 .ic v(div_p)=1.0 v(div_n)=0.8
+.endl sine_driven
 
 .control
 set num_threads=1
+source vco_loaded.cir
 option method=trap
 
 * ---------------------------------------------------------------- settings
@@ -117,6 +133,7 @@ let f_vco = vector(2)
 let amplitude = vector(2)
 let common = vector(2)
 let r_tank = vector(2)
+let measured = 0*vector(2)
 let gain = vector(2)
 let f0 = vector(2)
 let range_low = vector(2)
@@ -133,18 +150,15 @@ while s lt 2
   let v2 = bit2*vdd_value
   let v1 = bit1*vdd_value
   let v0 = bit0*vdd_value
-  let good = 1
 
 * ---------------------------------------------------------------- VCO swing and common mode
-* A reset clears every alter, so the settings are applied after it. The VCO
-* swing must agree within 1% at 8 and 11 ns, and 10 of its cycles from 9 ns
-* are measured.
-  alterparam vco_on = 1
-  reset
+* The VCO swing must agree within 1% at 8 and 11 ns, and 10 of its cycles
+* from 9 ns are measured.
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
   alter vctrl dc = $&vc
+  alter ven dc = $&vdd_value
   tran $&vco_step $&vco_stop 0 $&vco_step
   let vco_d = v(vco_p) - v(vco_n)
   let vco_cm = (v(vco_p) + v(vco_n))/2
@@ -174,18 +188,13 @@ while s lt 2
   let f_vco[s] = $fv_value
   let amplitude[s] = $pp_value/4
   let common[s] = $cm_value
-  if f_vco[s] = 0
-    let good = 0
-  end
 
 * ---------------------------------------------------------------- tank resistance
 * With the bias disabled the VCO's pair is off, and the differential
 * impedance of the loaded tank at the VCO's frequency gives its parallel loss
 * resistance.
-  if good = 1
+  if f_vco[s] > 0
     alter ven dc = 0
-    alter @vsine_p[acmag] = 0
-    alter @vsine_n[acmag] = 0
     let fv = f_vco[s]
     ac lin 1 $&fv $&fv
     let z_tank = v(vco_p) - v(vco_n)
@@ -194,14 +203,40 @@ while s lt 2
     setplot const
     destroy all
     let r_tank[s] = $r_value
+    let measured[s] = 1
+    let amp = amplitude[s]
+    let cm = common[s]
+    let rt = r_tank[s]
+    echo "band $&b vctrl $&vc: vco $&fv Hz, $&amp V a side about $&cm V, tank $&rt ohm differential"
+  else
+    echo "band $&b vctrl $&vc: VCO not counted"
   end
+  let s = s + 1
+end
+
+* ---------------------------------------------------------------- sine-driven DILFD
+* The VCO and its load DILFD leave, and the sine-driven DILFD takes their
+* place on the same controls and bias.
+remcirc
+source sine_driven.cir
+option method=trap
+
+let s = 0
+while s lt 2
+  let b = setting_band[s]
+  let vc = setting_vctrl[s]
+  let bit2 = floor(b/4)
+  let bit1 = floor((b - 4*bit2)/2)
+  let bit0 = b - 4*bit2 - 2*bit1
+  let v2 = bit2*vdd_value
+  let v1 = bit1*vdd_value
+  let v0 = bit0*vdd_value
+  let good = measured[s]
 
 * ---------------------------------------------------------------- free-running frequency
-* The VCO is stopped. Each side of the sine takes half the tank resistance,
-* the injection inputs rest at the VCO's common mode with no sine, and the
-* DILFD is counted over 10 cycles from 6 ns.
-  alterparam vco_on = 0
-  reset
+* Each side of the sine takes half the tank resistance, the injection inputs
+* rest at the VCO's common mode with no sine, and the DILFD is counted over
+* 10 cycles from 6 ns.
   alter vband2 dc = $&v2
   alter vband1 dc = $&v1
   alter vband0 dc = $&v0
@@ -243,7 +278,6 @@ while s lt 2
 * The loss is taken from an AC run at twice f0 with the DILFD biased.
   if good = 1
     let fc = 2*f0[s]
-    alter @iprobe[acmag] = 0
     ac lin 1 $&fc $&fc
     let inj_ac = v(inj_p) - v(inj_n)
     let gain_ac = mag(inj_ac)/2
@@ -253,12 +287,8 @@ while s lt 2
     let gain[s] = $gain_value
     let src = amplitude[s]/gain[s]
 
-    let vf = f_vco[s]
-    let amp = amplitude[s]
-    let rt = r_tank[s]
     let f_free = f0[s]
     let g = gain[s]
-    echo "band $&b vctrl $&vc: vco $&vf Hz, $&amp V a side about $&cm V, tank $&rt ohm differential"
     echo "band $&b vctrl $&vc: DILFD f0 $&f_free Hz, source $&src V a side, input gain $&g"
 
 * ---------------------------------------------------------------- bisection

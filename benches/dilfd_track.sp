@@ -3,19 +3,18 @@ dilfd_track   DILFD division range with tracking, and its locking range
 * dilfd_track.sp   VCO-driven DILFD range and sine-driven locking range
 * ---------------------------------------------------------------------------
 
+* Each .lib section below is a circuit, and benches/deckrun.py writes it out
+* with the corner's header and cells. The control section loads one circuit
+* at a time, so a stopped tank never costs device evaluations.
+
 .include spice/coil_vco.spice
 .include spice/coil_dilfd.spice
+
+* ---------------------------------------------------------------- controls
+* Vctrl and the band through 1 kohm, as from the loop filter and the logic.
+.lib common
 .csparam vdd_value = {vdd}
-
 vdd      vdd  0  {vdd}
-
-* ---------------------------------------------------------------- tracking pair
-* The VCO drives the DILFD, both on the same band code and Vctrl. Each ibias
-* is 50 uA from a res_high_po resistor on bias_track, which is set to 0 V to
-* stop this pair while the sine-driven copy runs.
-vbias_track  bias_track  0  {vdd}
-
-* controls through 1 kohm, as from the logic and the loop filter
 vctrl    vctrl_drive  0  {vdd/2}
 vband2   band2_drive  0  0
 vband1   band1_drive  0  0
@@ -24,8 +23,14 @@ rctrl    vctrl_drive  vctrl  1k
 rband2   band2_drive  band2  1k
 rband1   band1_drive  band1  1k
 rband0   band0_drive  band0  1k
-xr_ibvco  bias_track  ib_vco  0  sky130_fd_pr__res_high_po w=0.35 l=20
-xr_ibdil  bias_track  ib_dil  0  sky130_fd_pr__res_high_po w=0.35 l=20
+.endl common
+
+* ---------------------------------------------------------------- tracking pair
+* The VCO drives the DILFD, both on the same band code and Vctrl. Each ibias
+* is 50 uA from a res_high_po resistor.
+.lib tracking_pair
+xr_ibvco  vdd  ib_vco  0  sky130_fd_pr__res_high_po w=0.35 l=20
+xr_ibdil  vdd  ib_dil  0  sky130_fd_pr__res_high_po w=0.35 l=20
 
 xvco     vdd 0 vctrl band2 band1 band0 vco_p vco_n ib_vco vco
 xlvco    vco_p vco_n vdd coil_vco
@@ -39,40 +44,38 @@ cbuf_n   vco_n  0  70f
 ccml_p   dil_p  0  30f
 ccml_n   dil_n  0  30f
 
-* ---------------------------------------------------------------- sine-driven copy
+* start-up kick for both tanks
+.ic v(vco_p)={vdd+0.1} v(vco_n)={vdd-0.1} v(dil_p)=1.0 v(dil_n)=0.8
+.endl tracking_pair
+
+* ---------------------------------------------------------------- sine-driven DILFD
 * A differential sine at the VCO tank's common mode, through 120 ohm a side
-* (the VCO tank's resistance at resonance), drives a second DILFD held at the
-* tracking band and Vctrl. It is silent until its amplitude and bias are set.
+* (the VCO tank's resistance at resonance), stands for the VCO. It is silent
+* until the control section sets its amplitude and frequency.
+.lib sine_driven
 vsine_p  sine_p  0  dc {vdd} sin({vdd} 0 4.7e9)
 vsine_n  sine_n  0  dc {vdd} sin({vdd} 0 4.7e9)
 rsine_p  sine_p  inj_p  120
 rsine_n  sine_n  inj_n  120
-vbias_sine  bias_sine  0  0
-vctrl_s  vctrl_s_drive  0  {vdd/2}
-vbands2  bands2_drive  0  0
-vbands1  bands1_drive  0  0
-vbands0  bands0_drive  0  0
-rctrl_s  vctrl_s_drive  vctrl_s  1k
-rbands2  bands2_drive  bands2  1k
-rbands1  bands1_drive  bands1  1k
-rbands0  bands0_drive  bands0  1k
-xr_ibs   bias_sine  ib_s  0  sky130_fd_pr__res_high_po w=0.35 l=20
+xr_ibdil  vdd  ib_dil  0  sky130_fd_pr__res_high_po w=0.35 l=20
 
-xdils    vdd 0 inj_p inj_n vctrl_s bands2 bands1 bands0 sd_p sd_n sd_ct ib_s dilfd
-xlds     sd_p sd_n sd_ct coil_dilfd
+xdil     vdd 0 inj_p inj_n vctrl band2 band1 band0 dil_p dil_n dil_ct ib_dil dilfd
+xldil    dil_p dil_n dil_ct coil_dilfd
 
 * output buffer input, 70 fF a side
-cbufs_p  inj_p  0  70f
-cbufs_n  inj_n  0  70f
+cbuf_p   inj_p  0  70f
+cbuf_n   inj_n  0  70f
 * CML divider clock input, 30 fF a side
-ccmls_p  sd_p  0  30f
-ccmls_n  sd_n  0  30f
+ccml_p   dil_p  0  30f
+ccml_n   dil_n  0  30f
 
-* start-up kick for the three tanks
-.ic v(vco_p)={vdd+0.1} v(vco_n)={vdd-0.1} v(dil_p)=1.0 v(dil_n)=0.8 v(sd_p)=1.0 v(sd_n)=0.8
+* start-up kick
+.ic v(dil_p)=1.0 v(dil_n)=0.8
+.endl sine_driven
 
 .control
 set num_threads=1
+source tracking_pair.cir
 option method=trap
 
 * ---------------------------------------------------------------- settings
@@ -231,13 +234,15 @@ while b < 8
   let b = b + 1
 end
 
-* ---------------------------------------------------------------- locking range
+* ---------------------------------------------------------------- lock points
 * For each target the band that holds it nearest the middle of its Vctrl
-* span is taken, Vctrl is found by two secant steps on the real VCO, and the
-* sine-driven copy is then searched on each side by bisection to 0.5%. A side
-* that divides over the whole search reads 15.5, its top.
-let lock_pct = vector(4)
-let lock_found = vector(4)
+* span is taken, and Vctrl is found by two secant steps on the real VCO. The
+* VCO's frequency and node amplitude there set the sine-driven runs.
+let lock_band = vector(2)
+let lock_vctrl = vector(2)
+let lock_fc = vector(2)
+let lock_amp = vector(2)
+let lock_point = 0*vector(2)
 let t = 0
 while t < 2
   let ft = targets[t]
@@ -270,9 +275,6 @@ while t < 2
     alter vband2 dc = $&v2
     alter vband1 dc = $&v1
     alter vband0 dc = $&v0
-    alter vbands2 dc = $&v2
-    alter vbands1 dc = $&v1
-    alter vbands0 dc = $&v0
 
 *   secant on Vctrl, starting from the band's two ends
     let va = vlo
@@ -323,11 +325,43 @@ while t < 2
     let vc = $vc_val
     let amp = $amp_val/2
     echo "target $&ft band $&best vctrl $&vc vco $&fc amplitude $&amp"
+    let lock_band[t] = best
+    let lock_vctrl[t] = vc
+    let lock_fc[t] = fc
+    let lock_amp[t] = amp
+    let lock_point[t] = 1
+  end
+  let t = t + 1
+end
 
-*   sine-driven copy on, tracking pair off
-    alter vctrl_s dc = $&vc
-    alter vbias_sine dc = $&vdd_value
-    alter vbias_track dc = 0
+* ---------------------------------------------------------------- locking range
+* The sine-driven DILFD is loaded in place of the tracking pair. Each side
+* is searched by bisection to 0.5% after the centre, and a side that divides
+* over the whole search reads 15.5, its top.
+remcirc
+source sine_driven.cir
+option method=trap
+
+let lock_pct = vector(4)
+let lock_found = 0*vector(4)
+let t = 0
+while t < 2
+  let ft = targets[t]
+  if lock_point[t] = 1
+    let best = lock_band[t]
+    let bit2 = floor(best/4)
+    let bit1 = floor((best - 4*bit2)/2)
+    let bit0 = best - 4*bit2 - 2*bit1
+    let v2 = bit2*vdd_value
+    let v1 = bit1*vdd_value
+    let v0 = bit0*vdd_value
+    alter vband2 dc = $&v2
+    alter vband1 dc = $&v1
+    alter vband0 dc = $&v0
+    let vc = lock_vctrl[t]
+    alter vctrl dc = $&vc
+    let fc = lock_fc[t]
+    let amp = lock_amp[t]
 
 *   first run scales the source to the VCO's node amplitude
     let src_n = -amp
@@ -370,10 +404,10 @@ while t < 2
         let lock_ta = -1
         let lock_tb = -1
         let lock_pp = 0
-        meas tran lock_ta when v(sd_p)=v(sd_n) rise=1 td=16n
-        meas tran lock_tb when v(sd_p)=v(sd_n) rise=16 td=16n
-        let sd_d = v(sd_p) - v(sd_n)
-        meas tran lock_pp pp sd_d from=16n to=24.5n
+        meas tran lock_ta when v(dil_p)=v(dil_n) rise=1 td=16n
+        meas tran lock_tb when v(dil_p)=v(dil_n) rise=16 td=16n
+        let dil_d = v(dil_p) - v(dil_n)
+        meas tran lock_pp pp dil_d from=16n to=24.5n
         let good = 0
         if lock_tb > lock_ta
           if lock_ta > 0
@@ -409,11 +443,6 @@ while t < 2
       let lock_found[k] = 1
       let dir = dir + 2
     end
-
-    alter vbias_sine dc = 0
-    alter vbias_track dc = $&vdd_value
-    alter @vsine_p[sin] = [ $&vdd_value 0 4.7e9 ]
-    alter @vsine_n[sin] = [ $&vdd_value 0 4.7e9 ]
   end
   let t = t + 1
 end

@@ -1,0 +1,1 @@
+* cells of the deck runner tests: the divider comes from the deck's own include
