@@ -12,11 +12,11 @@ duty: output duty after the chopped SAR trim, buffer to comparator on transistor
 
 * ---------------------------------------------------------------- timing
 * clk_logic at 78.125 MHz rises at 6.4 ns + k 12.8 ns. Reset is released at
-* 40 ns, so the SAR starts on the edge at 44.8 ns and takes its 12 decisions 7
-* ticks apart. The DAC sits at code 0 in the operating point, before the RTL's
-* reset value arrives, and the wait lets the detector settle from it.
+* 1.6 ns, so the SAR starts on the first edge and takes its 12 decisions 7
+* ticks apart. The DAC holds its reset code of 32 from the operating point on
+* (see the logic side), so the detector needs no wait before the first edge.
 .param tick      = 12.8n
-.param sar_start = 44.8n
+.param sar_start = 6.4n
 .csparam tick_value  = {tick}
 .csparam start_value = {sar_start}
 
@@ -75,11 +75,15 @@ rduty_chop    chop_drive  chop  1k
 
 * SAR in Icarus. One threshold at mid-supply. Two thresholds would pass an
 * unknown between them, and Verilog counts 0 to x and x to 1 as two rising
-* edges.
+* edges. d_cosim's outputs are 0 in the operating point, so the MSB leaves the
+* wrapper inverted and its bridge inverts it back. The DAC then sits at code
+* 32 in the operating point, as it does from reset in the chip, and not at
+* code 0, which leaves about 130 mV across the detector.
 aduty_in   [clk_logic rst_n q_duty] [clk_dig rst_dig q_dig] logic_in
-aduty_sar  [clk_dig rst_dig q_dig] [code5 code4 code3 code2 code1 code0 chop_dig done_dig fail_dig] duty_sar
-aduty_out  [code5 code4 code3 code2 code1 code0 chop_dig done_dig fail_dig]
-+          [dac5_drive dac4_drive dac3_drive dac2_drive dac1_drive dac0_drive chop_drive done fail] logic_out
+aduty_sar  [clk_dig rst_dig q_dig] [code5_b code4 code3 code2 code1 code0 chop_dig done_dig fail_dig] duty_sar
+aduty_msb  [code5_b] [dac5_drive] logic_out_inverted
+aduty_out  [code4 code3 code2 code1 code0 chop_dig done_dig fail_dig]
++          [dac4_drive dac3_drive dac2_drive dac1_drive dac0_drive chop_drive done fail] logic_out
 
 * Code from the logic's levels, for the duty runs at 4 ps. Only the circuit
 * without the SAR holds these, and there they carry the code the SAR loaded.
@@ -95,6 +99,7 @@ vduty_code_chop chop_drive  0  0
 .model logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=30p fall_delay=30p
 .model duty_sar  d_cosim simulation="ivlng" sim_args=["duty_sar.vvp"] delay=300p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+.model logic_out_inverted dac_bridge out_low={vdd} out_high=0 t_rise=80p t_fall=80p
 
 * ---------------------------------------------------------------- VCO with its loads
 * Band 4 with Vctrl at mid-supply, through 1 kohm as from the logic and the
@@ -224,11 +229,17 @@ let source_n = -source
 
 * ---------------------------------------------------------------- trim
 * XSPICE cuts trtol to 1 wherever an A device is present, and this is the
-* only way to set it there. At 40 ps steps and trtol 20 the detector's average
-* moves by under 0.05 mV against a DAC step of 4 mV at the comparator's input,
-* but the output's edges are too coarse to read a duty from.
+* only way to set it there. At 50 ps steps and trtol 20 the detector before a
+* decision at code 32 moves by up to 0.3 mV from its value at 40 ps, as much
+* as moving the start by three ticks does at 40 ps, against a DAC step of 3 to
+* 4 mV at the comparator's input. The output's edges are too coarse to read a
+* duty from. Steps of up to 60 ps take more points than 40 ps, because the
+* truncation error then sets the step. Bypass skips the devices whose
+* terminals have not moved, most of the bias block and of the DAC, and takes a
+* quarter off the trim.
 source duty_trim.sp
 set xtrtol=20
+option bypass=1
 alter rduty_sine_p = $&r_side
 alter rduty_sine_n = $&r_side
 alter @vduty_sine_p[sin] = [ $&common $&source 4.9e9 ]
@@ -241,7 +252,7 @@ let start = start_value
 let last = start + 84*tick
 let stop = last + 3e-9
 save v(det_p) v(det_n) v(q_duty) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(done) v(fail) v(ib_ob) v(xduty_buf.gate_bias)
-tran 4p $&stop 0 40p
+tran 4p $&stop 0 50p
 
 * ---------------------------------------------------------------- SAR record
 * Decision k is taken at start + 7k ticks on the comparator's answer of the
@@ -373,10 +384,12 @@ let divider_trim = $divider_value
 
 * ---------------------------------------------------------------- duty
 * The fixed-code circuit runs at 4 ps, 50 steps a cycle, with the drive of the
-* trim. It holds code 32 to 24.5 ns and then the code the SAR loaded, given
-* with the logic's 80 ps edges. 50 cycles are read from 14 ns, after the sine's
-* start has settled through the input coupling, and from 27 ns. A meas result
+* trim. It holds code 32 to 19.5 ns and then the code the SAR loaded, given
+* with the logic's 80 ps edges. 25 cycles are read from 14 ns, after the sine's
+* start has settled through the input coupling, and from 20.5 ns. A meas result
 * keeps 7 digits, so each high time is read as one trig-targ difference.
+* Bypass is left off here, because it moved the duty by up to 0.02% in the
+* mismatch samples at tt.
 setcirc 2
 alter @vduty_sine_p[sin] = [ $&common $&source 4.9e9 ]
 alter @vduty_sine_n[sin] = [ $&common $&source_n 4.9e9 ]
@@ -391,20 +404,22 @@ let level2 = vdd_value*(floor(final/4) - 2*floor(final/8))
 let level1 = vdd_value*(floor(final/2) - 2*floor(final/4))
 let level0 = vdd_value*(final - 2*floor(final/2))
 let top_level = vdd_value
-alter @vduty_code5[pwl] = [ 0 $&top_level 24.5e-9 $&top_level 24.58e-9 $&level5 1 $&level5 ]
-alter @vduty_code4[pwl] = [ 0 0 24.5e-9 0 24.58e-9 $&level4 1 $&level4 ]
-alter @vduty_code3[pwl] = [ 0 0 24.5e-9 0 24.58e-9 $&level3 1 $&level3 ]
-alter @vduty_code2[pwl] = [ 0 0 24.5e-9 0 24.58e-9 $&level2 1 $&level2 ]
-alter @vduty_code1[pwl] = [ 0 0 24.5e-9 0 24.58e-9 $&level1 1 $&level1 ]
-alter @vduty_code0[pwl] = [ 0 0 24.5e-9 0 24.58e-9 $&level0 1 $&level0 ]
+let hold_end = 19.5e-9
+let edge_end = hold_end + 80e-12
+alter @vduty_code5[pwl] = [ 0 $&top_level $&hold_end $&top_level $&edge_end $&level5 1 $&level5 ]
+alter @vduty_code4[pwl] = [ 0 0 $&hold_end 0 $&edge_end $&level4 1 $&level4 ]
+alter @vduty_code3[pwl] = [ 0 0 $&hold_end 0 $&edge_end $&level3 1 $&level3 ]
+alter @vduty_code2[pwl] = [ 0 0 $&hold_end 0 $&edge_end $&level2 1 $&level2 ]
+alter @vduty_code1[pwl] = [ 0 0 $&hold_end 0 $&edge_end $&level1 1 $&level1 ]
+alter @vduty_code0[pwl] = [ 0 0 $&hold_end 0 $&edge_end $&level0 1 $&level0 ]
 save v(out_p) v(out_n) v(det_p) v(det_n) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1) v(dac0) v(ib_ob) v(xduty_buf.gate_bias)
-tran 4p 37.5n 0 4p
+tran 4p 26n 0 4p
 
 let out_d = v(out_p) - v(out_n)
-let window = 50
+let window = 25
 let t_from = vector(2)
 let t_from[0] = 14e-9
-let t_from[1] = 27e-9
+let t_from[1] = 20.5e-9
 let duty = vector(2)
 let w = 0
 while w lt 2
@@ -429,7 +444,7 @@ while w lt 2
 end
 let code_of = (32*v(dac5) + 16*v(dac4) + 8*v(dac3) + 4*v(dac2) + 2*v(dac1) + v(dac0))/vdd_value
 let fixed_code = -1
-meas tran fixed_code avg code_of from=27e-9 to=37e-9 > /dev/null
+meas tran fixed_code avg code_of from=20.5e-9 to=25.5e-9 > /dev/null
 if abs(fixed_code - final) gt 0.3
   echo "duty: fixed code $&fixed_code, not the final code $&final"
   let found = 0

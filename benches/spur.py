@@ -23,12 +23,12 @@ HOLD_REF_START = 0.5e-9
 HOLD_SETTLE    = 4              # the pump's charge a cycle settles within 3 held cycles at ff
 PROBE_LAGS     = (-4e-12, 4e-12, 12e-12)  # one held cycle each, around the 1 to 5 ps the loop rested at
 PROBE_GAIN     = (50e-6, 1e-3)  # charge per unit lag the pump can plausibly give
-SETTLE_CYCLES  = 16             # the run starts at the probed resting phase
-CYCLES         = 20             # reference cycles in the ripple window
+SETTLE_CYCLES  = 12             # the run starts at the probed resting phase
+CYCLES         = 12             # reference cycles in the ripple window
 PLACE_GAIN     = 200e6          # places the first fit pair only; the gain printed is measured
 SLOPE_STEP     = 0.05           # half-width of the Kvco fit around the lock Vctrl
 WINDOW_MARGIN  = 0.35           # pump compliance edge from either rail
-FIT_STOP       = 9.5e-9         # VCO fit run length
+FIT_STOP       = 7e-9           # VCO fit run length, within 0.05 MHz of a 9.5 ns run
 FIT_FROM       = 4.5e-9         # within 0.1 MHz of its final frequency by then
 STEP_FAST      = 4e-12          # 50 steps a 5 GHz cycle
 STEP_SETTLE    = 100e-12        # PFD and pump edges set the step, not this cap
@@ -156,7 +156,7 @@ def vco_frequency(runner, code, control_voltage):
     runner.run(name, tank_deck(code, control_voltage), f"run\nwrdata {name}.txt v(vco_p) v(vco_n)", "fit")
     table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(vco_p)", "v(vco_n)"])
     edges = measure.crossings(table["time"], table["v(vco_p)"] - table["v(vco_n)"], 0.0)
-    return measure.frequency(edges, start=FIT_FROM, least=20)
+    return measure.frequency(edges, start=FIT_FROM, least=10)
 
 
 def lock_point(frequency_of, start, start_frequency, target, low, high, tries=2):

@@ -55,13 +55,15 @@ def test_two_feed_resistors_are_refused():
 
 # ------------------------------------------------------------------ ripple
 
-def test_tone_recovers_amplitude_under_drift():
-    frequency, cycles = 153.125e6, 20
+# The third harmonic leaks into the cubic drift by 0.2% over 12 cycles.
+@pytest.mark.parametrize("cycles, tolerance", [(spur.CYCLES, 3e-3), (20, 1e-3)])
+def test_tone_recovers_amplitude_under_drift(cycles, tolerance):
+    frequency = 153.125e6
     time = np.linspace(0, cycles / frequency, 40001)
     ramp = 1.1 + 2e-3 * time * frequency / cycles + 5e-4 * (time * frequency / cycles) ** 2
     value = ramp + 50e-6 * np.sin(2 * np.pi * frequency * time + 0.3) + 20e-6 * np.sin(6 * np.pi * frequency * time)
     amplitude, drift = spur.tone(time, value, frequency, 0, cycles / frequency)
-    assert amplitude == pytest.approx(50e-6, rel=1e-3)
+    assert amplitude == pytest.approx(50e-6, rel=tolerance)
     assert drift == pytest.approx(2.5e-3, rel=1e-2)
 
 

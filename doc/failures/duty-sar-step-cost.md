@@ -8,4 +8,4 @@ XSPICE also cuts trtol from 7 to 1 wherever an A device is present, which roughl
 The edges at 40 ps steps are too coarse to read a duty from, though: at ff and code 32 the crossings gave 49.54% against 49.976% at 4 ps.
 Pulse sources meant to force 4 ps steps over the read windows did not work, because a pulse with no flat top sets no breakpoints, and one with a flat top makes ngspice cut each step after a breakpoint to a tenth of their spacing (25,000 steps in 10 ns).
 The trim now runs at up to 40 ps with trtol 20, and the duty is read at 4 ps in a copy of the circuit without the SAR, at code 32 and at the code the SAR loaded.
-A run then takes 73 to 91 CPU seconds at the three corners and about 88 s on average in the mismatch samples, still above the 60 s asked of this bench. Steps of up to 60 ps at trtol 20 took a fifth fewer steps at ff and moved the detector by 0.1 mV, but the runs above do not use them.
+A run then took 73 to 91 CPU seconds at the three corners and about 88 s on average in the mismatch samples, still above the 60 s asked of this bench. Steps of up to 60 ps at trtol 20 took a fifth fewer steps at ff and moved the detector by 0.1 mV. The cuts that followed are in the note on the duty bench's run time.
