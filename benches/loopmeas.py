@@ -108,6 +108,31 @@ def step_response(reference, feedback, step_at, cycles=10):
     return reference[after] - start, errors[after] - rest, rest, settled_pp(errors[before], cycles)
 
 
+def drift(errors, cycles=10):
+    """Least-squares slope of the phase error over the last cycles, per cycle."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles or cycles < 3:
+        raise MeasureError(f"{errors.size} phase errors, {cycles} (at least 3) needed for a drift")
+    tail = errors[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("a phase error in the drift window is not finite")
+    return float(np.polyfit(np.arange(cycles), tail, 1)[0])
+
+
+def at_rest(errors, limit, cycles=10, windows=2):
+    """Whether the drift over each of the last windows of cycles is within limit.
+
+    One window alone is not enough, because the phase error turns slowly at the foot of its
+    first overshoot, and a window centred on the turn has almost no slope.
+    """
+    errors = np.asarray(errors, float)
+    if limit <= 0:
+        raise MeasureError("a rest needs a positive drift limit")
+    if errors.size < cycles * windows:
+        return False
+    return all(abs(drift(errors[:errors.size - k * cycles], cycles)) <= limit for k in range(windows))
+
+
 def response_difference(time_a, response_a, time_b, response_b, step, window):
     """Peak and RMS difference of two step responses over [0, window], in percent of the step.
 
@@ -150,6 +175,38 @@ def correction_sign(lag, change, gain):
     if lag == 0 or change == 0 or gain == 0 or not all(map(math.isfinite, (lag, change, gain))):
         raise MeasureError(f"no sign from lag {lag}, change {change}, gain {gain}")
     return 1 if lag * change * gain > 0 else -1
+
+
+def charge_per_offset(charge, offset, cycles):
+    """Charge per cycle per unit of phase offset, from the charge over a number of cycles."""
+    if offset == 0 or cycles < 1 or not all(map(math.isfinite, (charge, offset))):
+        raise MeasureError(f"no charge per offset from {charge} over {cycles} cycles at {offset}")
+    return charge / cycles / offset
+
+
+def network_charge(time, voltage, direct, branches):
+    """Charge drawn since the first sample by a capacitor and series RC branches on a node.
+
+    Each branch's capacitor follows the node by the trapezoidal rule on the samples' own steps,
+    starting settled at the first sample.
+    """
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    if time.shape != voltage.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("a network charge needs one voltage for each of at least two rising times")
+    if not np.all(np.isfinite(voltage)):
+        raise MeasureError("the node voltage is not finite")
+    charge = direct * (voltage - voltage[0])
+    steps = np.diff(time)
+    for resistance, capacitance in branches:
+        if resistance <= 0 or capacitance < 0:
+            raise MeasureError(f"a branch of {resistance} ohm and {capacitance} F is not a passive RC")
+        ratio = steps / (2 * resistance * capacitance)
+        held = np.empty_like(voltage)
+        held[0] = voltage[0]
+        for k in range(1, voltage.size):
+            held[k] = (held[k - 1] * (1 - ratio[k - 1]) + ratio[k - 1] * (voltage[k] + voltage[k - 1])) / (1 + ratio[k - 1])
+        charge = charge + capacitance * (held - held[0])
+    return charge
 
 
 # ------------------------------------------------------------------ tuning

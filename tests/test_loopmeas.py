@@ -255,3 +255,95 @@ def test_mean_power_known_answer():
 def test_mean_power_needs_samples():
     with pytest.raises(measure.MeasureError):
         measure.mean_power([0, 1e-9], [1e-3, 1e-3], 1.8, 2e-9, 3e-9)
+
+
+# ------------------------------------------------------------------ rest
+
+def test_drift_known_answer():
+    errors = 30e-12 + 0.2e-12 * np.arange(14)
+    assert measure.drift(errors) == pytest.approx(0.2e-12)
+    assert measure.drift(errors[::-1]) == pytest.approx(-0.2e-12)
+
+
+def test_drift_takes_only_the_last_cycles():
+    errors = np.concatenate([np.linspace(500e-12, 0, 20), np.full(10, -18e-12)])
+    assert measure.drift(errors) == pytest.approx(0.0, abs=1e-18)
+    assert measure.drift(errors, 12) < -1e-12
+
+
+def test_drift_ignores_a_constant_offset_and_halves_with_the_slope():
+    ramp = 0.1e-12 * np.arange(10)
+    assert measure.drift(ramp + 7e-12) == pytest.approx(measure.drift(ramp))
+    assert measure.drift(ramp / 2) == pytest.approx(0.05e-12)
+
+
+@pytest.mark.parametrize("errors", [[0.0] * 9, [0.0] * 9 + [np.nan]])
+def test_drift_refuses_short_or_garbled_input(errors):
+    with pytest.raises(measure.MeasureError):
+        measure.drift(errors)
+
+
+def test_rest_needs_both_windows_flat():
+    flat = np.full(20, -15e-12)
+    assert measure.at_rest(flat, 0.05e-12)
+    turning = -15e-12 + 0.01e-12 * (np.arange(20) - 9.5) ** 2
+    assert abs(measure.drift(turning)) > 0.05e-12
+    foot = np.concatenate([np.linspace(-10e-12, -14.5e-12, 10), -15e-12 + 0.004e-12 * np.arange(10)])
+    assert abs(measure.drift(foot)) < 0.05e-12
+    assert not measure.at_rest(foot, 0.05e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_rest_limit_in_both_directions(sign):
+    slow = sign * 0.04e-12 * np.arange(20)
+    fast = sign * 0.06e-12 * np.arange(20)
+    assert measure.at_rest(slow, 0.05e-12)
+    assert not measure.at_rest(fast, 0.05e-12)
+
+
+def test_rest_waits_for_enough_cycles():
+    assert not measure.at_rest(np.zeros(19), 0.05e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.at_rest(np.zeros(20), 0.0)
+
+
+# ------------------------------------------------------------------ correction
+
+def test_charge_per_offset_known_answer():
+    assert measure.charge_per_offset(122e-15 * 5, 100e-12, 5) == pytest.approx(1.22e-3)
+    assert measure.charge_per_offset(-80e-15, -100e-12, 5) == pytest.approx(0.16e-3)
+    assert measure.charge_per_offset(-80e-15, 100e-12, 5) == pytest.approx(-0.16e-3)
+
+
+@pytest.mark.parametrize("charge, offset, cycles", [(1e-15, 0.0, 5), (np.nan, 1e-12, 5), (1e-15, 1e-12, 0)])
+def test_charge_per_offset_refuses_bad_input(charge, offset, cycles):
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_offset(charge, offset, cycles)
+
+
+def test_network_charge_of_a_capacitor_and_a_branch():
+    time = np.linspace(0, 200e-9, 20001)
+    voltage = np.where(time > 10e-9, 1.01, 1.0)
+    charge = measure.network_charge(time, voltage, 1e-12, [(10e3, 2e-12)])
+    settled = np.interp([30e-9, 200e-9], time, charge)
+    assert settled[0] == pytest.approx(10e-15 + 20e-15 * (1 - np.exp(-1)), rel=2e-3)
+    assert settled[1] == pytest.approx(30e-15, rel=1e-3)
+
+
+def test_network_charge_follows_the_sign_of_the_move():
+    time = np.linspace(0, 100e-9, 1001)
+    up = measure.network_charge(time, 1.0 + 1e-3 * time / time[-1], 0.0, [(1e3, 1e-12)])
+    down = measure.network_charge(time, 1.0 - 1e-3 * time / time[-1], 0.0, [(1e3, 1e-12)])
+    assert up[-1] > 0 and down[-1] == pytest.approx(-up[-1])
+    assert up[-1] == pytest.approx(1e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("time, voltage, branches", [
+    ([0, 1e-9, 1e-9], [1.0, 1.0, 1.0], []),
+    ([0, 1e-9], [1.0, np.nan], []),
+    ([0, 1e-9], [1.0, 1.1], [(0.0, 1e-12)]),
+    ([0], [1.0], []),
+])
+def test_network_charge_refuses_bad_input(time, voltage, branches):
+    with pytest.raises(measure.MeasureError):
+        measure.network_charge(time, voltage, 1e-12, branches)
