@@ -27,11 +27,11 @@ RATIO          = 32
 REF_TARGET     = 153.125e6      # middle of the 150 to 156.25 MHz reference range
 EDGE           = 100e-12        # reference source rise and fall
 LAG            = 100e-12        # fb off the model's resting phase in the transistor run
-START_LAG      = 540e-12        # fb behind ref at the start of the settling run
+START_LAG      = 540e-12        # fb behind ref at the start of the settling run, 500 at least
 REF_START      = 2e-9           # first reference edge of the settling run
 REST_DRIFT     = 0.05e-12       # phase drift a cycle that counts as rest
 REST_CYCLES    = 10             # cycles over which the drift is taken
-REST_WINDOWS   = 3              # successive windows that must be at rest
+REST_WINDOWS   = 3              # successive windows at rest; a 20-cycle stall passed two at tt
 FIRST_CHECK    = 40             # reference cycles before the first rest check
 CHECK_CYCLES   = 5              # reference cycles between rest checks
 SETTLE_LIMIT   = 500            # cycles after which the step is taken without rest
@@ -372,9 +372,23 @@ def settle_errors(table, supply, ref_delay, fb_delay, before):
     return ref, fb, measure.phase_errors(ref, fb)
 
 
+def start_offset(fit):
+    """Offset from lock of C1 and Vctrl that leaves the filter's slow pole unexcited by the pull-in.
+
+    A start at lock with fb late pumps about 10 mV into C1 during the pull-in, which then drains
+    with a time constant of over a microsecond, and the loop drifts by 0.05 to 0.2 ps a cycle
+    for microseconds. The offset comes from the linear loop with the fitted pump, filter, Vctrl
+    network and VCO gain.
+    """
+    pump = 0.5 * (fit.pump["icp_up"][ICP_CODE] + fit.pump["icp_dn"][ICP_CODE])
+    matrix = measure.loop_matrix(pump, fit.kvco, RATIO, REF_TARGET, fit.passives["r"], fit.passives["c1"],
+                                 fit.params["net_c0_f"], fit.params["net_branches"], fit.params["net_vco_branch"])
+    return measure.slow_free_start(matrix, START_LAG)
+
+
 def settling(runner, fit, supply, ref_delay, fb_delay, start_voltage):
-    """From the model's lock Vctrl on C1 and Vctrl with fb more than 500 ps late, to rest, then a
-    reference phase step in the same run.
+    """From C1 and Vctrl at start_voltage with fb more than 500 ps late, to rest, then a reference
+    phase step in the same run.
 
     The oscillators and the divider chain are the fitted phase integrator; everything else on
     the path from the reference to Vctrl, both varactor networks included, is on transistors.
@@ -575,14 +589,14 @@ def main():
 
     # part 2
     model = model_step(fit, Path(folder) / "model")
-    mark = stage("model", mark)
+    stage("model", mark)
 
     # parts 3 and 4 side by side, both from the model's rest
+    offset = start_offset(fit)
     with ThreadPoolExecutor(2) as pool:
-        settle_job = pool.submit(settling, runner, fit, supply, ref_delay, fb_delay, model["rest_vctrl"])
+        settle_job = pool.submit(settling, runner, fit, supply, ref_delay, fb_delay, model["rest_vctrl"] + offset)
         top_job = pool.submit(transistors, runner, fit, supply, model["rest"], model["rest_vctrl"], ref_delay)
         settle, run = settle_job.result(), top_job.result()
-    stage("runs", mark)
     if plot:
         plot_settling(plot, settle, supply)
     peak, rms = measure.response_difference(settle["time"], settle["response"], model["time"], model["response"],
@@ -602,7 +616,8 @@ def main():
     print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")
     print(f"network_fit_error_pct = {100 * fit.network_fit_error:.2f}")
     print(f"preset_vctrl_v = {fit.passives['preset_v']:.4f}")
-    print(f"start_vctrl_v = {model['rest_vctrl']:.4f}")
+    print(f"start_offset_mv = {offset * 1e3:.3f}")
+    print(f"start_vctrl_v = {model['rest_vctrl'] + offset:.4f}")
     print(f"start_error_ps = {settle['start_error'] * 1e12:.1f}")
     print(f"rest_cycles = {settle['cycles']}")
     print(f"rest_time_us = {settle['rest_at'] * 1e6:.3f}")

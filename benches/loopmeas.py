@@ -209,6 +209,43 @@ def network_charge(time, voltage, direct, branches):
     return charge
 
 
+def loop_matrix(pump, kvco, ratio, fref, resistance, c1, direct, branches, tune_branch):
+    """Linear loop from the detector to the fitted oscillator's phase, for small offsets.
+
+    The state is the fb lag (s), then C1, Vctrl and each branch capacitor's voltage as
+    deviations from lock. The pump gives pump times the lag as a fraction of a cycle, and the
+    oscillator (kvco, Hz/V) is tuned by the capacitor of branch tune_branch.
+    """
+    if min(pump, ratio, fref, resistance, c1, direct) <= 0 or kvco == 0 or not 0 <= tune_branch < len(branches):
+        raise MeasureError("a loop needs a pump, a ratio, a filter, a capacitor on Vctrl, a gain and its tuning branch")
+    if any(r <= 0 or c <= 0 for r, c in branches):
+        raise MeasureError("a Vctrl branch is not a passive RC")
+    size = 3 + len(branches)
+    matrix = np.zeros((size, size))
+    matrix[0, 3 + tune_branch] = -kvco / (ratio * fref)
+    matrix[1, 1], matrix[1, 2] = -1 / (resistance * c1), 1 / (resistance * c1)
+    matrix[2, 0] = pump * fref / direct
+    matrix[2, 1], matrix[2, 2] = 1 / (resistance * direct), -1 / (resistance * direct)
+    for k, (r, c) in enumerate(branches):
+        matrix[2, 2] -= 1 / (r * direct)
+        matrix[2, 3 + k] = 1 / (r * direct)
+        matrix[3 + k, 2], matrix[3 + k, 3 + k] = 1 / (r * c), -1 / (r * c)
+    return matrix
+
+
+def slow_free_start(matrix, lag):
+    """Offset of C1, Vctrl and the branches from lock that, with fb lag late, leaves the loop's
+    slowest pole unexcited, so that the pull-in ends at rest."""
+    values, vectors = np.linalg.eig(matrix)
+    if np.any(values.real >= 0):
+        raise MeasureError(f"the loop has unstable poles {values[values.real >= 0]}")
+    slowest = int(np.argmin(np.abs(values.real)))
+    if abs(values[slowest].imag) > 1e-9 * abs(values[slowest].real):
+        raise MeasureError(f"the loop's slowest pole {values[slowest]} is not a real one")
+    left = np.linalg.inv(vectors)[slowest]
+    return float(np.real(-left[0] * lag / np.sum(left[1:])))
+
+
 # ------------------------------------------------------------------ tuning
 
 def crossing_of_curve(controls, frequencies, target):

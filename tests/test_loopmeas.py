@@ -347,3 +347,49 @@ def test_network_charge_follows_the_sign_of_the_move():
 def test_network_charge_refuses_bad_input(time, voltage, branches):
     with pytest.raises(measure.MeasureError):
         measure.network_charge(time, voltage, 1e-12, branches)
+
+
+# ------------------------------------------------------------------ start
+
+TT_LOOP = dict(pump=198e-6, kvco=203.4e6, ratio=32, fref=153.125e6, resistance=12.6e3, c1=110e-12)
+
+
+def test_slow_free_start_matches_the_second_order_loop():
+    # a negligible Vctrl load leaves the second-order loop, whose fast mode is known
+    matrix = measure.loop_matrix(**TT_LOOP, direct=1e-16, branches=[(1.0, 1e-16)], tune_branch=0)
+    a = TT_LOOP["kvco"] / (TT_LOOP["ratio"] * TT_LOOP["fref"])
+    b = TT_LOOP["resistance"] * TT_LOOP["pump"] * TT_LOOP["fref"]
+    c = TT_LOOP["pump"] * TT_LOOP["fref"] / TT_LOOP["c1"]
+    fast = (-a * b - np.sqrt((a * b) ** 2 - 4 * a * c)) / 2
+    expected = (-a * b - fast) / a * 540e-12
+    assert expected == pytest.approx(-9.9e-3, rel=0.02)
+    assert measure.slow_free_start(matrix, 540e-12) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("lag", [540e-12, -300e-12])
+def test_slow_free_start_leaves_no_tail(lag):
+    from scipy.linalg import expm
+    matrix = measure.loop_matrix(**TT_LOOP, direct=0.46e-12, branches=[(2.9e3, 0.64e-12), (146e3, 0.39e-12)],
+                                 tune_branch=0)
+    offset = measure.slow_free_start(matrix, lag)
+    assert np.sign(offset) == -np.sign(lag)
+    after = expm(matrix * 0.6e-6)
+    locked = after @ np.array([lag, 0.0, 0.0, 0.0, 0.0])
+    free = after @ np.array([lag, offset, offset, offset, offset])
+    assert abs(locked[0]) > 0.02 * abs(lag)
+    assert abs(free[0]) < 1e-4 * abs(lag)
+
+
+@pytest.mark.parametrize("change", [dict(resistance=-1.0), dict(pump=0.0), dict(kvco=0.0)])
+def test_loop_matrix_refuses_a_broken_loop(change):
+    values = dict(TT_LOOP, direct=1e-12, branches=[(2e3, 1e-12)], tune_branch=0)
+    values.update(change)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_matrix(**values)
+
+
+def test_slow_free_start_refuses_an_unstable_loop():
+    matrix = measure.loop_matrix(**dict(TT_LOOP, kvco=-203.4e6), direct=1e-12, branches=[(2e3, 1e-12)],
+                                 tune_branch=0)
+    with pytest.raises(measure.MeasureError):
+        measure.slow_free_start(matrix, 540e-12)

@@ -17,3 +17,22 @@ The fix for the detector's charge errors (Detector charge resolved too coarsely 
 Two cheaper step controls were tried in locked-start decks at ff (0.3 us) and not kept. A 100 ps cap with the tolerance of 1 took 104 s against 94 s with 50 ps, because the tolerance sets the steps near the edges, and it moved the fb receiver's delay by 8 ps. Extra breakpoints from 150 ps before to 650 ps after each reference edge with a 200 ps cap took 109 s.
 
 This is not fixed. Against the CI run of e12f158 the three corners together take 95 CPU minutes in place of 72. The loop bench at the 15-minute budget needs either a settling run that ends as soon as the loop has settled, which would save most of the run at ss and little at tt, or fewer devices in the settling deck at the same accuracy. ngspice 45 in pipe mode stops a transient on a condition, takes `alter` on a source and resumes (checked on a three-element deck), which would let the bench switch its reference to a delayed copy once its own check finds the loop settled.
+
+## Settling run stopped at rest
+
+The architecture's budget gives the loop bench 12 CPU minutes a corner. The settling run now starts at the model's resting Vctrl with fb 540 ps late, stops once the loop is at rest and takes the reference step in the same run, in ngspice's pipe mode (the bench stops the transient every five cycles, reads the phase error and raises a select node that moves the reference source to a copy 200 ps later). The ten-cycle transistor runs start from the model's resting phase and run beside it, so at most two ngspice processes run at once.
+
+Three changes cut the time of each run at the same accuracy. The settling deck shorts the coils' inductance, as the spur bench does, and both decks use KLU. In a locked-start settling deck at tt (0.1 us, 50 ps cap, truncation tolerance 1) the run took 39.4 s as before, 34.3 s with KLU, 30.9 s with the coils shorted and 24.3 s with both. The pump's charge a cycle into a held Vctrl at tt was the same to 1 aC at every offset from -40 to +30 ps with and without both. The ten-cycle run took 247 s with KLU against about 360 s without. Each deck also saves only the vectors that the bench reads.
+
+The settling run's length is set by the filter's slow pole (Settling run resting in its filter's slow tail). From C1 and Vctrl at the model's lock it took 195, 90 and 320 cycles at tt, ss and ff to meet the rest check, 1.3 to 2.1 us, and the bench took 12.5, 8.8 and 17.6 CPU minutes. With C1 and Vctrl placed below the lock by the pull-in's charge, it rests within 100 cycles at every corner. The table gives the bench's CPU seconds by part (schematic with the extracted DILFD, one corner at a time, with up to four other helpers' simulations on the machine). The runs in the first three rows started at the model's lock.
+
+| Corner | Run | Fits | Model | Settling run | Ten-cycle runs | Total (s) | Total (min) |
+|---|---|---|---|---|---|---|---|
+| tt | h-loop-tt2 | 73.1 | 2.9 | 392.9 | 274.8 | 750.7 | 12.5 |
+| ss | h-loop-ss1 | 57.7 | 2.0 | 197.7 | 266.6 | 526.9 | 8.8 |
+| ff | h-loop-ff1 | 89.8 | 2.6 | 605.1 | 340.6 | 1053.6 | 17.6 |
+| tt | h-loop-tt3 | 61.8 | 2.1 | 170.0 | 258.0 | 494.7 | 8.2 |
+| ss | h-loop-ss3 | 57.6 | 3.5 | 247.4 | 290.8 | 602.6 | 10.0 |
+| ff | h-loop-ff2 | 80.1 | 1.9 | 263.9 | 328.7 | 677.4 | 11.3 |
+
+The same bench before these changes (run h-loop-base-tt of f84e0b3 at tt, on the same machine) took 39.3 s of fits, 1368.4 s of settling run, 1.9 s of model and 401.0 s of transistor runs, 30.2 minutes. Its fits took 39.3 s against 58 to 90 s in the runs above, from the same fit decks, and the difference was not looked into. The ten-cycle runs are now the largest part at every corner, and the fits the next.
