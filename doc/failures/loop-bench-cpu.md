@@ -32,7 +32,8 @@ The settling run's length is set by the filter's slow pole (Settling run resting
 | ss | h-loop-ss1 | 57.7 | 2.0 | 197.7 | 266.6 | 526.9 | 8.8 |
 | ff | h-loop-ff1 | 89.8 | 2.6 | 605.1 | 340.6 | 1053.6 | 17.6 |
 | tt | h-loop-tt3 | 61.8 | 2.1 | 170.0 | 258.0 | 494.7 | 8.2 |
+| tt | h-loop-tt4 | 65.2 | 3.4 | 239.8 | 274.6 | 585.9 | 9.8 |
 | ss | h-loop-ss3 | 57.6 | 3.5 | 247.4 | 290.8 | 602.6 | 10.0 |
 | ff | h-loop-ff2 | 80.1 | 1.9 | 263.9 | 328.7 | 677.4 | 11.3 |
 
-The same bench before these changes (run h-loop-base-tt of f84e0b3 at tt, on the same machine) took 39.3 s of fits, 1368.4 s of settling run, 1.9 s of model and 401.0 s of transistor runs, 30.2 minutes. Its fits took 39.3 s against 58 to 90 s in the runs above, from the same fit decks, and the difference was not looked into. The ten-cycle runs are now the largest part at every corner, and the fits the next.
+The runs h-loop-tt3 and h-loop-tt4 gave the same figures to every printed digit, and their settling runs took 170.0 and 239.8 s, so the CPU time moves by up to 40% with the load on the machine. The same bench before these changes (run h-loop-base-tt of f84e0b3 at tt, on the same machine) took 39.3 s of fits, 1368.4 s of settling run, 1.9 s of model and 401.0 s of transistor runs, 30.2 minutes. Its fits took 39.3 s against 58 to 90 s in the runs above, from the same fit decks, and the difference was not looked into. The ten-cycle runs are now the largest part at every corner, and the fits the next.
