@@ -24,7 +24,7 @@ The architecture's budget gives the loop bench 12 CPU minutes a corner. The sett
 
 Three changes cut the time of each run at the same accuracy. The settling deck shorts the coils' inductance, as the spur bench does, and both decks use KLU. In a locked-start settling deck at tt (0.1 us, 50 ps cap, truncation tolerance 1) the run took 39.4 s as before, 34.3 s with KLU, 30.9 s with the coils shorted and 24.3 s with both. The pump's charge a cycle into a held Vctrl at tt was the same to 1 aC at every offset from -40 to +30 ps with and without both. The ten-cycle run took 247 s with KLU against about 360 s without. Each deck also saves only the vectors that the bench reads.
 
-The settling run's length is set by the filter's slow pole (Settling run resting in its filter's slow tail). From C1 and Vctrl at the model's lock it took 195, 90 and 320 cycles at tt, ss and ff to meet the rest check, 1.3 to 2.1 us, and the bench took 12.5, 8.8 and 17.6 CPU minutes. With C1 and Vctrl placed below the lock by the pull-in's charge, it rests within 100 cycles at every corner. The table gives the bench's CPU seconds by part (schematic with the extracted DILFD, one corner at a time, with up to four other helpers' simulations on the machine). The runs in the first three rows started at the model's lock.
+The settling run's length is set by the filter's slow pole (Settling run resting in its filter's slow tail). From C1 and Vctrl at the model's lock it took 195, 90 and 320 cycles at tt, ss and ff to meet the rest check, 1.3 to 2.1 us, and the bench took 12.5, 8.8 and 17.6 CPU minutes. With C1 and Vctrl placed below the lock by the pull-in's charge, it rests within 115 cycles at every corner (0.63 to 0.76 us). The table gives the bench's CPU seconds by part (schematic with the extracted DILFD, one corner at a time, with up to four other helpers' simulations on the machine). The runs in the first three rows started at the model's lock.
 
 | Corner | Run | Fits | Model | Settling run | Ten-cycle runs | Total (s) | Total (min) |
 |---|---|---|---|---|---|---|---|
