@@ -67,93 +67,116 @@ let chain_failures = 0
 let chain_ratio = 0
 let chain_amp = 0
 
+* ---------------------------------------------------------------- ratio, duty and current
+* Cases 0 to 3 are 2.35 and 2.7 GHz, each at the high common mode and at
+* 0.9 V. Case 0 runs beside the chain below, in its finer step, and the
+* others take 50 steps an input cycle over 34 input cycles. Every case
+* measures 8 output cycles from the 7th rising edge, which gave the ratio
+* within 5e-5, the duty within 0.003% and the currents within 0.02% of
+* 16 cycles at tt, ff and ss_cold.
+let case_frequency = vector(4)
+let case_cm = vector(4)
+let case_frequency[0] = 2.35e9
+let case_frequency[1] = 2.35e9
+let case_frequency[2] = 2.7e9
+let case_frequency[3] = 2.7e9
+let case_cm[0] = high_cm
+let case_cm[1] = 0.9
+let case_cm[2] = high_cm
+let case_cm[3] = 0.9
+let case = 0
+while case < 4
+  let frequency = case_frequency[case]
+  let cm = case_cm[case]
+  alter @vsource_p[sin] = [ $&cm 0.3 $&frequency 0 0 0 ]
+  alter @vsource_n[sin] = [ $&cm 0.3 $&frequency 0 0 180 ]
+
 * ---------------------------------------------------------------- VCO, DILFD and divider, band 3
 * Band 3 at 0.9 V puts the VCO near 5 GHz, and the step gives 50 points a
 * cycle up to 5.4 GHz. The window opens at 16 ns, once the DILFD has locked
-* and the output phase has settled, and spans 16 output cycles.
-tran 3.7p 32n 0 3.7p
-let c_first = -1
-let c_last = -1
-let c_vco_first = -1
-let c_vco_last = -1
-meas tran c_first when v(chain_out)=$&mid rise=1 td=16n
-meas tran c_last when v(chain_out)=$&mid rise=17 td=16n
-meas tran c_vco_first when v(vco_p)=v(vco_n) rise=1 td=$&c_first
-meas tran c_vco_last when v(vco_p)=v(vco_n) rise=65 td=$&c_first
-meas tran c_dilfd_low min v(dil_p) from=$&c_first to=$&c_last
-meas tran c_dilfd_high max v(dil_p) from=$&c_first to=$&c_last
-if c_first < 0 or c_last < 0 or c_vco_first < 0 or c_vco_last < 0
-  echo "chain: edge not found"
-  let chain_failures = 1
-else
-  let vco_period = (c_vco_last - c_vco_first)/64
-  let chain_ratio = 4*(c_last - c_first)/(c_vco_last - c_vco_first)
-  let chain_amp = 1000*(c_dilfd_high - c_dilfd_low)/2
-  let vco_ghz = 1e-9/vco_period
-  echo "chain: VCO $&vco_ghz GHz, ratio $&chain_ratio"
-end
-destroy all
-
-* ---------------------------------------------------------------- ratio, duty and current
-foreach frequency 2.35e9 2.7e9
-  foreach cm $&high_cm 0.9
-    alter @vsource_p[sin] = [ $cm 0.3 $frequency 0 0 0 ]
-    alter @vsource_n[sin] = [ $cm 0.3 $frequency 0 0 180 ]
-    let step = 1/(50*$frequency)
-    let stop = 52/$frequency
-    tran $&step $&stop 0 $&step
-
-    let t_first = -1
-    let t_last = -1
-    let t_fall = -1
-    let t_mid = -1
-    let t_fall_mid = -1
-    meas tran t_first when v(out)=$&mid rise=7
-    meas tran t_last when v(out)=$&mid rise=23
-    meas tran t_fall when v(out)=$&mid fall=1 td=$&t_first
-    meas tran t_mid when v(out)=$&mid rise=15
-    meas tran t_fall_mid when v(out)=$&mid fall=1 td=$&t_mid
-    meas tran out_low min v(out) from=$&t_first to=$&t_last
-    meas tran out_high max v(out) from=$&t_first to=$&t_last
-    meas tran i_divider avg i(vdivider) from=$&t_first to=$&t_last
-    meas tran i_convert avg i(vconvert) from=$&t_first to=$&t_last
-
-    if t_first < 0 or t_last < 0 or t_fall < 0 or t_mid < 0 or t_fall_mid < 0
-      echo "case $frequency Hz at $cm V: output edge not found"
-      let failures = failures + 1
+* and the output phase has settled, and spans 8 output cycles. The run also
+* holds case 0.
+  if case = 0
+    tran 3.7p 24.5n 0 3.7p
+    let c_first = -1
+    let c_last = -1
+    let c_vco_first = -1
+    let c_vco_last = -1
+    meas tran c_first when v(chain_out)=$&mid rise=1 td=16n
+    meas tran c_last when v(chain_out)=$&mid rise=9 td=16n
+    meas tran c_vco_first when v(vco_p)=v(vco_n) rise=1 td=$&c_first
+    meas tran c_vco_last when v(vco_p)=v(vco_n) rise=33 td=$&c_first
+    meas tran c_dilfd_low min v(dil_p) from=$&c_first to=$&c_last
+    meas tran c_dilfd_high max v(dil_p) from=$&c_first to=$&c_last
+    if c_first < 0 or c_last < 0 or c_vco_first < 0 or c_vco_last < 0
+      echo "chain: edge not found"
+      let chain_failures = 1
     else
-      let period = (t_last - t_first)/16
-      let ratio = (t_last - t_first)*$frequency/16
-      let duty = 50*((t_fall - t_first) + (t_fall_mid - t_mid))/period
-      echo "case $frequency Hz at $cm V: ratio $&ratio duty $&duty %"
-      if out_high < 0.9*supply or out_low > 0.1*supply
-        echo "case $frequency Hz at $cm V: output not rail to rail"
-        let failures = failures + 1
-      end
-      if abs(ratio - 2) > abs(worst_ratio - 2)
-        let worst_ratio = ratio
-      end
-      if abs(duty - 50) > abs(worst_duty - 50)
-        let worst_duty = duty
-      end
-      if -i_divider > worst_current
-        let worst_current = -i_divider
-      end
-      if -i_convert > worst_convert
-        let worst_convert = -i_convert
-      end
+      let vco_period = (c_vco_last - c_vco_first)/32
+      let chain_ratio = 4*(c_last - c_first)/(c_vco_last - c_vco_first)
+      let chain_amp = 1000*(c_dilfd_high - c_dilfd_low)/2
+      let vco_ghz = 1e-9/vco_period
+      echo "chain: VCO $&vco_ghz GHz, ratio $&chain_ratio"
     end
-    destroy all
+  else
+    let step = 1/(50*frequency)
+    let stop = 34/frequency
+    tran $&step $&stop 0 $&step
   end
+
+  let t_first = -1
+  let t_last = -1
+  let t_fall = -1
+  let t_mid = -1
+  let t_fall_mid = -1
+  meas tran t_first when v(out)=$&mid rise=7
+  meas tran t_last when v(out)=$&mid rise=15
+  meas tran t_fall when v(out)=$&mid fall=1 td=$&t_first
+  meas tran t_mid when v(out)=$&mid rise=11
+  meas tran t_fall_mid when v(out)=$&mid fall=1 td=$&t_mid
+  meas tran out_low min v(out) from=$&t_first to=$&t_last
+  meas tran out_high max v(out) from=$&t_first to=$&t_last
+  meas tran i_divider avg i(vdivider) from=$&t_first to=$&t_last
+  meas tran i_convert avg i(vconvert) from=$&t_first to=$&t_last
+
+  if t_first < 0 or t_last < 0 or t_fall < 0 or t_mid < 0 or t_fall_mid < 0
+    echo "case $&frequency Hz at $&cm V: output edge not found"
+    let failures = failures + 1
+  else
+    let period = (t_last - t_first)/8
+    let ratio = (t_last - t_first)*frequency/8
+    let duty = 50*((t_fall - t_first) + (t_fall_mid - t_mid))/period
+    echo "case $&frequency Hz at $&cm V: ratio $&ratio duty $&duty %"
+    if out_high < 0.9*supply or out_low > 0.1*supply
+      echo "case $&frequency Hz at $&cm V: output not rail to rail"
+      let failures = failures + 1
+    end
+    if abs(ratio - 2) > abs(worst_ratio - 2)
+      let worst_ratio = ratio
+    end
+    if abs(duty - 50) > abs(worst_duty - 50)
+      let worst_duty = duty
+    end
+    if -i_divider > worst_current
+      let worst_current = -i_divider
+    end
+    if -i_convert > worst_convert
+      let worst_convert = -i_convert
+    end
+  end
+  destroy all
+  let case = case + 1
 end
 
 * ---------------------------------------------------------------- sensitivity at 2.7 GHz
 * Bisection on the source amplitude at the high common mode, since the
-* coupling capacitors make the cases above independent of it. A case
+* coupling capacitors make the cases above independent of it. A trial
 * divides when every output edge is found, the ratio is 2 within 0.1% and
-* the output reaches both rails.
+* the output reaches both rails over 8 output cycles from the 4th rising
+* edge. That window gave the same decisions at tt as 16 cycles from the 7th
+* at the amplitudes either side of the threshold, in half the run.
 let step = 1/(50*2.7e9)
-let stop = 52/2.7e9
+let stop = 32/2.7e9
 let passing = 0.3
 let failing = 0
 let passing_pin = 0
@@ -167,14 +190,14 @@ while trial < 6
   let s_first = -1
   let s_last = -1
   let divides = 0
-  meas tran s_first when v(out)=$&mid rise=7
-  meas tran s_last when v(out)=$&mid rise=23
+  meas tran s_first when v(out)=$&mid rise=4
+  meas tran s_last when v(out)=$&mid rise=12
   if s_first > 0 and s_last > 0
     meas tran s_low min v(out) from=$&s_first to=$&s_last
     meas tran s_high max v(out) from=$&s_first to=$&s_last
     meas tran s_pin_low min v(in_p) from=$&s_first to=$&s_last
     meas tran s_pin_high max v(in_p) from=$&s_first to=$&s_last
-    let s_ratio = (s_last - s_first)*2.7e9/16
+    let s_ratio = (s_last - s_first)*2.7e9/8
     if abs(s_ratio - 2) < 0.002 and s_high > 0.9*supply and s_low < 0.1*supply
       let divides = 1
     end

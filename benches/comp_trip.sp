@@ -12,9 +12,6 @@ comp_trip: trip points of comp and comp_lo at the window and duty thresholds
 * clk_logic at 78.125 MHz, rising edges at 6.4 ns + k * 12.8 ns
 .param period = 12.8n
 .param edge0  = 6.4n
-.param tramp0 = 128n
-.param tramp1 = 947.2n
-.param tstop  = 960n
 
 * thresholds
 .param th_hi   = {vdd - 0.45}
@@ -39,22 +36,24 @@ rchop3  chop_src chop3 300
 rchop4  chop_src chop4 300
 
 * -------------------------------------------------------------------- inputs
-* -20, +20 mV (chop 0), -20, +20 mV (chop 1), -20 mV, then a ramp of 40 mV over 64 cycles
+* -20, +20 mV (chop 0), -20, +20 mV (chop 1), then -20 mV. The trip search
+* adds its offset through the series sources vt_*, which stay at 0 V for the
+* decision run.
 .param s1 = 25.6n
 .param s2 = 51.2n
 .param s3 = 76.8n
 .param s4 = 102.4n
 .param e  = 30p
 
-vp_hi   src_hi 0 pwl(0 {th_hi-0.02} {s1} {th_hi-0.02} {s1+e} {th_hi+0.02} {s2} {th_hi+0.02} {s2+e} {th_hi-0.02}
-+                    {s3} {th_hi-0.02} {s3+e} {th_hi+0.02} {s4} {th_hi+0.02} {s4+e} {th_hi-0.02}
-+                    {tramp0} {th_hi-0.02} {tramp1} {th_hi+0.02} {tstop} {th_hi+0.02})
-vp_duty src_duty 0 pwl(0 {th_duty-0.02} {s1} {th_duty-0.02} {s1+e} {th_duty+0.02} {s2} {th_duty+0.02} {s2+e} {th_duty-0.02}
-+                    {s3} {th_duty-0.02} {s3+e} {th_duty+0.02} {s4} {th_duty+0.02} {s4+e} {th_duty-0.02}
-+                    {tramp0} {th_duty-0.02} {tramp1} {th_duty+0.02} {tstop} {th_duty+0.02})
-vp_lo   src_lo 0 pwl(0 {th_lo-0.02} {s1} {th_lo-0.02} {s1+e} {th_lo+0.02} {s2} {th_lo+0.02} {s2+e} {th_lo-0.02}
-+                    {s3} {th_lo-0.02} {s3+e} {th_lo+0.02} {s4} {th_lo+0.02} {s4+e} {th_lo-0.02}
-+                    {tramp0} {th_lo-0.02} {tramp1} {th_lo+0.02} {tstop} {th_lo+0.02})
+vp_hi   step_hi 0 pwl(0 {th_hi-0.02} {s1} {th_hi-0.02} {s1+e} {th_hi+0.02} {s2} {th_hi+0.02} {s2+e} {th_hi-0.02}
++                    {s3} {th_hi-0.02} {s3+e} {th_hi+0.02} {s4} {th_hi+0.02} {s4+e} {th_hi-0.02})
+vp_duty step_duty 0 pwl(0 {th_duty-0.02} {s1} {th_duty-0.02} {s1+e} {th_duty+0.02} {s2} {th_duty+0.02} {s2+e} {th_duty-0.02}
++                    {s3} {th_duty-0.02} {s3+e} {th_duty+0.02} {s4} {th_duty+0.02} {s4+e} {th_duty-0.02})
+vp_lo   step_lo 0 pwl(0 {th_lo-0.02} {s1} {th_lo-0.02} {s1+e} {th_lo+0.02} {s2} {th_lo+0.02} {s2+e} {th_lo-0.02}
++                    {s3} {th_lo-0.02} {s3+e} {th_lo+0.02} {s4} {th_lo+0.02} {s4+e} {th_lo-0.02})
+vt_hi   src_hi   step_hi   0
+vt_duty src_duty step_duty 0
+vt_lo   src_lo   step_lo   0
 
 vn_hi   ref_hi 0 {th_hi}
 vn_duty ref_duty 0 {th_duty}
@@ -84,7 +83,77 @@ cl4     q_nlo  0 2f
 
 .control
 set num_threads=1
-tran 10p 960n 0 100p
+
+* ---------------------------------------------------------------- trip search
+* Each trial starts from the operating point with every input held at its
+* threshold plus an offset of -20 + 0.625 (k + 0.5) mV, and reads q 5 ns after
+* the first clock edge. Seven trials bisect k from 0 to 64 for each of hi,
+* duty and lo at once, and the trip is -20 + 0.625 k mV at the least k that
+* returns 1, as on a 64-step ramp. No k below 64 returning 1 leaves the trip
+* unfound.
+let low = vector(3)*0 - 1
+let high = vector(3)*0 + 64
+let k = vector(3)
+let offset = vector(3)
+let trial = 0
+while trial < 7
+  let k = floor((low + high) / 2)
+  let offset = 0.02 + (-20 + 0.625 * (k + 0.5)) / 1000
+  let offset_hi = offset[0]
+  let offset_duty = offset[1]
+  let offset_lo = offset[2]
+  alter vt_hi dc = $&offset_hi
+  alter vt_duty dc = $&offset_duty
+  alter vt_lo dc = $&offset_lo
+  tran 10p 11.5n 0 100p
+  let q_read_hi = -1
+  let q_read_duty = -1
+  let q_read_lo = -1
+  meas tran q_read_hi find v(q_hi) at=11.4n > /dev/null
+  meas tran q_read_duty find v(q_duty) at=11.4n > /dev/null
+  meas tran q_read_lo find v(q_lo) at=11.4n > /dev/null
+  set read_hi = $&q_read_hi
+  set read_duty = $&q_read_duty
+  set read_lo = $&q_read_lo
+  setplot const
+  let reading = vector(3)
+  let reading[0] = $read_hi
+  let reading[1] = $read_duty
+  let reading[2] = $read_lo
+  let index = 0
+  while index < 3
+    if reading[index] gt vmid
+      let high[index] = k[index]
+    else
+      let low[index] = k[index]
+    end
+    if reading[index] lt -0.5
+      let high[index] = 64
+      let low[index] = 64
+    end
+    let index = index + 1
+  end
+  destroy all
+  let trial = trial + 1
+end
+let trip = floor(1000 * (-20 + 0.625 * high) + 0.5) / 1000
+let found = high lt 64
+let trip_hi = trip[0]
+let trip_duty = trip[1]
+let trip_lo = trip[2]
+let found_hi = found[0]
+let found_duty = found[1]
+let found_lo = found[2]
+
+* ---------------------------------------------------------------- decisions
+alter vt_hi dc = 0
+alter vt_duty dc = 0
+alter vt_lo dc = 0
+
+* The inputs sit 20 mV from the thresholds, far from a metastable decision,
+* so the step may grow to 400 ps here. The trip search keeps 100 ps, since
+* a 400 ps cap moved the trip of comp_lo by 3.1 mV on a 64-cycle ramp.
+tran 10p 127n 0 400p
 let vh = 0.8 * vddc
 let vl = 0.2 * vddc
 
@@ -141,16 +210,6 @@ foreach name hi duty lo nlo
     let inverts = 0
   end
   let chop_inverts_$name = inverts
-end
-
-* trip from the edge that first returns q = 1 on the ramp, minus half a ramp step
-foreach name hi duty lo
-  let tq = -1
-  meas tran tq when v(q_$name)=$&vmid rise=1 from=128n
-  let found_$name = tq gt 128n
-  let k = floor((tq - 6.4n) / 12.8n)
-  let trip = -20 + 40 * (6.4n + k * 12.8n - 128n) / (947.2n - 128n) - 0.3125
-  let trip_$name = floor(1000 * trip + 0.5) / 1000
 end
 
 echo decides_hi = $&decides_hi

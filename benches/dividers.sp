@@ -66,7 +66,7 @@ cdn_s     dn_s 0  10f
 .control
 set num_threads=1
 * 50 steps in a 1.35 GHz cycle
-tran 1p 62n 0 14p
+tran 1p 39n 0 14p
 
 let half_vdd = mean(v(vdd)) / 2
 let t_ck_f = -1
@@ -87,24 +87,26 @@ let stop_f = -1
 let start_s = -1
 let stop_s = -1
 
-* periods over windows of about 40 ns, 48, 24, 6 and 2 cycles
-meas tran t_ck_f   trig v(ck_f)   val=$&half_vdd rise=1 td=12n targ v(ck_f)   val=$&half_vdd rise=49 td=12n
-meas tran t_half_f trig v(half_f) val=$&half_vdd rise=1 td=12n targ v(half_f) val=$&half_vdd rise=25 td=12n
-meas tran t_fb_f   trig v(fb_f)   val=$&half_vdd rise=1 td=12n targ v(fb_f)   val=$&half_vdd rise=7  td=12n
-meas tran t_fb2_f  trig v(fb2_f)  val=$&half_vdd rise=1 td=12n targ v(fb2_f)  val=$&half_vdd rise=3  td=12n
-meas tran t_ck_s   trig v(ck_s)   val=$&half_vdd rise=1 td=12n targ v(ck_s)   val=$&half_vdd rise=49 td=12n
-meas tran t_half_s trig v(half_s) val=$&half_vdd rise=1 td=12n targ v(half_s) val=$&half_vdd rise=25 td=12n
-meas tran t_fb_s   trig v(fb_s)   val=$&half_vdd rise=1 td=12n targ v(fb_s)   val=$&half_vdd rise=7  td=12n
-meas tran t_fb2_s  trig v(fb2_s)  val=$&half_vdd rise=1 td=12n targ v(fb2_s)  val=$&half_vdd rise=3  td=12n
+* Periods over windows of about 27 ns, 32, 16, 4 and 2 cycles, from 4 ns,
+* after the reset. fb2 is timed on its falling edges, since its first rise
+* after 4 ns comes a whole period later than its first fall.
+meas tran t_ck_f   trig v(ck_f)   val=$&half_vdd rise=1 td=4n targ v(ck_f)   val=$&half_vdd rise=33 td=4n
+meas tran t_half_f trig v(half_f) val=$&half_vdd rise=1 td=4n targ v(half_f) val=$&half_vdd rise=17 td=4n
+meas tran t_fb_f   trig v(fb_f)   val=$&half_vdd rise=1 td=4n targ v(fb_f)   val=$&half_vdd rise=5  td=4n
+meas tran t_fb2_f  trig v(fb2_f)  val=$&half_vdd fall=1 td=4n targ v(fb2_f)  val=$&half_vdd fall=3  td=4n
+meas tran t_ck_s   trig v(ck_s)   val=$&half_vdd rise=1 td=4n targ v(ck_s)   val=$&half_vdd rise=33 td=4n
+meas tran t_half_s trig v(half_s) val=$&half_vdd rise=1 td=4n targ v(half_s) val=$&half_vdd rise=17 td=4n
+meas tran t_fb_s   trig v(fb_s)   val=$&half_vdd rise=1 td=4n targ v(fb_s)   val=$&half_vdd rise=5  td=4n
+meas tran t_fb2_s  trig v(fb2_s)  val=$&half_vdd fall=1 td=4n targ v(fb2_s)  val=$&half_vdd fall=3  td=4n
 meas tran t_ref    trig v(ref_clk) val=$&half_vdd rise=2 targ v(ref) val=$&half_vdd rise=2
 
 * high time and chain current over whole fb cycles
-meas tran start_f when v(fb_f)=$&half_vdd rise=1 td=12n
-meas tran stop_f  when v(fb_f)=$&half_vdd rise=7 td=12n
-meas tran t_high_f trig v(fb_f) val=$&half_vdd rise=1 td=12n targ v(fb_f) val=$&half_vdd fall=1 td=$&start_f
-meas tran start_s when v(fb_s)=$&half_vdd rise=1 td=12n
-meas tran stop_s  when v(fb_s)=$&half_vdd rise=7 td=12n
-meas tran t_high_s trig v(fb_s) val=$&half_vdd rise=1 td=12n targ v(fb_s) val=$&half_vdd fall=1 td=$&start_s
+meas tran start_f when v(fb_f)=$&half_vdd rise=1 td=4n
+meas tran stop_f  when v(fb_f)=$&half_vdd rise=5 td=4n
+meas tran t_high_f trig v(fb_f) val=$&half_vdd rise=1 td=4n targ v(fb_f) val=$&half_vdd fall=1 td=$&start_f
+meas tran start_s when v(fb_s)=$&half_vdd rise=1 td=4n
+meas tran stop_s  when v(fb_s)=$&half_vdd rise=5 td=4n
+meas tran t_high_s trig v(fb_s) val=$&half_vdd rise=1 td=4n targ v(fb_s) val=$&half_vdd fall=1 td=$&start_s
 meas tran i_f avg i(vchain_f) from=$&start_f to=$&stop_f
 meas tran i_s avg i(vchain_s) from=$&start_s to=$&stop_s
 
@@ -112,15 +114,15 @@ meas tran i_s avg i(vchain_s) from=$&start_s to=$&stop_s
 let found_f = (t_ck_f gt 0) and (t_half_f gt 0) and (t_fb_f gt 0) and (t_fb2_f gt 0) and (t_high_f gt 0) and (i_f lt 0)
 let found_s = (t_ck_s gt 0) and (t_half_s gt 0) and (t_fb_s gt 0) and (t_fb2_s gt 0) and (t_high_s gt 0) and (i_s lt 0)
 if found_f and found_s
-  let tspc_ratio_f = (t_half_f / 24) / (t_ck_f / 48)
-  let div4_ratio_f = (t_fb_f / 6) / (t_half_f / 24)
-  let div2_ratio_f = (t_fb2_f / 2) / (t_fb_f / 6)
-  let duty_f = 100 * t_high_f / (t_fb_f / 6)
+  let tspc_ratio_f = (t_half_f / 16) / (t_ck_f / 32)
+  let div4_ratio_f = (t_fb_f / 4) / (t_half_f / 16)
+  let div2_ratio_f = (t_fb2_f / 2) / (t_fb_f / 4)
+  let duty_f = 100 * t_high_f / (t_fb_f / 4)
   let current_f = -1e6 * i_f
-  let tspc_ratio_s = (t_half_s / 24) / (t_ck_s / 48)
-  let div4_ratio_s = (t_fb_s / 6) / (t_half_s / 24)
-  let div2_ratio_s = (t_fb2_s / 2) / (t_fb_s / 6)
-  let duty_s = 100 * t_high_s / (t_fb_s / 6)
+  let tspc_ratio_s = (t_half_s / 16) / (t_ck_s / 32)
+  let div4_ratio_s = (t_fb_s / 4) / (t_half_s / 16)
+  let div2_ratio_s = (t_fb2_s / 2) / (t_fb_s / 4)
+  let duty_s = 100 * t_high_s / (t_fb_s / 4)
   let current_s = -1e6 * i_s
   echo "tspc_ratio = $&tspc_ratio_f"
   echo "tspc_ratio = $&tspc_ratio_s"

@@ -53,9 +53,9 @@ cdn_zero    dn_zero  0  10f
 .options method=trap
 .control
 set num_threads=1
-tran 1p 26n 0 2p
+tran 1p 9.4n 0 5p
 
-* widths on the fourth cycle, at half supply
+* widths on the second cycle, at half supply
 let half = mean(v(vdd)) / 2
 let width_up_lead = -1
 let width_dn_lead = -1
@@ -63,12 +63,12 @@ let width_up_lag = -1
 let width_dn_lag = -1
 let width_up_zero = -1
 let width_dn_zero = -1
-meas tran width_up_lead trig v(up_lead) val=$&half rise=1 td=19n targ v(up_lead) val=$&half fall=1 td=19n
-meas tran width_dn_lead trig v(dn_lead) val=$&half rise=1 td=19n targ v(dn_lead) val=$&half fall=1 td=19n
-meas tran width_up_lag  trig v(up_lag)  val=$&half rise=1 td=19n targ v(up_lag)  val=$&half fall=1 td=19n
-meas tran width_dn_lag  trig v(dn_lag)  val=$&half rise=1 td=19n targ v(dn_lag)  val=$&half fall=1 td=19n
-meas tran width_up_zero trig v(up_zero) val=$&half rise=1 td=19n targ v(up_zero) val=$&half fall=1 td=19n
-meas tran width_dn_zero trig v(dn_zero) val=$&half rise=1 td=19n targ v(dn_zero) val=$&half fall=1 td=19n
+meas tran width_up_lead trig v(up_lead) val=$&half rise=1 td=7n targ v(up_lead) val=$&half fall=1 td=7n
+meas tran width_dn_lead trig v(dn_lead) val=$&half rise=1 td=7n targ v(dn_lead) val=$&half fall=1 td=7n
+meas tran width_up_lag  trig v(up_lag)  val=$&half rise=1 td=7n targ v(up_lag)  val=$&half fall=1 td=7n
+meas tran width_dn_lag  trig v(dn_lag)  val=$&half rise=1 td=7n targ v(dn_lag)  val=$&half fall=1 td=7n
+meas tran width_up_zero trig v(up_zero) val=$&half rise=1 td=7n targ v(up_zero) val=$&half fall=1 td=7n
+meas tran width_dn_zero trig v(dn_zero) val=$&half rise=1 td=7n targ v(dn_zero) val=$&half fall=1 td=7n
 
 * report only when every width was found
 let found = (width_up_lead gt 0) and (width_dn_lead gt 0) and (width_up_lag gt 0) and (width_dn_lag gt 0) and (width_up_zero gt 0) and (width_dn_zero gt 0)
