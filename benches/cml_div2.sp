@@ -72,7 +72,7 @@ let chain_amp = 0
 * 0.9 V. Case 0 runs beside the chain below, in its finer step, and the
 * others take 50 steps an input cycle over 34 input cycles. Every case
 * measures 8 output cycles from the 7th rising edge, which gave the ratio
-* within 5e-5, the duty within 0.003% and the currents within 0.02% of
+* within 5e-5, the duty within 0.003% and the currents within 0.1% of
 * 16 cycles at tt, ff and ss_cold.
 let case_frequency = vector(4)
 let case_cm = vector(4)
