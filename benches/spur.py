@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
 import loopmeas as measure  # noqa: E402
 from spicerun import BenchError, Runner, bits  # noqa: E402
 
@@ -156,7 +157,8 @@ def vco_frequency(runner, code, control_voltage):
     runner.run(name, tank_deck(code, control_voltage), f"run\nwrdata {name}.txt v(vco_p) v(vco_n)", "fit")
     table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(vco_p)", "v(vco_n)"])
     edges = measure.crossings(table["time"], table["v(vco_p)"] - table["v(vco_n)"], 0.0)
-    return measure.frequency(edges, start=FIT_FROM, least=10)
+    # trap at a fixed step reads the tank 0.12% low, about 30 mV of Vctrl
+    return fits.corrected(measure.frequency(edges, start=FIT_FROM, least=10), STEP_FAST)
 
 
 def lock_point(frequency_of, start, start_frequency, target, low, high, tries=2):
