@@ -36,7 +36,7 @@ TANK_STOP        = 5.5e-9
 TANK_FROM        = 3e-9          # frequency within 0.01% of its settled value from here
 DIL_STEP         = 8e-12         # 50 steps a DILFD cycle
 DIL_STOP         = 7e-9
-DIVIDE_TOLERANCE = 3e-4
+DIVIDE_SLIP      = 0.5           # VCO cycles of DILFD phase departure that count as a slipped cycle
 
 HOLD_STEP        = 4e-12
 HOLD_START       = 3.5e-9        # locked at the centre until here
@@ -208,6 +208,29 @@ def tank(runner, code, control, pushed=None):
     return tank_figures(table, code, control)
 
 
+def divide_departure(vco_edges, dil_edges, start, least=10, least_dilfd=4):
+    """Spread of the DILFD's phase against half the VCO's, in VCO cycles, over one window.
+
+    The window runs from the first to the last VCO edge after start. At each DILFD edge in it
+    the VCO's phase is read from its own edges, less two cycles for every DILFD cycle. Settling
+    moves the result by a fraction of a cycle, and a slipped cycle moves it by one or more.
+    """
+    vco_edges, dil_edges = np.asarray(vco_edges, float), np.asarray(dil_edges, float)
+    if vco_edges.ndim != 1 or dil_edges.ndim != 1 or np.any(~np.isfinite(vco_edges)) \
+            or np.any(~np.isfinite(dil_edges)) or np.any(np.diff(vco_edges) <= 0) or np.any(np.diff(dil_edges) <= 0):
+        raise BenchError("edge times must be finite and rising")
+    vco_edges = vco_edges[vco_edges >= start]
+    if vco_edges.size < least:
+        raise BenchError(f"only {vco_edges.size} VCO edges after {start * 1e9:.1f} ns, {least} needed")
+    inside = dil_edges[(dil_edges >= vco_edges[0]) & (dil_edges <= vco_edges[-1])]
+    if inside.size < least_dilfd:
+        raise BenchError(f"only {inside.size} DILFD edges between the first and last VCO edge, "
+                         f"{least_dilfd} needed")
+    phase = np.interp(inside, vco_edges, np.arange(vco_edges.size, dtype=float))
+    departure = phase - 2 * np.arange(inside.size)
+    return float(np.ptp(departure))
+
+
 def tank_figures(table, code, control):
     t = table["time"]
     vco = table["v(vco_p)"] - table["v(vco_n)"]
@@ -216,10 +239,10 @@ def tank_figures(table, code, control):
     vco_edges = measure.crossings(t, vco, 0.0)
     dil_edges = measure.crossings(t, dil, 0.0)
     raw = measure.frequency(vco_edges, start=TANK_FROM, least=10)
-    halved = measure.frequency(dil_edges, start=TANK_FROM, least=5)
-    if abs(raw / (2 * halved) - 1) > DIVIDE_TOLERANCE:
-        raise BenchError(f"the DILFD does not divide by 2 at band {code}, {control:.3f} V "
-                         f"(VCO {raw / 1e9:.4f} GHz, DILFD {halved / 1e9:.4f} GHz)")
+    departure = divide_departure(vco_edges, dil_edges, TANK_FROM)
+    if departure >= DIVIDE_SLIP:
+        raise BenchError(f"the DILFD does not divide by 2 at band {code}, {control:.3f} V (its phase moves "
+                         f"{departure:.2f} VCO cycles against the VCO's after {TANK_FROM * 1e9:.1f} ns)")
     window = vco_edges[vco_edges >= TANK_FROM]
     start, stop = window[0], window[-1]
     inside = (t >= start) & (t <= stop)
@@ -235,6 +258,7 @@ def tank_figures(table, code, control):
             across.append(window_mean(t, table[GATE_VECTORS[0]] - gate, start, stop))
     return {
         "across": np.array(across),
+        "departure": departure,
         "freq": corrected(raw, TANK_STEP),
         "amplitude": 0.5 * float(positive.max() - positive.min()),
         "common": window_mean(t, 0.5 * (table["v(vco_p)"] + table["v(vco_n)"]), start, stop),
@@ -1234,6 +1258,7 @@ def measure_corner(runner, supply):
                  for index in SLICE_POINTS}
     fit.model_network = with_fm(network_job.result()[0], fit.weights(volts[middle]))
     fit.point = point
+    fit.departure = max(job.result()["departure"] for job in [*tanks.values(), *pushes.values()])
     fit.params = parameters(fit)
     return fit
 

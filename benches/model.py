@@ -29,7 +29,7 @@ BW_FLOOR        = 2.2e6           # the loop budget's floor over corners
 PEAKING_CEILING = 0.7
 NETWORK_SPACING = 0.1             # Vctrl between measured networks along a lock band
 FM_PROBE        = 1.6e6           # the FM transfer is printed here at the lock point of least bandwidth
-NOISE_CORNER    = "ss"
+NOISE_CORNERS   = ("ss", "ss_cold")  # the jitter rows' corners, and never any other
 NOISE_REFERENCE = 153.125e6
 
 
@@ -85,6 +85,7 @@ def add_bands(fit, codes):
             for code in codes for index in fits.CANDIDATE_POINTS}
     free = {(code, middle): pool.submit(fits.dilfd_free, fit.runner, code, fit.volts[middle]) for code in codes}
     fit.measured.update({key: job.result()["freq"] for key, job in jobs.items()})
+    fit.departure = max([fit.departure] + [job.result()["departure"] for job in jobs.values()])
     fit.ratios.update({key: 2 * job.result() / fit.measured[key] for key, job in free.items()})
     fit.vco, fit.complete = fits.vco_rows(fit.volts, fit.measured, fit.central)
     fit.dilfd = fits.dilfd_rows(fit.volts, fit.vco, fit.ratios, fit.central)
@@ -204,13 +205,13 @@ def main():
     print(f"cpu_fits_s = {fits_cpu:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")
 
-    # noise budget at the slow corner
-    if corner == NOISE_CORNER:
-        noise_budget(runner, fit, points)
+    # noise budget at the slow corners
+    if corner in NOISE_CORNERS:
+        noise_budget(runner, fit, points, corner)
     print(f"cpu_total_s = {fits.cpu_seconds():.1f}")
 
 
-def noise_budget(runner, fit, points):
+def noise_budget(runner, fit, points, corner):
     """Jitter estimate at the lock point of the middle reference frequency."""
     try:
         import noise
@@ -225,8 +226,8 @@ def noise_budget(runner, fit, points):
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
     for line in noise.figure_lines(result):
         print(line)
-    noise.write_result(runner.folder / f"phase_noise_{NOISE_CORNER}.json", result,
-                       f"model bench at {NOISE_CORNER}, schematic")
+    noise.write_result(runner.folder / f"phase_noise_{corner}.json", result,
+                       f"model bench at {corner}, VCO schematic, DILFD extracted layout")
 
 
 def fm_figures(fit, point):
@@ -291,6 +292,7 @@ def print_fits(fit):
     tracking = 100 * (fit.dilfd * 2 / fit.vco - 1)
     print(f"fit_tracking_min_pct = {tracking.min():.3f}")
     print(f"fit_tracking_max_pct = {tracking.max():.3f}")
+    print(f"fit_divide_departure_max_cycles = {fit.departure:.4f}")
     for code in range(len(fit.vco)):
         row = " ".join(f"{hz / 1e9:.4f}" for hz in fit.vco[code])
         kind = "measured along Vctrl" if fit.measured_band(code) else "measured at vdd/2, shape of a neighbour"

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import fits  # noqa: E402
+import loopmeas as measure  # noqa: E402
 import looptf  # noqa: E402
 import modelparams  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -303,3 +304,90 @@ def test_tank_deck_pushes_both_gates_of_one_slice():
     assert f"ipush_p xvco.xvar3.gate_p 0 dc {-fits.SLICE_CURRENT:.4e}" in deck
     assert "ipush_n xvco.xvar3.gate_n 0" in deck
     assert "ipush" not in fits.tank_deck(4, 0.9)
+
+
+# ------------------------------------------------------------------ divide check
+
+def chirp_phase(time, start_hz=4.3971e9, pull=0.02, tau=1.2e-9):
+    """VCO phase in cycles of a tank still settling: frequency start_hz (1 + pull exp(-t/tau))."""
+    return start_hz * (time + pull * tau * (1 - np.exp(-time / tau)))
+
+
+def edges_of(phase_of, stop, offset=0.0, step=0.1e-12):
+    time = np.arange(0.0, stop, step)
+    phase = phase_of(time) - offset
+    whole = np.floor(phase)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    return time[index] + step * (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+
+
+def chirp_edges(stop=fits.TANK_STOP, slip_at=None):
+    """VCO edges of a settling chirp and DILFD edges at exactly half of it, its lock phase also
+    settling; slip_at drops one VCO cycle from the DILFD's count from that time on."""
+    vco = edges_of(chirp_phase, stop)
+
+    def half(time):
+        lag = 0.3 + 0.2 * np.exp(-time / 1.5e-9)
+        cycles = 0.5 * (chirp_phase(time) - lag)
+        if slip_at is not None:
+            cycles = cycles - 0.5 * (time >= slip_at)
+        return cycles
+    return vco, edges_of(half, stop)
+
+
+def test_divide_check_passes_an_exact_half_with_a_settling_chirp():
+    vco, dilfd = chirp_edges()
+    departure = fits.divide_departure(vco, dilfd, fits.TANK_FROM)
+    assert departure < 0.05
+
+    # mean frequencies over their own spans, as the check once read them, differ by more
+    # than 3e-4 on the same edges
+    raw = measure.frequency(vco, start=fits.TANK_FROM)
+    halved = measure.frequency(dilfd, start=fits.TANK_FROM, least=5)
+    assert abs(raw / (2 * halved) - 1) > 3e-4
+
+
+def test_divide_check_refuses_one_slipped_cycle():
+    vco, dilfd = chirp_edges(slip_at=4.2e-9)
+    assert fits.divide_departure(vco, dilfd, fits.TANK_FROM) > 0.9
+    vco, dilfd = chirp_edges()
+    assert fits.divide_departure(vco, np.delete(dilfd, dilfd.size - 4), fits.TANK_FROM) > 1.9
+    assert fits.divide_departure(np.delete(vco, vco.size - 6), dilfd, fits.TANK_FROM) > 0.9
+    assert fits.divide_departure(vco, vco, fits.TANK_FROM) > 5
+
+
+def test_divide_check_refuses_garbled_or_short_edges():
+    vco, dilfd = chirp_edges()
+    with pytest.raises(BenchError):
+        fits.divide_departure(vco, dilfd[::-1], fits.TANK_FROM)
+    with pytest.raises(BenchError):
+        fits.divide_departure(np.append(vco, np.nan), dilfd, fits.TANK_FROM)
+    with pytest.raises(BenchError):
+        fits.divide_departure(vco[vco < 4.5e-9], dilfd, fits.TANK_FROM)
+    with pytest.raises(BenchError):
+        fits.divide_departure(vco, dilfd[dilfd < 3.5e-9], fits.TANK_FROM)
+    with pytest.raises(BenchError):
+        fits.divide_departure(vco, [], fits.TANK_FROM)
+
+
+def tank_table(slip_at=None, step=1e-12):
+    """Tank bench columns of a chirping VCO, a DILFD at half of it and a CML divider at a quarter."""
+    time = np.arange(0.0, fits.TANK_STOP, step)
+    vco = 2 * np.pi * chirp_phase(time)
+    dilfd = 0.5 * vco - 2 * np.pi * 0.15
+    if slip_at is not None:
+        dilfd = dilfd - np.pi * (time >= slip_at)
+    cml = 0.5 * dilfd - 0.4
+    return {"time": time,
+            "v(vco_p)": 1.8 + 0.4 * np.sin(vco), "v(vco_n)": 1.8 - 0.4 * np.sin(vco),
+            "v(dil_p)": 0.9 + 0.3 * np.sin(dilfd), "v(dil_n)": 0.9 - 0.3 * np.sin(dilfd),
+            "v(cml_p)": 1.5 + 0.2 * np.sin(cml), "v(cml_n)": 1.5 - 0.2 * np.sin(cml)}
+
+
+def test_tank_figures_read_a_settling_tank_and_refuse_a_slip():
+    figures = fits.tank_figures(tank_table(), 6, 0.855)
+    assert figures["departure"] < 0.05
+    assert figures["freq"] == pytest.approx(fits.corrected(4.3971e9 * (1 + 0.02 * np.exp(-4.25 / 1.2)),
+                                                           fits.TANK_STEP), rel=2e-3)
+    with pytest.raises(BenchError, match="does not divide by 2 at band 6"):
+        fits.tank_figures(tank_table(slip_at=4.4e-9), 6, 0.855)
