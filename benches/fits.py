@@ -30,15 +30,20 @@ GRID_MARGIN      = 0.25
 MODEL_POINTS     = 33            # the model's table, a spline through the measured grid
 CENTRAL_POINTS   = (0, 1, 2, 6, 7, 8)
 CANDIDATE_POINTS = (1, 2, 6, 7)
+FIRST_TRIAL      = 4             # the band search's first band, its top bit set
+SEARCH_BITS      = 3
+SEARCH_COUNT     = 128           # fb2 edges over the search window when the VCO is on target
+SEARCH_KEEP      = 127           # a trial band is kept from this count up
+SEARCH_MARGIN    = 0.005         # the VCO at the preset against its table at vdd/2, as a share
 
 TANK_STEP        = 4e-12         # 50 steps a VCO cycle
-TANK_STOP        = 5.5e-9
-TANK_FROM        = 3e-9          # frequency within 0.01% of its settled value from here
+TANK_STOP        = 3.5e-9
+TANK_FROM        = 1e-9          # frequency about 0.01% above its value at 40 ns from here
 DIL_STEP         = 8e-12         # 50 steps a DILFD cycle
 DIL_STOP         = 7e-9
 DIVIDE_SLIP      = 0.5           # VCO cycles of DILFD phase departure that count as a slipped cycle
 
-HOLD_STEP        = 4e-12
+HOLD_STEP        = DIL_STEP      # the step of the free-running run that sets the centre
 HOLD_START       = 3.5e-9        # locked at the centre until here
 HOLD_RAMP        = 1e-9          # the input then moves to its offset over this time
 HOLD_STOP        = 25e-9         # a marginal lock has slipped or settled 20 ns after the step
@@ -166,14 +171,27 @@ class Pool:
 
 # ------------------------------------------------------------------ VCO with its loads
 
-def tank_deck(code, control, pushed=None):
+# Each tank starts with about the energy of its settled swing. The .ic difference drives a DC
+# current through the coil's series resistance, and 50 mV across the VCO's coil is the 20 mA that
+# a 0.5 V differential swing carries. A 0.2 V start put three times the swing on the VCO and took
+# 3 ns and more to settle.
+SOFT_START = ".ic v(vco_p)={vdd+0.025} v(vco_n)={vdd-0.025} v(dil_p)=0.93 v(dil_n)=0.87"
+
+# At ff Newton and both kinds of gmin stepping fail on the tank's operating point, and source
+# stepping then succeeds after about 3 s of a 7 s run. Elsewhere it takes as long as gmin
+# stepping, so it is taken at once at every corner.
+SOURCE_STEPPING = "noopiter gminsteps=0"
+
+
+def tank_deck(code):
+    """One band's VCO with every load. Vctrl and the current pushed into each ladder slice's
+    gates are sources that the control section sets for each run."""
     band = levels(code, 3)
-    push = "" if pushed is None else (f"ipush_p {SLICES[pushed]}.gate_p 0 dc {-SLICE_CURRENT:.4e}\n"
-                                      f"ipush_n {SLICES[pushed]}.gate_n 0 dc {-SLICE_CURRENT:.4e}")
+    pushes = "\n".join(f"ipush{k + 1}{side} {SLICES[k]}.gate_{side} 0 dc 0" for k in LADDER_SLICES for side in "pn")
     dac = levels(DAC_MID, 6)
     return f"""
 vsup vdd 0 {{vdd}}
-vctl vset 0 {control:.6f}
+vctl vset 0 dc 0
 rctl vset vctrl 1k
 xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
 rpr icp_ref 0 10k
@@ -187,10 +205,10 @@ xob vdd 0 vco_p vco_n {dac} out_p out_n ib_ob outbuf
 cop out_p 0 50f
 con out_n 0 50f
 xdd 0 out_p out_n det_p det_n duty_det
-{push}
-.ic v(vco_p)={{vdd+0.1}} v(vco_n)={{vdd-0.1}} v(dil_p)=1.0 v(dil_n)=0.8 v(cml_p)=1.6 v(cml_n)=1.4
+{pushes}
+{SOFT_START} v(cml_p)=1.6 v(cml_n)=1.4
 .tran {TANK_STEP} {TANK_STOP} 0 {TANK_STEP}
-.options method=trap
+.options method=trap {SOURCE_STEPPING}
 """
 
 
@@ -198,14 +216,40 @@ TANK_VECTORS = ["v(vco_p)", "v(vco_n)", "v(dil_p)", "v(dil_n)", "v(cml_p)", "v(c
 GATE_VECTORS = ["v(xvco.vtune)"] + [f"v({name}.gate_{side})" for name in SLICES for side in "pn"]
 
 
+def tank_name(code, control, pushed=None):
+    return f"tank_b{code}_v{millivolts(control)}" + ("" if pushed is None else f"_s{pushed + 1}")
+
+
+def tank_control(code, places):
+    """One transient for each (Vctrl, pushed slice or None) in places, each written to its own table."""
+    lines = []
+    for control, pushed in places:
+        lines.append(f"alter vctl dc = {control:.6f}")
+        for k in LADDER_SLICES:
+            current = -SLICE_CURRENT if k == pushed else 0.0
+            lines += [f"alter ipush{k + 1}{side} dc = {current:.4e}" for side in "pn"]
+        lines += ["run", f"wrdata {tank_name(code, control, pushed)}.txt {' '.join(TANK_VECTORS + GATE_VECTORS)}",
+                  "destroy all"]
+    return "\n".join(lines)
+
+
+def tanks(runner, code, places):
+    """VCO frequency, swing and first-divider delays at one band, for each (Vctrl, pushed) in
+    places, and the mean voltage across each varactor slice; a pushed slice's gates take
+    SLICE_CURRENT. The runs share one ngspice session, which saves each run its own netlist setup."""
+    name = tank_name(code, *places[0]) + ("" if len(places) == 1 else f"_and_{len(places) - 1}")
+    runner.run(name, tank_deck(code), tank_control(code, places), "tank")
+    found = []
+    for control, pushed in places:
+        table = measure.read_table(runner.folder / f"{tank_name(code, control, pushed)}.txt",
+                                   ["time"] + TANK_VECTORS + GATE_VECTORS)
+        found.append(tank_figures(table, code, control))
+    return found
+
+
 def tank(runner, code, control, pushed=None):
-    """VCO frequency, swing and first-divider delays at one band and Vctrl, and the mean voltage
-    across each varactor slice; pushed names a slice whose gates take SLICE_CURRENT."""
-    name = f"tank_b{code}_v{millivolts(control)}" + ("" if pushed is None else f"_s{pushed + 1}")
-    vectors = TANK_VECTORS + GATE_VECTORS
-    runner.run(name, tank_deck(code, control, pushed), f"run\nwrdata {name}.txt {' '.join(vectors)}", "tank")
-    table = measure.read_table(runner.folder / f"{name}.txt", ["time"] + vectors)
-    return tank_figures(table, code, control)
+    """One tank run, as tanks() gives it."""
+    return tanks(runner, code, [(control, pushed)])[0]
 
 
 def divide_departure(vco_edges, dil_edges, start, least=10, least_dilfd=4):
@@ -1124,8 +1168,11 @@ def plan_bands(volts, mids, central_row, window):
     return chosen
 
 
-def vco_rows(volts, measured, central):
-    """The eight bands' rows from the measured points {(band, index): Hz}."""
+def vco_rows(volts, measured, central, predicted=None):
+    """The eight bands' rows from the measured points {(band, index): Hz}.
+
+    A band with no measured point takes its frequency at vdd/2 from predicted {band: Hz}.
+    """
     by_band = {}
     for (code, index), hz in measured.items():
         by_band.setdefault(code, {})[index] = hz
@@ -1139,8 +1186,66 @@ def vco_rows(volts, measured, central):
     for code in range(modelparams.BANDS):
         if code not in rows:
             nearest = min(complete, key=lambda other: (abs(other - code), other))
-            rows[code] = shifted(rows[nearest], middle, by_band[code][middle])
+            mid = by_band[code][middle] if code in by_band else (predicted or {}).get(code)
+            if mid is None:
+                raise BenchError(f"band {code} has neither a measured nor a predicted frequency")
+            rows[code] = shifted(rows[nearest], middle, mid)
     return np.array([rows[code] for code in range(modelparams.BANDS)]), sorted(complete)
+
+
+def search_paths(mids, fref, margin=SEARCH_MARGIN):
+    """Bands that the logic's band search can try at one reference frequency, and the bands it
+    can end on.
+
+    The search tries FIRST_TRIAL and then one lower bit at a time, and keeps a trial band whose fb2
+    count reaches SEARCH_KEEP (band 0 is the fastest). The count is taken to within one edge and the
+    VCO at the preset to within margin of its frequency at vdd/2 (mids, {band: Hz}), so a band near
+    the decision goes both ways. A trial band missing from mids is tried but its subtree is left.
+    """
+    tried, ends = set(), set()
+
+    def walk(code, bit):
+        trial = code | 1 << bit
+        tried.add(trial)
+        if trial not in mids:
+            return
+        count = SEARCH_COUNT * mids[trial] / (RATIO * fref)
+        ways = []
+        if count * (1 + margin) + 1 >= SEARCH_KEEP:
+            ways.append(trial)
+        if count * (1 - margin) - 1 < SEARCH_KEEP:
+            ways.append(code)
+        for kept in ways:
+            if bit == 0:
+                ends.add(kept)
+            else:
+                walk(kept, bit - 1)
+
+    walk(0, SEARCH_BITS - 1)
+    return tried, ends
+
+
+def search_bands(mids, references, margin=SEARCH_MARGIN):
+    """Every band that the band search can try or end on, over the reference frequencies."""
+    reached = set()
+    for fref in references:
+        tried, ends = search_paths(mids, fref, margin)
+        reached |= tried | ends
+    return reached
+
+
+def predicted_mids(mids):
+    """Every band's frequency at vdd/2: the measured ones, and the others on the geometric step
+    fitted to them from their nearest measured band."""
+    codes = np.array(sorted(mids))
+    if codes.size < 2:
+        raise BenchError("two measured bands are needed to predict the others")
+    slope = np.polyfit(codes, np.log([mids[code] for code in codes]), 1)[0]
+    found = {}
+    for code in range(modelparams.BANDS):
+        nearest = min(codes, key=lambda other: (abs(other - code), other))
+        found[code] = mids[code] if code in mids else float(mids[nearest] * np.exp(slope * (code - nearest)))
+    return found
 
 
 def dilfd_rows(volts, vco, ratios, central):
@@ -1195,28 +1300,65 @@ class Fit:
     def measured_band(self, code):
         return code in self.complete
 
+    def tried_bands(self):
+        """Bands with a tank run at vdd/2."""
+        return sorted({code for code, index in self.measured if index == GRID_POINTS // 2})
+
+
+class TankJobs:
+    """Tank runs at grid points of the tuning table, one ngspice session for each group submitted."""
+
+    def __init__(self, pool, runner, volts):
+        self.pool, self.runner, self.volts, self.jobs = pool, runner, volts, {}
+
+    def submit(self, code, points):
+        """Runs one band at points [(grid index, pushed slice or None)] in one session."""
+        job = self.pool.submit(tanks, self.runner, code, [(self.volts[index], pushed) for index, pushed in points])
+        for place, (index, pushed) in enumerate(points):
+            self.jobs[code, index, pushed] = (job, place)
+
+    def get(self, code, index, pushed=None):
+        job, place = self.jobs[code, index, pushed]
+        return job.result()[place]
+
+    def measured(self, index=None):
+        """{(band, grid index): Hz} of the runs without a push, at one grid index if given."""
+        return {(code, at): self.get(code, at)["freq"] for code, at, pushed in list(self.jobs)
+                if pushed is None and index in (None, at)}
+
+    def departure(self):
+        return max(self.get(*key)["departure"] for key in list(self.jobs))
+
 
 def measure_corner(runner, supply):
     """Runs every block at the corner, at most WORKERS at once, and returns a Fit."""
     fit, pool = Fit(runner, supply), Pool()
     volts, middle = fit.volts, GRID_POINTS // 2
     target = RATIO * 0.5 * (REF_LOW + REF_HIGH)
+    runs = TankJobs(pool, runner, volts)
 
-    # every band at vdd/2, the pump and the bias
-    tanks = {(code, middle): pool.submit(tank, runner, code, volts[middle]) for code in range(modelparams.BANDS)}
+    # the bands at vdd/2 that the band search can try, one level at a time, with the pump and the bias
+    runs.submit(FIRST_TRIAL, [(middle, None)])
     pump_job = pool.submit(pump, runner, supply)
     bias_job = pool.submit(bias_start, runner)
-    mids = {code: tanks[code, middle].result()["freq"] for code in range(modelparams.BANDS)}
-    central = min(mids, key=lambda code: abs(mids[code] - target))
+    references = np.linspace(REF_LOW, REF_HIGH, 32)
+    while True:
+        mids = {code: hz for (code, _), hz in runs.measured(middle).items()}
+        central = min(mids, key=lambda code: abs(mids[code] - target))
+        wanted = search_bands(mids, references) | {central - 1, central + 1}
+        wanted = sorted(code for code in wanted - set(mids) if 0 <= code < modelparams.BANDS)
+        if not wanted:
+            break
+        for code in wanted:
+            runs.submit(code, [(middle, None)])
 
-    # the central band along Vctrl, the clock chain and the duty path
-    for index in CENTRAL_POINTS:
-        tanks[central, index] = pool.submit(tank, runner, central, volts[index])
-    pushes = {(index, k): pool.submit(tank, runner, central, volts[index], k)
-              for index in SLICE_POINTS for k in LADDER_SLICES}
+    # the central band along Vctrl with the slice pushes in two sessions, the clock chain and the duty path
+    half = len(CENTRAL_POINTS) // 2
+    for indices, pushed_at in ((CENTRAL_POINTS[:half], SLICE_POINTS[0]), (CENTRAL_POINTS[half:], SLICE_POINTS[1])):
+        runs.submit(central, [(index, None) for index in indices] + [(pushed_at, k) for k in LADDER_SLICES])
     free = {(central, index): pool.submit(dilfd_free, runner, central, volts[index])
             for index in (1, middle, GRID_POINTS - 2)}
-    point = tanks[central, middle].result()
+    point = runs.get(central, middle)
     clock_job = pool.submit(clocks, runner, supply, point["freq"] / 4, point["cml_amplitude"], point["cml_common"])
     duty_job = pool.submit(duty, runner, point["freq"], point["amplitude"], point["common"])
     duty_fit = duty_job.result()
@@ -1225,40 +1367,40 @@ def measure_corner(runner, supply):
     comp = comp_job.result()
 
     # the other bands that can hold a lock point, along Vctrl
-    central_row = complete_row(volts, {index: tanks[central, index].result()["freq"]
-                                       for index in (*CENTRAL_POINTS, middle)})
-    fit.planned = plan_bands(volts, mids, central_row, (comp["lo_trip"], comp["hi_trip"]))
+    central_row = complete_row(volts, {index: runs.get(central, index)["freq"] for index in (*CENTRAL_POINTS, middle)})
+    fit.planned = plan_bands(volts, predicted_mids(mids), central_row, (comp["lo_trip"], comp["hi_trip"]))
     for code in fit.planned:
         if code != central:
-            for index in CANDIDATE_POINTS:
-                tanks[code, index] = pool.submit(tank, runner, code, volts[index])
+            extra = [] if code in mids else [(middle, None)]
+            runs.submit(code, [(index, None) for index in CANDIDATE_POINTS] + extra)
             free[code, middle] = pool.submit(dilfd_free, runner, code, volts[middle])
 
     # DILFD locking range at the slowest of those bands, where the VCO swings least
     slow = max(fit.planned + [central])
     if (slow, middle) not in free:
         free[slow, middle] = pool.submit(dilfd_free, runner, slow, volts[middle])
-    slow_point, slow_free = tanks[slow, middle].result(), free[slow, middle].result()
+    slow_point, slow_free = runs.get(slow, middle), free[slow, middle].result()
     lock_jobs = [pool.submit(dilfd_lock, runner, slow, volts[middle], 2 * slow_free, slow_point["amplitude"],
                              slow_point["common"], side) for side in (-1, 1)]
     network_job = pool.submit(networks, runner, supply, [(central, volts[middle])], "network_model")
 
     # results
-    measured = {key: job.result()["freq"] for key, job in tanks.items()}
+    measured = runs.measured()
     ratios = {key: 2 * job.result() / measured[key] for key, job in free.items()}
-    fit.vco, fit.complete = vco_rows(volts, measured, central)
+    fit.predicted = predicted_mids({code: hz for (code, index), hz in measured.items() if index == middle})
+    fit.vco, fit.complete = vco_rows(volts, measured, central, fit.predicted)
     fit.dilfd = dilfd_rows(volts, fit.vco, ratios, central)
     fit.central, fit.slow, fit.measured, fit.ratios = central, slow, measured, ratios
     fit.pump, fit.bias_start = pump_job.result(), bias_job.result()
     fit.clocks, fit.duty, fit.comp, fit.passives = clock_job.result(), duty_fit, comp, passive_job.result()
     fit.lock = [job.result() for job in lock_jobs]
-    fit.gains = {volts[index]: slice_gains(tanks[central, index].result(),
-                                           [pushes[index, k].result() for k in LADDER_SLICES],
+    fit.gains = {volts[index]: slice_gains(runs.get(central, index),
+                                           [runs.get(central, index, k) for k in LADDER_SLICES],
                                            local_gain(volts, fit.vco[central], volts[index]))
                  for index in SLICE_POINTS}
     fit.model_network = with_fm(network_job.result()[0], fit.weights(volts[middle]))
     fit.point = point
-    fit.departure = max(job.result()["departure"] for job in [*tanks.values(), *pushes.values()])
+    fit.departure = runs.departure()
     fit.params = parameters(fit)
     return fit
 

@@ -4,6 +4,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -63,31 +64,40 @@ def lock_point(trace, params, index, folder):
 
 
 def model_points(fit, folder):
-    """Runs the model over the reference range, measuring any lock band the fits left unmeasured."""
+    """Runs the model over the reference range. A band that a run visits with no tank run at
+    vdd/2, or that holds a lock point with no tank runs along Vctrl, is measured and every run
+    repeated."""
     vvp = modelsim.compile(folder)
     for attempt in range(2):
         traces = run_all(fit.params, folder, vvp)
         points = [lock_point(trace, fit.params, index, folder) for index, trace in enumerate(traces)]
+        visited = set().union(*(set(np.unique(trace.band).tolist()) for trace in traces))
+        unvisited = sorted(visited - set(fit.tried_bands()))
         missing = sorted({point["band"] for point in points} - set(fit.complete))
-        if not missing:
+        if not missing and not unvisited:
             return points, traces
         if attempt:
-            raise BenchError(f"bands {missing} hold lock points but are still unmeasured")
-        print(f"lock bands {missing} were not planned; measuring them and running the model again")
-        add_bands(fit, missing)
+            raise BenchError(f"bands {sorted(set(missing) | set(unvisited))} are visited but still unmeasured")
+        print(f"bands {unvisited} were visited and lock bands {missing} held lock points without a plan; "
+              f"measuring them and running the model again")
+        add_bands(fit, missing, unvisited)
     raise BenchError("unreachable")
 
 
-def add_bands(fit, codes):
-    """Measures further bands along Vctrl and rebuilds the tables and the parameter set."""
+def add_bands(fit, codes, tried=()):
+    """Measures further bands along Vctrl (codes) or at vdd/2 (tried), and rebuilds the tables
+    and the parameter set."""
     pool, middle = fits.Pool(), fits.GRID_POINTS // 2
-    jobs = {(code, index): pool.submit(fits.tank, fit.runner, code, fit.volts[index])
-            for code in codes for index in fits.CANDIDATE_POINTS}
+    runs, known = fits.TankJobs(pool, fit.runner, fit.volts), set(fit.tried_bands())
+    for code in sorted(set(codes) | set(tried)):
+        indices = ([] if code in known else [middle]) + (list(fits.CANDIDATE_POINTS) if code in codes else [])
+        runs.submit(code, [(index, None) for index in indices])
     free = {(code, middle): pool.submit(fits.dilfd_free, fit.runner, code, fit.volts[middle]) for code in codes}
-    fit.measured.update({key: job.result()["freq"] for key, job in jobs.items()})
-    fit.departure = max([fit.departure] + [job.result()["departure"] for job in jobs.values()])
+    fit.measured.update(runs.measured())
+    fit.departure = max(fit.departure, runs.departure())
     fit.ratios.update({key: 2 * job.result() / fit.measured[key] for key, job in free.items()})
-    fit.vco, fit.complete = fits.vco_rows(fit.volts, fit.measured, fit.central)
+    fit.predicted = fits.predicted_mids({code: fit.measured[code, middle] for code in fit.tried_bands()})
+    fit.vco, fit.complete = fits.vco_rows(fit.volts, fit.measured, fit.central, fit.predicted)
     fit.dilfd = fits.dilfd_rows(fit.volts, fit.vco, fit.ratios, fit.central)
     fit.params = fits.parameters(fit)
 
@@ -171,6 +181,7 @@ def main():
     points, _ = model_points(fit, folder / "model")
     model_cpu = fits.cpu_seconds() - fits_cpu
     points = loop_figures(fit, points)
+    network_cpu = fits.cpu_seconds() - fits_cpu - model_cpu
     for point in points:
         print(f"fref {point['fref_hz'] / 1e6:8.3f} MHz: band {point['band']}, lock at {point['vctrl_v']:.4f} V, "
               f"local Kvco {point['kvco_hz_per_v'] / 1e6:6.1f} MHz/V, bandwidth {point['bw_hz'] / 1e6:.3f} MHz, "
@@ -204,10 +215,13 @@ def main():
     print(f"references = {len(points)}")
     print(f"cpu_fits_s = {fits_cpu:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")
+    print(f"cpu_lock_networks_s = {network_cpu:.1f}")
 
     # noise budget at the slow corners
     if corner in NOISE_CORNERS:
         noise_budget(runner, fit, points, corner)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
     print(f"cpu_total_s = {fits.cpu_seconds():.1f}")
 
 
@@ -293,9 +307,13 @@ def print_fits(fit):
     print(f"fit_tracking_min_pct = {tracking.min():.3f}")
     print(f"fit_tracking_max_pct = {tracking.max():.3f}")
     print(f"fit_divide_departure_max_cycles = {fit.departure:.4f}")
+    tried = fit.tried_bands()
+    print(f"tried_bands = {len(tried)}")
     for code in range(len(fit.vco)):
         row = " ".join(f"{hz / 1e9:.4f}" for hz in fit.vco[code])
-        kind = "measured along Vctrl" if fit.measured_band(code) else "measured at vdd/2, shape of a neighbour"
+        kind = ("measured along Vctrl" if fit.measured_band(code) else
+                "measured at vdd/2, shape of a neighbour" if code in tried else
+                "never tried by the band search, predicted from the measured bands' step")
         print(f"VCO band {code} ({kind}), GHz at {fit.volts[0]:.3f} to {fit.volts[-1]:.3f} V: {row}")
 
 

@@ -42,6 +42,7 @@ FIRST_KICK       = 8e-9
 FIT_FROM         = 5e-9
 FREE_MARGIN      = 0.02                  # kick-free run past the nominal period
 STEPS_PER_CYCLE  = 200
+FREE_STEPS       = 50                    # steps a cycle of the kick-free run, which only places the kicks
 SPLINE_KNOTS     = 24                    # cycles between knots of the drift spline
 ISF_HARMONICS    = 5                     # 12 samples a node fit 11 terms
 
@@ -390,17 +391,37 @@ def _tank_run(runner, name, body):
     return table
 
 
+def trap_time_scale(period, coarse, fine):
+    """Factor from the times of a tank run at step coarse to those of the same run at step fine.
+
+    Trap runs a tank of true frequency f at (1/(pi h)) atan(pi f h), so the coarse run's cycles are
+    the longer ones. period is the coarse run's own.
+    """
+    if not 0 < fine <= coarse < period / 4:
+        raise BenchError(f"steps of {coarse:.3e} and {fine:.3e} s do not fit a period of {period:.3e} s")
+    true = math.tan(math.pi * coarse / period) / (math.pi * coarse)
+    return (1 / period) / (math.atan(math.pi * true * fine) / (math.pi * fine))
+
+
 def free_run(runner, code, control, period_guess, bias_points=BIAS_POINTS):
     """Kick-free run of the kick deck: kick times, and the tank waveform over one cycle.
 
     The oscillator in this deck runs slightly off the lock point's nominal period, and its
     slow nodes still drift while the kicks come, so the kicks are placed on this run's own
-    crossings rather than on a fixed spacing.
+    crossings rather than on a fixed spacing. The run takes a quarter of the kicked run's steps
+    and its times are scaled by trap's phase error, which places the last kick within 6 degrees
+    of where the kicked run's own step would have.
     """
     step = period_guess / STEPS_PER_CYCLE
+    coarse = period_guess / FREE_STEPS
     stop = FIRST_KICK + (KICKS * KICK_SPACING + 2) * period_guess * (1 + FREE_MARGIN)
-    table = _tank_run(runner, "noise_free", kick_deck(code, control, [], stop, step))
-    time, positive, negative, edges = table["time"], table["v(vco_p)"], table["v(vco_n)"], table["edges"]
+    table = _tank_run(runner, "noise_free", kick_deck(code, control, [], stop, coarse))
+    settled = table["edges"][table["edges"] >= FIT_FROM]
+    if settled.size < 6:
+        raise BenchError("the VCO did not oscillate before the first kick")
+    scale = trap_time_scale(float(np.mean(np.diff(settled))), coarse, step)
+    time, positive, negative = table["time"] * scale, table["v(vco_p)"], table["v(vco_n)"]
+    edges = table["edges"] * scale
     if edges[(edges >= FIT_FROM) & (edges < FIRST_KICK)].size < 6:
         raise BenchError("the VCO did not oscillate before the first kick")
     kicks = kick_times(edges)

@@ -227,6 +227,66 @@ def test_vco_rows_fill_unmeasured_points_and_bands():
         (lc_rows(np.array([0.901]))[4][0] - lc_rows(np.array([0.899]))[4][0]) / 0.002, rel=0.03)
 
 
+def test_vco_rows_take_a_predicted_frequency_for_an_untried_band():
+    volts = fits.grid(1.8)
+    rows = lc_rows(volts)
+    middle = len(volts) // 2
+    measured = {(code, middle): rows[code][middle] for code in range(2, 7)}
+    measured.update({(4, index): rows[4][index] for index in fits.CENTRAL_POINTS})
+    predicted = {0: rows[0][middle], 1: rows[1][middle], 7: rows[7][middle]}
+    table, complete = fits.vco_rows(volts, measured, 4, predicted)
+    assert complete == [4]
+    assert np.allclose(table, rows, rtol=3e-4)
+    with pytest.raises(BenchError):
+        fits.vco_rows(volts, measured, 4)
+
+
+# ------------------------------------------------------------------ band search
+
+LADDER = {code: 5.29e9 / 1.022 ** code for code in range(8)}   # 4.54 to 5.29 GHz, band 0 fastest
+
+
+def test_search_bands_follow_the_search_to_both_ends_of_the_range():
+    # 150 MHz: band 4 counts 129.3 and is kept, 6 counts 123.8 and is not, 5 counts 126.5 and
+    # may go either way, so the search ends on 5 or 4
+    assert fits.search_bands(LADDER, [150e6]) == {4, 5, 6}
+
+    # 156.25 MHz: band 4 counts 124.1 and is left, 2 counts 129.7 and is kept, 3 counts 126.9
+    assert fits.search_bands(LADDER, [156.25e6]) == {2, 3, 4}
+    assert fits.search_bands(LADDER, [150e6, 156.25e6]) == {2, 3, 4, 5, 6}
+
+
+def test_search_bands_end_on_band_0_when_every_trial_is_slow():
+    slow = {code: 0.9 * hz for code, hz in LADDER.items()}
+    assert fits.search_bands(slow, [150e6]) == {0, 1, 2, 4}
+    fast = {code: 1.1 * hz for code, hz in LADDER.items()}
+    assert fits.search_bands(fast, [156.25e6]) == {4, 6, 7}
+
+
+def test_search_bands_stop_at_an_unmeasured_trial():
+    partial = {code: hz for code, hz in LADDER.items() if code != 6}
+    assert fits.search_bands(partial, [150e6]) == {4, 6}
+    assert fits.search_bands({}, [150e6, 156.25e6]) == {fits.FIRST_TRIAL}
+
+
+def test_search_bands_take_both_ways_inside_the_margin_only():
+    # band 4 at exactly 127 counts for 150 MHz
+    near = {**LADDER, 4: 127 / 128 * 32 * 150e6}
+    assert {2, 6} <= fits.search_bands(near, [150e6])
+    clear = {**LADDER, 4: 131 / 128 * 32 * 150e6}
+    assert 2 not in fits.search_bands(clear, [150e6])
+
+
+def test_predicted_mids_continue_the_measured_step():
+    measured = {code: LADDER[code] for code in (2, 3, 4)}
+    predicted = fits.predicted_mids(measured)
+    assert sorted(predicted) == list(range(8))
+    assert all(predicted[code] == pytest.approx(LADDER[code], rel=1e-9) for code in range(8))
+    assert predicted[3] == measured[3]
+    with pytest.raises(BenchError):
+        fits.predicted_mids({4: LADDER[4]})
+
+
 def test_dilfd_rows_follow_the_measured_ratio():
     volts = fits.grid(1.8)
     vco = lc_rows(volts)
@@ -299,11 +359,18 @@ def test_fit_fm_recovers_two_poles_of_the_weighted_slices():
     assert sorted(tau for tau, _ in fitted) == pytest.approx([28e-9, 140e-9], rel=1e-3)
 
 
-def test_tank_deck_pushes_both_gates_of_one_slice():
-    deck = fits.tank_deck(4, 0.9, pushed=2)
-    assert f"ipush_p xvco.xvar3.gate_p 0 dc {-fits.SLICE_CURRENT:.4e}" in deck
-    assert "ipush_n xvco.xvar3.gate_n 0" in deck
-    assert "ipush" not in fits.tank_deck(4, 0.9)
+def test_tank_session_pushes_both_gates_of_one_slice_in_its_own_run():
+    deck = fits.tank_deck(4)
+    assert "ipush3p xvco.xvar3.gate_p 0 dc 0" in deck and "ipush3n xvco.xvar3.gate_n 0 dc 0" in deck
+    assert "xvco vdd 0 vctrl vdd 0 0 vco_p" in deck
+    control = fits.tank_control(4, [(0.9, None), (0.6, 2)]).split("run\n")
+    assert len(control) == 3
+    assert "alter vctl dc = 0.900000" in control[0] and "alter vctl dc = 0.600000" in control[1]
+    assert f"{-fits.SLICE_CURRENT:.4e}" not in control[0]
+    assert f"alter ipush3p dc = {-fits.SLICE_CURRENT:.4e}" in control[1]
+    assert f"alter ipush3n dc = {-fits.SLICE_CURRENT:.4e}" in control[1]
+    assert "alter ipush1p dc = 0.0000e+00" in control[1]
+    assert control[1].startswith("wrdata tank_b4_v900.txt") and control[2].startswith("wrdata tank_b4_v600_s3.txt")
 
 
 # ------------------------------------------------------------------ divide check
@@ -321,7 +388,7 @@ def edges_of(phase_of, stop, offset=0.0, step=0.1e-12):
     return time[index] + step * (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
 
 
-def chirp_edges(stop=fits.TANK_STOP, slip_at=None):
+def chirp_edges(stop=5.5e-9, slip_at=None):
     """VCO edges of a settling chirp and DILFD edges at exactly half of it, its lock phase also
     settling; slip_at drops one VCO cycle from the DILFD's count from that time on."""
     vco = edges_of(chirp_phase, stop)
@@ -336,38 +403,39 @@ def chirp_edges(stop=fits.TANK_STOP, slip_at=None):
 
 
 def test_divide_check_passes_an_exact_half_with_a_settling_chirp():
+    # the ss_cold case: a window from 3 to 5.5 ns while the tank still settles
     vco, dilfd = chirp_edges()
-    departure = fits.divide_departure(vco, dilfd, fits.TANK_FROM)
+    departure = fits.divide_departure(vco, dilfd, 3e-9)
     assert departure < 0.05
 
     # mean frequencies over their own spans, as the check once read them, differ by more
     # than 3e-4 on the same edges
-    raw = measure.frequency(vco, start=fits.TANK_FROM)
-    halved = measure.frequency(dilfd, start=fits.TANK_FROM, least=5)
+    raw = measure.frequency(vco, start=3e-9)
+    halved = measure.frequency(dilfd, start=3e-9, least=5)
     assert abs(raw / (2 * halved) - 1) > 3e-4
 
 
 def test_divide_check_refuses_one_slipped_cycle():
     vco, dilfd = chirp_edges(slip_at=4.2e-9)
-    assert fits.divide_departure(vco, dilfd, fits.TANK_FROM) > 0.9
+    assert fits.divide_departure(vco, dilfd, 3e-9) > 0.9
     vco, dilfd = chirp_edges()
-    assert fits.divide_departure(vco, np.delete(dilfd, dilfd.size - 4), fits.TANK_FROM) > 1.9
-    assert fits.divide_departure(np.delete(vco, vco.size - 6), dilfd, fits.TANK_FROM) > 0.9
-    assert fits.divide_departure(vco, vco, fits.TANK_FROM) > 5
+    assert fits.divide_departure(vco, np.delete(dilfd, dilfd.size - 4), 3e-9) > 1.9
+    assert fits.divide_departure(np.delete(vco, vco.size - 6), dilfd, 3e-9) > 0.9
+    assert fits.divide_departure(vco, vco, 3e-9) > 5
 
 
 def test_divide_check_refuses_garbled_or_short_edges():
     vco, dilfd = chirp_edges()
     with pytest.raises(BenchError):
-        fits.divide_departure(vco, dilfd[::-1], fits.TANK_FROM)
+        fits.divide_departure(vco, dilfd[::-1], 3e-9)
     with pytest.raises(BenchError):
-        fits.divide_departure(np.append(vco, np.nan), dilfd, fits.TANK_FROM)
+        fits.divide_departure(np.append(vco, np.nan), dilfd, 3e-9)
     with pytest.raises(BenchError):
-        fits.divide_departure(vco[vco < 4.5e-9], dilfd, fits.TANK_FROM)
+        fits.divide_departure(vco[vco < 4.5e-9], dilfd, 3e-9)
     with pytest.raises(BenchError):
-        fits.divide_departure(vco, dilfd[dilfd < 3.5e-9], fits.TANK_FROM)
+        fits.divide_departure(vco, dilfd[dilfd < 3.5e-9], 3e-9)
     with pytest.raises(BenchError):
-        fits.divide_departure(vco, [], fits.TANK_FROM)
+        fits.divide_departure(vco, [], 3e-9)
 
 
 def tank_table(slip_at=None, step=1e-12):
@@ -387,7 +455,40 @@ def tank_table(slip_at=None, step=1e-12):
 def test_tank_figures_read_a_settling_tank_and_refuse_a_slip():
     figures = fits.tank_figures(tank_table(), 6, 0.855)
     assert figures["departure"] < 0.05
-    assert figures["freq"] == pytest.approx(fits.corrected(4.3971e9 * (1 + 0.02 * np.exp(-4.25 / 1.2)),
+    middle = 0.5 * (fits.TANK_FROM + fits.TANK_STOP)
+    assert figures["freq"] == pytest.approx(fits.corrected(4.3971e9 * (1 + 0.02 * np.exp(-middle / 1.2e-9)),
                                                            fits.TANK_STEP), rel=2e-3)
     with pytest.raises(BenchError, match="does not divide by 2 at band 6"):
-        fits.tank_figures(tank_table(slip_at=4.4e-9), 6, 0.855)
+        fits.tank_figures(tank_table(slip_at=middle + 0.2e-9), 6, 0.855)
+
+
+class TableRunner:
+    """Stands in for ngspice: writes the settling tank's table for every wrdata of a session."""
+
+    def __init__(self, folder, slip_at=None):
+        self.folder, self.slip_at, self.sessions = folder, slip_at, []
+
+    def run(self, name, body, control, stage):
+        self.sessions.append(name)
+        table = tank_table(self.slip_at)
+        for line in control.splitlines():
+            if line.startswith("wrdata "):
+                names = line.split()[2:]
+                rows = np.column_stack([table["time"]] + [table.get(vector, table["v(vco_p)"]) for vector in names])
+                text = " time " + " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows)
+                (self.folder / line.split()[1]).write_text(text + "\n")
+        return ""
+
+
+def test_tank_jobs_read_every_run_of_a_session(tmp_path):
+    runner = TableRunner(tmp_path)
+    runs = fits.TankJobs(fits.Pool(), runner, fits.grid(1.71))
+    runs.submit(6, [(4, None), (2, None), (2, 1)])
+    runs.submit(5, [(4, None)])
+    assert sorted(runs.measured()) == [(5, 4), (6, 2), (6, 4)]
+    assert sorted(runs.measured(4)) == [(5, 4), (6, 4)]
+    assert runs.get(6, 2, 1)["freq"] == pytest.approx(runs.get(6, 4)["freq"])
+    assert runs.departure() < 0.05
+    assert sorted(runner.sessions) == ["tank_b5_v855", "tank_b6_v855_and_2"]
+    with pytest.raises(BenchError, match="does not divide"):
+        fits.tanks(TableRunner(tmp_path, slip_at=2.45e-9), 6, [(0.855, None)])

@@ -219,6 +219,33 @@ def test_nominal_spacing_would_leave_a_gap():
     assert noise.largest_gap(noise.kick_phases(crossings, kicks)[::2]) > 2 * np.pi / 8
 
 
+def trap_period(true_hz, step):
+    return math.pi * step / math.atan(math.pi * true_hz * step)
+
+
+def test_trap_time_scale_takes_a_coarse_run_to_the_fine_step():
+    # a 4.9 GHz tank: 50 steps a cycle run 0.13% long, 200 steps 0.008%
+    coarse, fine = 4.08e-12, 1.02e-12
+    scale = noise.trap_time_scale(trap_period(4.9e9, coarse), coarse, fine)
+    assert scale == pytest.approx(trap_period(4.9e9, fine) / trap_period(4.9e9, coarse), rel=1e-12)
+    assert 1 - scale == pytest.approx((math.pi * 4.9e9) ** 2 * (coarse ** 2 - fine ** 2) / 3, rel=0.01)
+    assert noise.trap_time_scale(trap_period(4.9e9, fine), fine, fine) == pytest.approx(1.0, abs=1e-12)
+
+    # 300 cycles of the coarse run land on the fine run's crossings within 0.1 degree
+    true_period = 1 / 4.9e9
+    coarse_edges = 300 * trap_period(4.9e9, coarse)
+    assert abs(coarse_edges * scale - 300 * trap_period(4.9e9, fine)) < true_period / 3600
+
+
+def test_trap_time_scale_refuses_steps_that_do_not_fit():
+    with pytest.raises(BenchError):
+        noise.trap_time_scale(204e-12, 1e-12, 2e-12)
+    with pytest.raises(BenchError):
+        noise.trap_time_scale(204e-12, 60e-12, 1e-12)
+    with pytest.raises(BenchError):
+        noise.trap_time_scale(204e-12, 4e-12, 0.0)
+
+
 def test_kick_times_need_enough_crossings():
     with pytest.raises(BenchError, match="too few to place"):
         noise.kick_times(drifting_crossings(count=300))
