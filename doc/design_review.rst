@@ -14,6 +14,9 @@ The plan was reviewed against the specification before design work began, by
 reviews that saw only the requirements and the plan and hunted concrete failing
 cases. Each finding below was worked through the plan's own numbers, and the
 plan now carries its fix. A second reading of the plan added R2-1 and R2-2.
+DR-13 to DR-21 come from a reading of the first loop, DR-22 to DR-32 from a
+reading of the built loop with runs at the corner crossings, and DR-33 to
+DR-37 from a reading of the revised plan.
 The last column names the test or run that covers each finding. "Not yet run"
 marks a test that belongs to a part which is not built; such parts are listed
 in signoff/pending.
@@ -256,3 +259,148 @@ The findings are listed in the table below.
        gives at least 2.2 MHz and at most 0.7 dB.
      - The model bench, which prints the local Kvco, bandwidth and peaking at
        the lock point of every reference frequency, at tt, ss and ff (run).
+   * - DR-22
+     - The VCO moves by -246 MHz/V with vdd at tt (against a Kvco of
+       200 MHz/V), because its tank, tail and varactor ladder sit on vdd.
+       10 mV peak to peak near the loop bandwidth would give about 25 ps peak
+       to peak at the output (an estimate from the static pushing).
+     - High
+     - The VCO's tank, tail mirror and ladder move to vdd_vco, the output of
+       a low-dropout regulator (vreg) with its own reference.
+     - Not yet run. The vreg cell, its bench and the ripple bench are not
+       built (signoff/pending).
+   * - DR-23
+     - At the slow-cold crossing the model bench gave 2.03 MHz, 0.97 dB and
+       an estimated 1.19 ps, with the VCO's tail current at 4.06 mA and its
+       swing at 0.73 V peak to peak. The three tied corners never reach it.
+     - High
+     - ss_cold and ff_hot are corners of the sign-off. The VCO's tail current
+       is to be held over temperature and its filter pole moved below
+       10 kHz.
+     - Every row at the five corners in the CI run (run). The tail current's
+       hold over temperature is not built (signoff/pending).
+   * - DR-24
+     - At ss_cold the model bench stopped on its divide check, which compared
+       mean frequencies over different spans while the VCO settled (ratio
+       error 2.9e-4 against 3e-4), although the DILFD divided exactly.
+     - High
+     - The check counts both outputs' edges over one window and fails only
+       on a slipped cycle.
+     - The model bench at ss_cold in the CI run (run), and the tests of the
+       divide check with a settling chirp, a slipped cycle and garbled input
+       (run).
+   * - DR-25
+     - Bandwidth and peaking were judged only where 32 searches lock, while
+       the window check accepts any Vctrl inside it (1.65 to 1.89 MHz and
+       1.05 to 1.10 dB at ff with Vctrl at 0.475 V).
+     - High
+     - The model bench is to sweep every band that can hold lock from the
+       window's low trip to its high trip.
+     - Not yet run. The window sweep is not built (signoff/pending).
+   * - DR-26
+     - The window check comes 1.57 us after the preset opens, while R C1 is
+       1.39 to 1.55 us, so a band settling up to 40 mV outside the window is
+       kept.
+     - High
+     - The window is to be checked again on settled Vctrl once lock is first
+       declared.
+     - Not yet run. The second check is not built (signoff/pending).
+   * - DR-27
+     - A lost reference stops clk_logic with lock and pump_en high, and the
+       PFD drives Vctrl to a rail.
+     - High
+     - A watch clocked by fb2 is to clear lock and pump_en and set a sticky
+       status bit.
+     - Not yet run. The watch is not built (signoff/pending).
+   * - DR-28
+     - The VCO's vdd varactor slice sees 1.96 V at ff, band 0, Vctrl 0.35 V.
+     - Medium
+     - No 1.8 V device may see more than 1.95 V with Vctrl anywhere from 0 V
+       to vdd. The slice is to take its bias from vdd_vco or a lower tap.
+     - Not yet run. The stress figure is not built (signoff/pending).
+   * - DR-29
+     - The settling run was still falling by 0.2 ps a cycle at tt when the
+       step came, and at ss it rested at -19.3 ps against -1.84 ps in the
+       spur bench.
+     - Medium
+     - The settling run starts at the model's lock, less the charge that the
+       pull-in adds to C1, with fb 540 ps late. It stops once three
+       successive ten-cycle windows drift by under 0.05 ps a cycle, and takes
+       the step in the same run. The fb receiver's delay is taken on its
+       second cycle, which removed an 11 ps offset.
+     - own_rest_drift at tt, ss and ff, with both step overshoots and the
+       correction charge per ps beside the pump's gain, printed by the loop
+       bench in the CI run (run).
+   * - DR-30
+     - The noise budget left out the reference path and the divider chain,
+       whose noise is multiplied by N squared inside the loop bandwidth.
+     - Medium
+     - Their noise is to enter the budget with a share of its own.
+     - Not yet run. The reference path's and dividers' shares are not built
+       (signoff/pending).
+   * - DR-31
+     - The sign-off took 220.0 CPU minutes and 48.6 minutes at three corners,
+       and two more corners add about 70 CPU minutes.
+     - Medium
+     - The settling run stops at rest with the step in the same run, the
+       ten-cycle runs start beside it from the model's rest, the noise budget
+       runs only at ss and ss_cold, and the stopped tanks left the DILFD
+       benches. The noise budget stays a part of the model bench, because the
+       locked jitter rows read that bench's figure. The block, model, spur and duty benches were shortened
+       without dropping a figure.
+     - The CPU and wall time that CI prints, recorded for every CI run in
+       the failure note on the sign-off's time (run).
+   * - DR-32
+     - The README put the 25-minute main job before the half-minute tests,
+       make layout failed without naming PDK_ROOT and left an old
+       extraction beside a deleted GDS, an empty CORNER gave an argument
+       error, make plots relied on PYTHON_EXE, and nothing said that
+       signoff_wall is a row that signoff does not judge.
+     - Low
+     - The README lists make test first and says how the pending list's two
+       kinds of row relate to the verdict. The Makefile defaults PDK_ROOT and
+       PYTHON_EXE and checks both, checks CORNER against the five corners,
+       and removes the GDS and its extraction together.
+     - make test and make loop on a fresh clone with an empty HOME, and make
+       with an empty CORNER, CORNER=nokit and PDK_ROOT at a folder with no
+       kit (run).
+   * - DR-33
+     - The DILFD's varactor ladder and top slice would stay on vdd while the
+       VCO's move to vdd_vco, a tracking shift of about 0.5% over the supply
+       range.
+     - High
+     - The DILFD's ladder and top slice take vdd_vco through the same taps as
+       the VCO's.
+     - Not yet run. vdd_vco is not built (signoff/pending).
+   * - DR-34
+     - Temperature moves a locked VCO by 0.5 to 0.9% at one process corner,
+       0.25 to 0.29 V of Vctrl, so a band accepted near a trip drifts past
+       the pump's compliance edge.
+     - High
+     - The drift is to be cut, or Vctrl re-centred slowly in lock.
+     - Not yet run. The model case with both temperature ends is not built
+       (signoff/pending).
+   * - DR-35
+     - The ripple budget left almost nothing for the paths other than the
+       VCO.
+     - Medium
+     - The 3 ps is split before design, 1.5 ps for the VCO through vreg and
+       1.5 ps for every other path.
+     - Not yet run. The ripple bench is not built (signoff/pending).
+   * - DR-36
+     - The plan's CPU table left out the benches still to come and priced the
+       loop and model benches under their measured floors.
+     - High
+     - The table prices every bench at five corners, 197 CPU minutes in all.
+       The settling run starts at the model's lock and stops at rest, and no
+       bench is dropped.
+     - The CPU and wall time that CI prints, recorded for every CI run in
+       the failure note on the sign-off's time (run).
+   * - DR-37
+     - model_agreement is shown only at the tied corners, while the model
+       alone carries the crossings.
+     - Medium
+     - The loop rows stay at tt, ss and ff. The loop bench is to run at
+       ss_cold too once the sign-off has room in its budget.
+     - model_agreement at tt, ss and ff in the CI run (run). ss_cold is not
+       run, because the budget has no room for it (signoff/pending).

@@ -60,29 +60,31 @@ Every row of the specification and every own row is met. The one item in signoff
 
 ## 3. Tools and commands
 
-The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, Icarus Verilog, Verilator and Yosys for the logic, Magic, netgen and KLayout for the layout, OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's layout, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` (the drawn DILFD alone) are the project's sign-off. The last line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
+The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with the packages in requirements.txt, Icarus Verilog, Verilator and Yosys for the logic, Magic, netgen and KLayout for the layout, OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's layout, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` (the drawn DILFD alone) are the project's sign-off. The last line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
 
-On a fresh machine, these two commands do all the set-up. The first runs the main job and the second passes the tests:
+signoff/pending holds two kinds of row. A row whose key has colons (for example `txclk:spec:own_kvco_mid`) is an item that signoff judges and that still fails, and with one of those the verdict is `SIGNOFF OPEN`. A row whose key has no colon (for example `signoff_wall`, the sign-off's own CPU and wall time) is the project's own item. signoff does not judge it, so `SIGNOFF PASS` can stand while such a row is listed, and the row is still open.
+
+On a fresh machine, these two commands do all the set-up. The first passes the tests in about half a minute, and the second runs the main job, the closed loop at the typical corner:
 
 ```
-make loop
 make test
+make loop
 ```
 
-`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs on one core and took 25.1 minutes of wall time on a fresh clone of d16f579 with an empty HOME, alone on the machine. That run gave a settled phase error of 2.029 ps and model_error_pct of 7.72% at tt, the same figures as the CI run of that commit. layout/merge.py sorts and renumbers the extracted elements, so two extractions of the layout give the same netlist.
+`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs up to two single-threaded ngspice processes at once. layout/merge.py sorts and renumbers the extracted elements, so two extractions of the layout give the same netlist.
 
-The other targets are listed below. Each bench target takes `CORNER=ss` or `CORNER=ff` in place of tt.
+The other targets are listed below. Each bench target takes `CORNER=` one of tt, ss, ff, ss_cold and ff_hot (tt by default), and stops with a message naming the five for any other value. `make layout` stops with a message naming PDK_ROOT when the kit is not found there, and removes the GDS and the extracted netlist together before it draws again.
 
 | Target | Runs |
 |---|---|
 | `make layout` | The DILFD's layout script in Magic, build/layout/dilfd.gds, and its extracted netlist |
-| `make model` | The model with the logic RTL over 32 reference frequencies, with the noise budget at ss |
+| `make model` | The model with the logic RTL over 32 reference frequencies, with the noise budget at ss and ss_cold; at the other corners it ends with the jitter rows reported as not measured, because those rows hold at the two slow corners only |
 | `make logic` | The logic bench, reset test, lint and synthesis (no corner) |
 | `make flow` | The logic through OpenROAD-flow-scripts on sky130hd, with violations and slack at the slow and fast corners (no corner) |
 | `make spur` | The reference spur bench |
 | `make blocks` | Every block bench |
 | `make signoff` | The transmit clock's sign-off, `signoff run signoff/txclk.toml` |
-| `make plots` | The six plots named in section 2, rerunning the loop bench at tt, the model bench at tt and ss, and the duty bench at every corner and in its ten samples |
+| `make plots` | The plots named in section 2 (the layout plot needs a Python with the klayout module, `PYTHON_EXE`, /opt/eda/bin/python by default), rerunning the loop bench at tt, the model bench at tt and ss, and the duty bench at every corner and in its ten samples |
 
 CI runs .ci/run, which installs what it uses, runs `make test`, draws the DILFD with `make layout`, then runs `signoff run signoff/txclk.toml` and, from the start of its fault check, `signoff run signoff/dilfd.toml`, and prints signoff/pending, both verdicts and the CPU and wall time of the two. The last CI run on a clean clone (d16f579) ended SIGNOFF PASS for both, after 220.0 CPU minutes and 48.6 minutes of wall time on 8 cores, against 200 and 40, so the sign-off's time is the one item still open.
 
