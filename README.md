@@ -23,38 +23,39 @@ The signal path is shown below. Coils are pi models with a Q of 10, outside the 
 
 ## 2. Results
 
-The table gives every row of the specification at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Each figure comes from the CI run of `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` on a clean clone of d16f579, which ended SIGNOFF PASS for both. Each figure is from the schematic, from the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The datasheet gives the project's own rows and the supporting figures.
+The table gives every row of the specification and the loop's sign-off rows at the five sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high), ff (1.89 V, -40 C, resistors and capacitors low), and the two crossings ss_cold (ss devices, 1.71 V, -40 C, passives high) and ff_hot (ff devices, 1.71 V, 125 C, passives low). Each figure comes from the CI run of `.ci/run` on a clean clone of 6764dcf, which ended SIGNOFF PASS for signoff/dilfd.toml and SIGNOFF OPEN for signoff/txclk.toml, whose one open item is own_kvco_mid at ff_hot (240.5 MHz/V against 170 to 230, a project's own row). Each figure is from the schematic, from the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The transistor loop's rows hold at tt, ss and ff, the jitter rows at both slow corners and power at tt. The datasheet gives the project's own rows and the supporting figures.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Lowest output frequency (GHz) | <= 4.8 | 4.391 | 4.208 | 4.613 | vco_tune, schematic |
-| Highest output frequency (GHz) | >= 5.0 | 5.420 | 5.223 | 5.590 | vco_tune, schematic |
-| Worst band overlap, share of a step (%) | >= 20 | 90.2 | 63.6 | 89.3 | vco_tune, schematic |
-| DILFD lowest divided input, tracking (GHz) | <= 4.7 | 4.426 | 4.230 | 4.658 | dilfd_track, extracted DILFD |
-| DILFD highest divided input, tracking (GHz) | >= 5.1 | 5.498 | 5.282 | 5.703 | dilfd_track, extracted DILFD |
-| DILFD alone, least locking range (%) | >= 3 | 10 | 4 | 15 | dilfd_lock, extracted DILFD |
-| Loop bandwidth over 32 references (MHz) | 2 to 4 | 3.01 to 3.43 | 3.12 to 3.63 | 2.80 to 3.43 | model |
-| Loop peaking, worst (dB) | <= 1 | 0.84 | 0.71 | 0.86 | model |
-| Lock time from reset, worst (us) | <= 15 | 7.39 | 8.91 | 7.05 | model |
-| Vctrl margin to the pump's compliance (mV) | >= 50 | 331 | 258 | 404 | model |
-| Integrated jitter, 10 kHz to 20 MHz, estimate (ps) | <= 1.5 at ss, stretch 1.2 | | 0.404 | | model and noise budget |
-| Reference spur (dBc) | <= -42, stretch -45 | -88.3 | -90.1 | -92.1 | spur, extracted DILFD |
-| Duty cycle after trim, at the corner (%) | 48 to 52 | 49.98 | 49.99 | 49.98 | duty, schematic |
-| Duty cycle after trim, 10 mismatch samples at tt (%) | 48 to 52 | 49.70 to 50.06 | | | duty, schematic |
-| Supply power in lock, logic excluded (mW) | <= 36 at tt | 25.14 | | | loop, ten-cycle run, extracted DILFD |
-| Settled phase error, peak to peak (ps) | <= 5 | 2.029 | 1.073 | 1.098 | loop, settling run, extracted DILFD |
-| Phase error at the start of the settling run (ps) | >= 500 | 819.5 | 796.8 | 812.7 | loop, settling run, extracted DILFD |
-| VCO cycles per reference cycle | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | loop, ten-cycle runs, extracted DILFD |
-| Sign of the Vctrl correction | +1 | +1 | +1 | +1 | loop, ten-cycle runs, extracted DILFD |
-| Model against the settling run, phase step (%) | <= 20 | 7.72 | 2.44 | 2.98 | loop, settling run and model |
-| Logic bench failures, cases | 0, at least 4 | 0, 22 | | | logic, RTL and model |
-| Outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Flow violations | 0 | 0 | | | flow, routed layout |
-| Worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 0.310 (slow), 0.113 (fast) | | | flow, routed layout |
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest output frequency (GHz) | <= 4.8 | 4.391 | 4.208 | 4.613 | 4.184 | 4.653 | vco_tune, schematic |
+| Highest output frequency (GHz) | >= 5.0 | 5.420 | 5.223 | 5.590 | 5.200 | 5.668 | vco_tune, schematic |
+| Worst band overlap, share of a step (%) | >= 20 | 90.2 | 63.6 | 89.3 | 73.4 | 83.3 | vco_tune, schematic |
+| DILFD lowest divided input, tracking (GHz) | <= 4.7 | 4.426 | 4.230 | 4.658 | 4.212 | 4.687 | dilfd_track, extracted DILFD |
+| DILFD highest divided input, tracking (GHz) | >= 5.1 | 5.498 | 5.282 | 5.703 | 5.244 | 5.761 | dilfd_track, extracted DILFD |
+| DILFD alone, least locking range (%) | >= 3 | 10 | 4 | 15 | | | dilfd_lock, extracted DILFD |
+| Loop bandwidth over 32 references (MHz) | 2 to 4 | 3.04 to 3.44 | 3.11 to 3.71 | 2.79 to 3.47 | 2.07 to 3.86 | 2.48 to 3.29 | model |
+| Loop peaking, worst (dB) | <= 1 | 0.859 | 0.717 | 0.854 | 0.989 | 0.622 | model |
+| Lock time from reset, worst (us) | <= 15 | 7.38 | 9.39 | 7.05 | 11.35 | 7.05 | model |
+| Vctrl margin to the pump's compliance (mV) | >= 50 | 339 | 263 | 343 | 327 | 262 | model |
+| Integrated jitter, 10 kHz to 20 MHz, estimate (ps) | <= 1.5, stretch 1.2 | | 0.405 | | 1.182 | | model and noise budget |
+| Reference spur (dBc) | <= -42, stretch -45 | -88.5 | -92.1 | -93.4 | -77.8 | -75.8 | spur, extracted DILFD |
+| Duty cycle after trim, at the corner (%) | 48 to 52 | 49.98 | 49.99 | 49.98 | 49.99 | 49.95 | duty, schematic |
+| Duty cycle after trim, 10 mismatch samples at tt (%) | 48 to 52 | 49.70 to 50.06 | | | | | duty, schematic |
+| Supply power in lock, logic excluded (mW) | <= 36 at tt | 25.14 | | | | | loop, ten-cycle run, extracted DILFD |
+| Settled phase error, peak to peak (ps) | <= 5 | 0.038 | 0.408 | 0.072 | | | loop, settling run, extracted DILFD |
+| Phase error at the start of the settling run (ps) | >= 500 | 540.9 | 540.7 | 541.3 | | | loop, settling run, extracted DILFD |
+| Drift of the resting phase before the step (ps a cycle) | <= 0.05 (own row) | 0.0009 | 0.024 | 0.0026 | | | loop, settling run, extracted DILFD |
+| VCO cycles per reference cycle | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | | | loop, ten-cycle runs, extracted DILFD |
+| Sign of the Vctrl correction | +1 | +1 | +1 | +1 | | | loop, ten-cycle runs, extracted DILFD |
+| Model against the settling run, phase step (%) | <= 20 | 2.85 | 3.01 | 4.42 | | | loop, settling run and model |
+| Logic bench failures, cases | 0, at least 4 | 0, 22 | | | | | logic, RTL and model |
+| Outputs unknown after reset | 0 | 0 | | | | | logic, RTL in Icarus |
+| Flow violations | 0 | 0 | | | | | flow, routed layout |
+| Worst setup or hold slack, slow and fast Liberty, 5% derate (ns) | >= 0 | 0.310 (slow), 0.113 (fast) | | | | | flow, routed layout |
 
-The closed loop is checked on transistors by the loop bench in two runs, because a settling run with every block on transistors would take many CPU hours a corner. The settling run keeps the reference receiver, PFD, pump, filter, preset, bias and both varactor networks on transistors, with the VCO and divider chain replaced by a phase integrator fitted at that corner and driven from the VCO's tuning node. It starts at the preset Vctrl with fb 800 ps late, settles, and then takes a 200 ps reference phase step. It is solved at a truncation tolerance of 1, because ngspice's default let the pump's short pulses carry up to 7 fC of error, which gave the loop false resting points. The ten-cycle runs place every block of txclk_top on transistors from a started lock, with fb 100 ps later and then 100 ps earlier than where the settling run rests, and count the divide ratio and the sign of the correction. The model, with the logic RTL and parameters fitted to block runs at the same corner, takes the same step, and model_error_pct is the largest difference between the two responses over 450 ns, as a percentage of the step. Cold start, calibration and the sweep over 32 reference frequencies run on the model alone (model bench), whose VCO carries the measured frequency response of its varactor bias networks. At tt the settling run is still drifting when the step comes (its resting phase reads 29 ps against the model's 0.8 ps), so the settled error there measures a slow tail and not a rest.
+The closed loop is checked on transistors by the loop bench in two runs, because a settling run with every block on transistors would take many CPU hours a corner. The settling run keeps the reference receiver, PFD, pump, filter, preset, bias and both varactor networks on transistors, with the VCO and divider chain replaced by a phase integrator fitted at that corner and driven from the VCO's tuning node. It starts at the lock Vctrl that the model finds at that corner, less the charge that the pull-in from a phase error adds to C1, with fb about 540 ps late. ngspice runs it in pipe mode, and the bench stops it every five reference cycles, goes on until three successive ten-cycle windows drift by less than 0.05 ps a cycle, and then moves the reference 200 ps later in the same run. It is solved at a truncation tolerance of 1, because ngspice's default let the pump's short pulses carry charge errors that gave the loop false resting points. Beside it, the ten-cycle runs place every block of txclk_top on transistors from the model's resting phase, with fb 100 ps later and then 100 ps earlier, and count the divide ratio and the sign of the correction. The model, with the logic RTL and parameters fitted to block runs at the same corner, takes the same step, and model_error_pct is the largest difference between the two responses over 450 ns, as a percentage of the step. Cold start, calibration and the sweep over 32 reference frequencies run on the model alone (model bench).
 
-Every row of the specification and every own row is met. The one item in signoff/pending, which CI prints, is the sign-off's own time: the CI run took 220.0 CPU minutes and 48.6 minutes of wall time on 8 cores, against 200 and 40 (signoff_wall).
+The pending list, which CI prints, holds own_kvco_mid at ff_hot and the parts not built yet (the regulator, the ripple and input-margin benches, the stress figure, the window sweep, the drift case, the logic's second window check and reference watch, the reference path's noise and the loop bench at ss_cold). The sign-off of both configurations, every fault included, took 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in that CI run, against 200 and 40.
 
 `make plots` remakes six plots: doc/dilfd_layout.png (the drawn DILFD), doc/vco_tuning_tt.png (tuning curves of the 8 bands at tt, schematic), doc/lock_transient_tt.png (the loop bench's settling run and phase step at tt), doc/model_lock_tt.png (lock from reset of the model with the RTL at tt, 150 MHz reference), doc/phase_noise_ss.png (output phase noise by source at ss, an estimate from the model bench's noise budget) and doc/duty_trim.png (duty before and after trim in every run of the duty bench). The committed lock transient and phase-noise plots were made before the DILFD was drawn, and the duty plot before the VCO's last change, as the datasheet says.
 
@@ -62,7 +63,7 @@ Every row of the specification and every own row is met. The one item in signoff
 
 The project needs ngspice 45 with the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with the packages in requirements.txt, Icarus Verilog, Verilator and Yosys for the logic, Magic, netgen and KLayout for the layout, OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's layout, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run signoff/txclk.toml` and `signoff run signoff/dilfd.toml` (the drawn DILFD alone) are the project's sign-off. The last line of each is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
 
-signoff/pending holds two kinds of row. A row whose key has colons (for example `txclk:spec:own_kvco_mid`) is an item that signoff judges and that still fails, and with one of those the verdict is `SIGNOFF OPEN`. A row whose key has no colon (for example `signoff_wall`, the sign-off's own CPU and wall time) is the project's own item. signoff does not judge it, so `SIGNOFF PASS` can stand while such a row is listed, and the row is still open.
+signoff/pending holds two kinds of row. A row whose key has colons (for example `txclk:spec:own_kvco_mid`) is an item that signoff judges and that still fails, and with one of those the verdict is `SIGNOFF OPEN`. A row whose key has no colon (for example `vreg`, a block not built yet) is the project's own item. signoff does not judge it, so `SIGNOFF PASS` can stand while such a row is listed, and the row is still open. The sign-off's own time is such an item too: the whole sign-off of both configurations, faults included, must take at most 200 CPU minutes and 40 minutes of wall time on 8 cores. signoff does not judge it, .ci/run prints it, and it stands in the pending list as `signoff_wall` whenever a CI run misses it.
 
 On a fresh machine, these two commands do all the set-up. The first passes the tests in about half a minute, and the second runs the main job, the closed loop at the typical corner:
 
@@ -86,7 +87,7 @@ The other targets are listed below. Each bench target takes `CORNER=` one of tt,
 | `make signoff` | The transmit clock's sign-off, `signoff run signoff/txclk.toml` |
 | `make plots` | The plots named in section 2 (the layout plot needs a Python with the klayout module, `PYTHON_EXE`, /opt/eda/bin/python by default), rerunning the loop bench at tt, the model bench at tt and ss, and the duty bench at every corner and in its ten samples |
 
-CI runs .ci/run, which installs what it uses, runs `make test`, draws the DILFD with `make layout`, then runs `signoff run signoff/txclk.toml` and, from the start of its fault check, `signoff run signoff/dilfd.toml`, and prints signoff/pending, both verdicts and the CPU and wall time of the two. The last CI run on a clean clone (d16f579) ended SIGNOFF PASS for both, after 220.0 CPU minutes and 48.6 minutes of wall time on 8 cores, against 200 and 40, so the sign-off's time is the one item still open.
+CI runs .ci/run, which installs what it uses, runs `make test`, draws the DILFD with `make layout`, then runs `signoff run signoff/txclk.toml` and, from the start of its fault check, `signoff run signoff/dilfd.toml`, and prints signoff/pending, both verdicts and the CPU and wall time of the two. The last CI run on a clean clone (6764dcf) ended SIGNOFF PASS for the DILFD and SIGNOFF OPEN for the transmit clock, with own_kvco_mid at ff_hot as its one open item, after 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores, against 200 and 40.
 
 ## 4. Documents
 
@@ -96,5 +97,5 @@ The documents are listed below.
 |---|---|
 | doc/datasheet.rst | Description, blocks, logic, registers and its routed implementation, results at every corner, loop dynamics, lock, jitter, spur, model, logic bench, open items, benches, duty after trim |
 | doc/design_review.rst | Findings of the design review, each with its fix and the test or run that covers it |
-| doc/crossings.rst | Block rows at the corner crossings, run once outside CI |
+| doc/crossings.rst | Block rows with typical devices and the passives at either end, run once outside CI |
 | doc/failures/ | A short note for each design failure met, with its cause and fix |
