@@ -100,22 +100,27 @@ $(BLOCK_BENCHES): corner-check setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------- plots
-# Every PNG in doc/ is generated; the commands below remake them.
+# Every PNG in doc/ is generated from the folder of one sign-off run (RUN),
+# without a simulation; the layout plot reads build/layout instead. The PNGs
+# are made in build/plots and copied to doc/ only once all of them are made,
+# so a run folder that lacks a file never leaves doc/ with plots of two runs.
+RUN   ?= build/signoff/txclk
+PLOTS := build/plots
+
 plots: setup layout
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null \
 	    || { echo "PYTHON_EXE=$(PYTHON_EXE) has no klayout module; set PYTHON_EXE to a Python that has it"; exit 1; }
-	$(PYTHON_EXE) doc/plots/dilfd_layout.py $(LAYOUT) doc/dilfd_layout.png
-	$(PYTHON) doc/plots/vco_tuning.py doc/vco_tuning_tt.png
-	LOOP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim $(CONFIG) loop --corner tt
-	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) doc/plots/model_lock.py build/signoff/txclk.sim.model/spec/model/tt/model/fref_00.trace \
-	    doc/model_lock_tt.png "tt, 150 MHz reference, model bench"
-	signoff sim $(CONFIG) model --corner ss
-	$(PYTHON) doc/plots/phase_noise.py build/signoff/txclk.sim.model/spec/model/ss/phase_noise_ss.json doc/phase_noise_ss.png
-	signoff sim $(CONFIG) duty --corner tt --samples 10 -j 2 --out build/signoff/txclk.sim.duty.mc
-	signoff sim $(CONFIG) duty --corner ss --samples 0 --out build/signoff/txclk.sim.duty.ss
-	signoff sim $(CONFIG) duty --corner ff --samples 0 --out build/signoff/txclk.sim.duty.ff
-	$(PYTHON) doc/plots/duty_trim.py
+	@test -d $(RUN)/spec || { echo "RUN=$(RUN) is not a sign-off run folder: it has no spec folder"; exit 1; }
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	$(PYTHON_EXE) doc/plots/dilfd_layout.py $(LAYOUT) $(PLOTS)/dilfd_layout.png
+	$(PYTHON) doc/plots/vco_tuning.py $(RUN) tt $(PLOTS)/vco_tuning_tt.png
+	$(PYTHON) doc/plots/lock_transient.py $(RUN) tt $(PLOTS)/lock_transient_tt.png
+	$(PYTHON) doc/plots/model_lock.py $(RUN) tt $(PLOTS)/model_lock_tt.png
+	$(PYTHON) doc/plots/phase_noise.py $(RUN) ss_cold $(PLOTS)/phase_noise_ss_cold.png
+	$(PYTHON) doc/plots/phase_noise.py $(RUN) ss $(PLOTS)/phase_noise_ss.png
+	$(PYTHON) doc/plots/duty_trim.py $(RUN) $(PLOTS)/duty_trim.png
+	cp $(PLOTS)/*.png doc/
 
 clean:
 	rm -rf build .setup.done

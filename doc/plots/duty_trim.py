@@ -2,57 +2,43 @@
 # ---------------------------------------------------------------------------
 # duty_trim.py   Duty before and after trim, as a PNG
 # ---------------------------------------------------------------------------
-"""Run from the project root after the duty bench runs:
+"""Run from the project root: python3 doc/plots/duty_trim.py RUN PNG
 
-    signoff sim signoff/txclk.toml duty --corner tt --samples 10 -j 2 --out build/signoff/txclk.sim.duty.mc
-    signoff sim signoff/txclk.toml duty --corner ss --samples 0 --out build/signoff/txclk.sim.duty.ss
-    signoff sim signoff/txclk.toml duty --corner ff --samples 0 --out build/signoff/txclk.sim.duty.ff
-    python3 doc/plots/duty_trim.py
-
-Reads the figures that each run printed in its run.log, writes
-doc/duty_trim.png and prints the table of runs for the datasheet.
+Reads the figures that every duty run of the sign-off printed in its run.log,
+at each corner of the limits file and in the mismatch samples of its duty rows
+at tt, writes the PNG and prints the table of runs for the datasheet.
 """
 
-import os
-import re
-import sys
+import tomllib
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-OUTPUT = os.path.join(ROOT, "doc", "duty_trim.png")
-BUILD = os.path.join(ROOT, "build", "signoff")
+import runfolder
 
-CORNERS = {"tt": "txclk.sim.duty.mc", "ss": "txclk.sim.duty.ss", "ff": "txclk.sim.duty.ff"}
-SAMPLES = range(1, 11)
+LIMITS = runfolder.ROOT / "signoff" / "txclk.limits.toml"
+TYPICAL = "tt"
 FIGURES = ["duty_before_pct", "duty_pct", "code_direct", "code_swapped", "code_final", "offset_mv",
            "at_dac_end", "dac_step_mv"]
 
 
-def runs():
-    listed = [(corner, os.path.join(BUILD, folder, "spec", "duty", corner, "run.log"))
-              for corner, folder in CORNERS.items()]
-    listed += [("seed {}".format(sample),
-                os.path.join(BUILD, "txclk.sim.duty.mc", "spec", "duty", "tt_sample_{}".format(sample), "run.log"))
-               for sample in SAMPLES]
-    return listed
+def duty_runs(limits):
+    """(label, corner folder) of every duty run that the limits ask for, and the duty limits."""
+    try:
+        config = tomllib.loads(runfolder.need(limits).read_text())
+        corners = [corner["name"] for corner in config["corner"]]
+        rows = [row for row in config["spec"] if row["figure"] == "duty.duty_pct"]
+        samples = max(int(row.get("samples", 0)) for row in rows)
+        bounds = sorted({row["min"] for row in rows} | {row["max"] for row in rows})
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise runfolder.RunFolderError(f"{limits}: no duty rows or corners to plot ({error})") from None
+    runs = [(corner, corner) for corner in corners]
+    runs += [(f"seed {sample}", f"{TYPICAL}_sample_{sample}") for sample in range(1, samples + 1)]
+    return runs, bounds
 
 
-def read(path):
-    if not os.path.exists(path):
-        sys.exit("no run log at " + os.path.relpath(path, ROOT))
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+) = (\S+)\s*$", line)
-            if match and match.group(1) in FIGURES:
-                values[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        sys.exit("{} printed no {}".format(os.path.relpath(path, ROOT), ", ".join(missing)))
-    return values
-
-
-def main():
-    table = [(name, read(path)) for name, path in runs()]
+def plot(run, png):
+    runs, bounds = duty_runs(LIMITS)
+    table = [(label, runfolder.figures(runfolder.bench_folder(run, "duty", corner) / "run.log", FIGURES))
+             for label, corner in runs]
+    netlist = runfolder.netlist(runfolder.bench_folder(run, "duty", TYPICAL))
 
     import matplotlib
     matplotlib.use("Agg")
@@ -60,18 +46,18 @@ def main():
 
     names = [name for name, _ in table]
     places = range(len(table))
-    figure, (duty_axes, code_axes) = plt.subplots(2, 1, figsize=(7, 5.2), sharex=True)
+    figure, (duty_axes, code_axes) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
 
-    duty_axes.axhspan(49, 51, color="0.9", zorder=0)
-    for limit in (48, 52):
+    for limit in bounds:
         duty_axes.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
     duty_axes.plot(places, [values["duty_before_pct"] for _, values in table], "o", markerfacecolor="none",
                    color="tab:red", label="code 32, before trim")
     duty_axes.plot(places, [values["duty_pct"] for _, values in table], "o", color="tab:blue",
                    label="after trim")
     duty_axes.set_ylabel("duty (%)")
-    duty_axes.set_title("Duty at the buffer output, schematic, 4.9 GHz", fontsize=10)
-    duty_axes.legend(fontsize=8, loc="lower left")
+    duty_axes.set_title(f"Duty at the buffer output, duty bench, every corner and the {TYPICAL} mismatch samples, "
+                        f"from the sign-off run\n{netlist} (generated by doc/plots/duty_trim.py)", fontsize=8)
+    duty_axes.legend(fontsize=7, loc="lower left")
     duty_axes.grid(True, alpha=0.3)
 
     code_axes.plot(places, [values["code_direct"] for _, values in table], "v", color="tab:orange",
@@ -82,14 +68,12 @@ def main():
                    color="k", label="loaded mean")
     code_axes.set_ylabel("DAC code")
     code_axes.set_xticks(list(places))
-    code_axes.set_xticklabels(names, rotation=45, fontsize=8)
-    code_axes.legend(fontsize=8, ncol=3, loc="upper left")
+    code_axes.set_xticklabels(names, rotation=45, fontsize=7)
+    code_axes.legend(fontsize=7, ncol=3, loc="upper left")
     code_axes.grid(True, alpha=0.3)
 
-    figure.text(0.01, 0.01, "Generated by python3 doc/plots/duty_trim.py from the duty bench's runs",
-                fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUTPUT, dpi=80)
+    figure.tight_layout()
+    figure.savefig(png, dpi=runfolder.DPI)
 
     for name, values in table:
         print("   {:<9} {:>8.2f} {:>6.0f} {:>6.0f} {:>6.0f} {:>8.3f} {:>8.3f}".format(
@@ -98,4 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    runfolder.main(plot, "duty_trim.py RUN PNG", 2)

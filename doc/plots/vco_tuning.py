@@ -1,137 +1,70 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# vco_tuning.py   VCO tuning curves at tt, as a PNG
+# vco_tuning.py   VCO tuning curves from the vco_tune bench
 # ---------------------------------------------------------------------------
-"""Run from the project root: python3 doc/plots/vco_tuning.py
+"""Run from the project root: python3 doc/plots/vco_tuning.py RUN CORNER PNG
 
-Simulates the VCO schematic at tt (1.8 V, 27 C) with the circuit of the
-vco_tune bench, seven vctrl points in each of the eight bands, and writes
-doc/vco_tuning_tt.png.
+RUN is a sign-off run folder (build/signoff/txclk after `signoff run`). The
+curves join the points that the vco_tune bench printed in its run.log, three a
+band over the Vctrl window and two more on band 3 for the gain.
 """
 
-import os
 import re
-import subprocess
-import sys
-import tempfile
 
-import numpy as np
+import runfolder
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-OUTPUT = os.path.join(ROOT, "doc", "vco_tuning_tt.png")
-BENCH = os.path.join(ROOT, "benches", "vco_tune.sp")
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = os.path.join(PDK, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-
-SUPPLY = 1.8
-CONTROLS = np.linspace(0.35, SUPPLY - 0.35, 7)
 BANDS = range(8)
-
-CONTROL = """
-.control
-set num_threads=1
-option method=trap
-let step = 3.7e-12
-let stop = 18e-9
-foreach code {codes}
-  let bit2 = floor($code/4)
-  let bit1 = floor(($code - 4*bit2)/2)
-  let bit0 = $code - 4*bit2 - 2*bit1
-  let level2 = bit2*{supply}
-  let level1 = bit1*{supply}
-  let level0 = bit0*{supply}
-  alter vband2_source dc = $&level2
-  alter vband1_source dc = $&level1
-  alter vband0_source dc = $&level0
-  foreach control {controls}
-    alter vctrl_source dc = $control
-    tran $&step $&stop 0 $&step
-    let differential = v(tank_p) - v(tank_n)
-    let t_first = -1
-    let t_last = -1
-    let swing_early = -1
-    let swing_late = -1
-    meas tran t_first when differential=0 rise=1 td=12n
-    meas tran t_last when differential=0 rise=21 td=12n
-    meas tran swing_early pp differential from=11n to=12n
-    meas tran swing_late pp differential from=17n to=18n
-    echo "point $code $control $&t_first $&t_last $&swing_early $&swing_late"
-    destroy
-  end
-end
-.endc
-.end
-"""
+POINT = re.compile(r"^band (\d+) at vctrl (\S+) V: (\S+) GHz\s*$")
+FAILED = re.compile(r"^band (\d+) at vctrl (\S+) V: no settled oscillation")
 
 
-def build_deck():
-    with open(BENCH) as handle:
-        bench = handle.read()
-    circuit = bench.split(".control")[0].split("\n", 1)[1]
-    circuit = circuit.replace(".include spice/", ".include " + os.path.join(ROOT, "spice") + "/")
-    header = "\n".join([
-        "vco tuning curves at tt",
-        ".lib {} tt".format(LIBRARY),
-        ".param vdd={}".format(SUPPLY),
-        ".temp 27",
-        ".include {}".format(os.path.join(ROOT, "spice", "vco.spice")),
-    ])
-    control = CONTROL.format(
-        codes=" ".join(str(code) for code in BANDS),
-        controls=" ".join("{:.4f}".format(value) for value in CONTROLS),
-        supply=SUPPLY,
-    )
-    return header + "\n" + circuit + control
-
-
-def parse(text):
+def read_points(path):
+    """{band: {vctrl: GHz}} from the bench's run.log; a band without oscillation is an error."""
     curves = {code: {} for code in BANDS}
-    for line in text.splitlines():
-        match = re.match(r"^point\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", line)
+    for line in runfolder.need(path).read_text().splitlines():
+        if FAILED.match(line):
+            raise runfolder.RunFolderError(f"{path}: {line.strip()}")
+        match = POINT.match(line)
         if not match:
             continue
-        code = int(match.group(1))
-        control, first, last, early, late = (float(value) for value in match.groups()[1:])
-        if first <= 0 or last <= first or late < 0.2 or abs(late/early - 1) > 0.01:
-            raise RuntimeError("band {} at {:.3f} V did not settle".format(code, control))
-        curves[code][round(control, 4)] = 20/(last - first)/1e9
-    for code in BANDS:
-        if len(curves[code]) != len(CONTROLS):
-            raise RuntimeError("band {} has {} of {} points".format(code, len(curves[code]), len(CONTROLS)))
+        try:
+            code, control, frequency = int(match.group(1)), float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise runfolder.RunFolderError(f"{path}: cannot read '{line.strip()}'") from None
+        if code not in curves or frequency <= 0:
+            raise runfolder.RunFolderError(f"{path}: no frequency in '{line.strip()}'")
+        curves[code][control] = frequency
+    thin = [code for code in BANDS if len(curves[code]) < 3]
+    if thin:
+        raise runfolder.RunFolderError(f"{path} holds fewer than three points of band "
+                                       + ", ".join(str(code) for code in thin))
     return curves
 
 
-def main():
-    with tempfile.TemporaryDirectory() as folder:
-        deck = os.path.join(folder, "vco_tuning.sp")
-        with open(deck, "w") as handle:
-            handle.write(build_deck())
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit("ngspice failed:\n" + result.stderr[-2000:])
-    curves = parse(result.stdout)
+def plot(run, corner, png):
+    folder = runfolder.bench_folder(run, "vco_tune", corner)
+    curves = read_points(folder / "run.log")
+    netlist = runfolder.netlist(folder)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(7, 5))
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    axes.axhspan(4.8, 5.0, color="0.9", zorder=0, label="4.8 to 5.0 GHz")
     for code in BANDS:
         controls = sorted(curves[code])
-        axes.plot(controls, [curves[code][value] for value in controls], marker="o", label="band {}".format(code))
-    axes.axhspan(4.8, 5.0, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("VCO tuning curves, schematic, tt, 1.8 V, 27 C")
+        axes.plot(controls, [curves[code][control] for control in controls], marker="o", markersize=4,
+                  linewidth=1, label=f"band {code}")
+    axes.set_xlabel("Vctrl (V)")
+    axes.set_ylabel("VCO frequency (GHz)")
+    axes.set_title(f"VCO tuning curves, vco_tune bench, {corner}, {netlist}, from the sign-off run\n"
+                   "points as the bench printed them (generated by doc/plots/vco_tuning.py)", fontsize=8)
     axes.grid(True, alpha=0.3)
-    axes.legend(ncol=2, fontsize=8)
-    figure.text(0.01, 0.01, "Generated by python3 doc/plots/vco_tuning.py", fontsize=7, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(OUTPUT, dpi=120)
-    for code in BANDS:
-        controls = sorted(curves[code])
-        print("band {}: ".format(code) + " ".join("{:.4f}".format(curves[code][value]) for value in controls) + " GHz")
+    axes.legend(ncol=3, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(png, dpi=runfolder.DPI)
 
 
 if __name__ == "__main__":
-    main()
+    runfolder.main(plot, "vco_tuning.py RUN CORNER PNG", 3)

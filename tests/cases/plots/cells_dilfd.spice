@@ -1,0 +1,5 @@
+* The cells of bench duty
+* dilfd, extracted by the project
+* dilfd
+.subckt dilfd a b
+.ends dilfd
