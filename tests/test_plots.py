@@ -7,6 +7,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,34 +78,75 @@ def test_tuning_plot(tmp_path):
 
 
 # ---------------------------------------------------------------- lock transient
-def test_settle_edges_read_with_sign():
-    step, phase_step, ref, errors = lock_transient.read_edges(RUN / "spec" / "loop" / "tt" / "settle_edges.json")
-    assert step == 1.5e-8 and phase_step == 2e-10
-    assert ref[1] == 8.5e-9 and errors[0] == 5.4e-10 and errors[3] == -1.9e-10
+SUPPLY    = 1.8
+RAMP      = 100e-12
+REF_DELAY = 30e-12
+FB_DELAY  = 50e-12
 
 
-def test_settle_edges_refuse_unequal_lengths_and_a_step_outside(tmp_path):
-    result = json.loads((RUN / "spec" / "loop" / "tt" / "settle_edges.json").read_text())
-    path = tmp_path / "edges.json"
-    path.write_text(json.dumps(dict(result, error_s=result["error_s"][:-1])))
-    with pytest.raises(runfolder.RunFolderError, match="differ in number"):
-        lock_transient.read_edges(path)
-    path.write_text(json.dumps(dict(result, step_s=1e-6)))
+def write_table(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = [" ".join(f"{name:>20}" for name in names)]
+    rows += [" ".join(f"{value:20.12e}" for value in values) for values in zip(time, *columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def square(time, first, period):
+    """A clock from 0 to SUPPLY whose rises start at first + k period, ramping over RAMP."""
+    phase = np.mod(time - first, period)
+    rising = np.clip(phase / RAMP, 0, 1)
+    falling = np.clip((phase - period / 2) / RAMP, 0, 1)
+    return np.where(time < first, 0.0, SUPPLY * (rising - falling))
+
+
+def sine(time, first, period):
+    return SUPPLY * 0.5 * (1 + np.sin(2 * np.pi * (time - first) / period))
+
+
+def loop_folder(folder, lag):
+    """A loop bench folder whose fb crosses mid-level lag after each ref source's mid-point."""
+    period = 1 / lock_transient.loop.REF_TARGET
+    folder.mkdir(parents=True)
+    shutil.copy(RUN / "spec" / "loop" / "tt" / "cells.spice", folder / "cells.spice")
+    time = np.arange(0, 1e-9 + 2.5 * period, 1e-12)
+    source = square(time, 1e-9, period)
+    write_table(folder / "receivers.txt", time, {
+        "v(refsrc)": source, "v(ref)": square(time, 1e-9 + REF_DELAY, period),
+        "v(fbsine)": sine(time, 1e-9, period), "v(fb)": sine(time, 1e-9 + FB_DELAY, period)})
+    time = np.arange(0, 2e-9 + 12 * period, 2e-12)
+    write_table(folder / "settle.txt", time, {
+        "v(refsrc)": square(time, 2e-9, period), "v(fbsine)": sine(time, 2e-9 + RAMP / 2 + lag, period),
+        "v(vctrl)": np.full(time.size, 0.9)})
+    (folder / "command.log").write_text(f"rest_time_us = {(2e-9 + 6.2 * period) * 1e6:.9f}\n")
+    return period
+
+
+@pytest.mark.parametrize("lag", [40e-12, -40e-12])
+def test_settling_errors_referred_to_the_pfd_with_sign(tmp_path, lag):
+    period = loop_folder(tmp_path / "tt", lag)
+    table, ref, errors, step = lock_transient.settling(tmp_path / "tt")
+    assert errors.size >= 10
+    assert np.allclose(errors, lag + FB_DELAY - REF_DELAY, atol=0.2e-12)
+    assert abs(step - (2e-9 + 6.2 * period + REF_DELAY)) < 1e-12
+
+
+def test_settling_needs_its_receivers_and_a_step_inside(tmp_path):
+    loop_folder(tmp_path / "tt", 40e-12)
+    (tmp_path / "tt" / "command.log").write_text("rest_time_us = 9\n")
     with pytest.raises(runfolder.RunFolderError, match="outside"):
-        lock_transient.read_edges(path)
-    path.write_text("{")
-    with pytest.raises(runfolder.RunFolderError, match="no phase errors"):
-        lock_transient.read_edges(path)
+        lock_transient.settling(tmp_path / "tt")
+    (tmp_path / "tt" / "command.log").write_text("rest_time_us = soon\n")
+    with pytest.raises(runfolder.RunFolderError, match="cannot read"):
+        lock_transient.settling(tmp_path / "tt")
+    (tmp_path / "tt" / "receivers.txt").unlink()
+    with pytest.raises(runfolder.RunFolderError, match="receivers.txt"):
+        lock_transient.settling(tmp_path / "tt")
 
 
-def test_lock_transient_plot_needs_its_edges(tmp_path):
-    lock_transient.plot(RUN, "tt", tmp_path / "lock.png")
+def test_lock_transient_plot(tmp_path):
+    loop_folder(tmp_path / "run" / "spec" / "loop" / "tt", 40e-12)
+    lock_transient.plot(tmp_path / "run", "tt", tmp_path / "lock.png")
     assert (tmp_path / "lock.png").stat().st_size > 0
-    run = tmp_path / "run"
-    shutil.copytree(RUN, run)
-    (run / "spec" / "loop" / "tt" / "settle_edges.json").unlink()
-    with pytest.raises(runfolder.RunFolderError, match="settle_edges.json"):
-        lock_transient.plot(run, "tt", tmp_path / "lock.png")
 
 
 # ---------------------------------------------------------------- phase noise
