@@ -28,20 +28,55 @@ capacitor is the load of the two varactor networks. The control logic
 (txclk_logic) starts the loop, picks the band, checks Vctrl, detects lock and
 trims the output duty cycle.
 
-The figures in this sheet come from ngspice runs on the kit's models, or from
-the real-number model fitted to block runs at the same corner. The DILFD is
-the one block drawn (section 2.1), and every run that holds it simulates its
-extracted layout, with every other block as a schematic. Each table says which
-run a figure comes from. The three sign-off corners are tt (1.8 V, 27 C), ss
-(1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C,
-resistors and capacitors low). Unless a table names an earlier run, every
-figure named by a bench comes from the CI run of ``signoff run
-signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml`` on a clean clone
-of d16f579, which ended SIGNOFF PASS for both. ``signoff sim CONFIG BENCH
---corner C`` runs the same benches. layout/merge.py sorts and renumbers the
+Every table and figure in this sheet comes from the CI run of 6764dcf, which
+ran ``signoff run signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml``
+on a clean clone of that commit. The DILFD's configuration ended SIGNOFF PASS
+and the transmit clock's SIGNOFF OPEN, with one pending row (section 11). A
+table names another run only where it must.
+
+The five corners are listed below. The transistor loop's rows hold at tt, ss
+and ff, the jitter rows at ss and ss_cold, the power row at tt, and every
+other row at all five. A results table has a column for each corner, and its
+cell is empty where the row or figure does not hold at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 54
+
+   * - Corner
+     - Supply (V)
+     - Temperature (C)
+     - Devices and passives
+   * - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - 1.71
+     - 125
+     - slow, resistors and capacitors high
+   * - ff
+     - 1.89
+     - -40
+     - fast, resistors and capacitors low
+   * - ss_cold
+     - 1.71
+     - -40
+     - slow, resistors and capacitors high
+   * - ff_hot
+     - 1.71
+     - 125
+     - fast, resistors and capacitors low
+
+Each figure says whether it comes from the model, from schematics or from the
+extracted layout. The DILFD is the one block drawn (section 2.1), and every
+bench that holds it simulates its extracted netlist with the other blocks as
+schematics. The model is the real-number model fitted at each corner to block
+runs on those netlists (section 9). layout/merge.py sorts and renumbers the
 DILFD's extracted elements, so every extraction of the layout gives the same
-netlist. CPU times in section 12 come from single-bench runs on a shared
-machine and vary by 15 to 20% with its load.
+netlist. Jitter and phase noise are always estimates. ``signoff sim CONFIG
+BENCH --corner C`` runs the same benches one at a time. The plots are drawn by
+``make plots`` from the folder of the CI run of 6764dcf, given in RUN.
 
 2. Blocks
 =========
@@ -125,16 +160,17 @@ MIM, the three bank bits and the four varactor slices. tank_p and tank_n run
 on 3 um metal4 spines over their MIM columns, and the coil connects at their
 metal5 pins and at ct, also on metal5. Every port is labelled on metal in the
 top cell. Each resistor is one snake device of the generator, and vss is the
-only net that taps the substrate. The layout is shown in
-doc/dilfd_layout.png.
+only net that taps the substrate. The layout is shown at the end of this
+section.
 
 The cell is extracted for capacitance only. layout/extract.tcl runs Magic's
 extraction, and layout/merge.py merges parallel fingers into one device with
 m, with the diffusion areas and perimeters summed on each terminal. The
 sign-off's LVS matches this netlist against spice/dilfd.spice, and every bench
-that holds the DILFD simulates it, in both configurations. The figures below
-come from the CI run (drawn checks of ``signoff run signoff/dilfd.toml``) and
-from the extracted netlist.
+that holds the DILFD simulates it, in both configurations. merge.py merged
+135 fingers into 27 transistors in the CI run. The figures of the drawn cell
+are given below, from the DILFD's configuration of that run and its extracted
+netlist.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +181,12 @@ from the extracted netlist.
      - Source
    * - Area (um2)
      - 18018
+     - lvs, layout
+   * - DRC violations, antenna rules not run
+     - 0
+     - drc, layout
+   * - Devices and ports matched by LVS
+     - 68, 12
      - lvs, layout
    * - Extracted capacitance, all nets (fF)
      - 720.3
@@ -158,64 +200,85 @@ from the extracted netlist.
    * - Extracted capacitance on the varactors' tuning node (fF)
      - 73.2
      - extracted netlist
-   * - Devices and ports matched by LVS
-     - 68, 12
-     - lvs
 
-Before any trim, with the wire estimates taken out of the schematic, the
-drawn cell ran 5.9%, 4.4% and 3.1% below half the VCO in bands 0, 4 and 7 at
-tt (dilfd_free). From the coil's 16 nH this is about 29 fF in band 0 and 24 fF
-in band 7 on a differential tank of 209 to 320 fF, 8 to 14% against the 5 to
-10% that the plan expected. Part of the excess is Magic's capacitance at each
-MIM's edge, about 0.17 fF/um, which the kit's MIM model also carries. The
-VCO's range was left as it is. The fixed MIM was reduced from 6.56 um to
-5.24 um a side (90 to 59 fF), and the bank plates were enlarged by 9% in area,
-because the plates' bottom-plate capacitance shortens each bit's step when it
-is off. The notes in doc/failures/ give the attempts.
+The drawn cell's wiring adds capacitance to the tank that the schematic did
+not carry, so the fixed MIM is 5.24 um a side and the bank plates are 3.89,
+5.58 and 7.97 um a side. The larger plates restore each bit's step, which the
+plates' bottom-plate capacitance shortens when the bit is off. The attempts
+are given in the failure note "Drawn DILFD below half the VCO, and its band
+steps short".
 
 The DILFD alone (dilfd_lock) is driven by a sine through the VCO tank's
 measured resistance, at the VCO's measured swing and common mode, at the
 lowest-frequency setting (band 7, Vctrl 0.35 V) and the highest (band 0,
-Vctrl vdd - 0.35 V). Each side of twice the free-running frequency is
+Vctrl vdd - 0.35 V). The swing, common mode and resistance come from the
+VCO's own runs in the bench (schematic), and the DILFD's bias comes from the
+bias block, as in the loop. Each side of twice the free-running frequency is
 bisected between 0 and 16% in 1% steps, so a range is a lower bound and 15%
-means that the whole search locked. The table gives the CI run's figures on
-the extracted layout.
+means that the whole search locked. The DILFD's configuration holds tt, ss and
+ff. The figures are given below (dilfd_lock, extracted DILFD).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 30 10 12 12 12 12 12
 
    * - Figure
      - Limit
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
    * - Free-running frequency, band 7 and band 0 (GHz)
      -
      - 2.219, 2.741
      - 2.126, 2.659
      - 2.323, 2.830
+     -
+     -
    * - Locking range, band 7, below and above (%)
      - >= 3
      - 10, 10
      - 4, 4
      - 15, 15
+     -
+     -
    * - Locking range, band 0, below and above (%)
      - >= 3
      - 15, 15
      - 13, 13
      - 15, 15
+     -
+     -
    * - dilfd_locking_range, least of the four (%)
      - >= 3
      - 10
      - 4
      - 15
+     -
+     -
+   * - Drive swing a side, band 7 and band 0 (V)
+     -
+     - 0.297, 0.552
+     - 0.226, 0.501
+     - 0.363, 0.604
+     -
+     -
+   * - Tank resistance of the drive, band 7 and band 0 (ohm)
+     -
+     - 178.6, 293.6
+     - 154.7, 272.5
+     - 203.3, 315.7
+     -
+     -
 
-At ss in band 7, 40 ns scratch runs outside CI locked at 4.5% and slipped at
-5% on each side, so the bench's 4% reads the range there half a step low. The
-drive's swing a side is 0.30 V and 0.55 V at tt (bands 7 and 0), 0.23 V and
-0.50 V at ss and 0.37 V and 0.60 V at ff, from the VCO's own runs in the
-bench. Its bias comes from the bias block, as in the loop.
+At ss in band 7 the range reads 4%, a lower bound set by the bench's 1% steps
+and its 15-cycle window (failure note "DILFD lock test opened too early, then
+too short").
+
+.. figure:: dilfd_layout.png
+
+   Drawn DILFD, build/layout/dilfd.gds of the CI run of 6764dcf.
 
 3. Logic
 ========
@@ -403,9 +466,8 @@ max rules at the slow corner, min rules at the fast one and nominal rules at
 the typical one. Setup slack includes recovery checks and hold slack includes
 removal checks. The violations count the detailed router's last DRC report, a
 DRC and an antenna check of the final database, and slew and capacitance
-violations at both corners. The figures are given below, from the flow bench
-in the CI run of d16f579 (routed layout), which gave the same figures as the
-bench's earlier runs with two threads.
+violations at both corners. The flow bench runs at no corner of the sign-off.
+Its figures are given below (flow bench, CI run of 6764dcf).
 
 .. list-table::
    :header-rows: 1
@@ -416,34 +478,34 @@ bench's earlier runs with two threads.
      - Source
    * - Standard cells after synthesis (187 flip-flops)
      - 980
-     - flow bench, synthesised netlist
+     - synthesised netlist
    * - Cell area after synthesis (um2)
      - 9751
-     - flow bench, synthesised netlist
+     - synthesised netlist
    * - Standard cells, without fill and tap cells
      - 1062
-     - flow bench, routed layout
+     - routed layout
    * - Cell area (um2)
      - 10916
-     - flow bench, routed layout
+     - routed layout
    * - Power estimate (mW)
      - 1.55
-     - flow bench, routed layout
+     - routed layout
    * - Violations
      - 0
-     - flow bench, routed layout
+     - routed layout
    * - Setup slack, slow corner (ns)
      - 5.546
-     - flow bench, routed layout
+     - routed layout
    * - Hold slack, slow corner (ns)
      - 0.310
-     - flow bench, routed layout
+     - routed layout
    * - Setup slack, fast corner (ns)
      - 9.098
-     - flow bench, routed layout
+     - routed layout
    * - Hold slack, fast corner (ns)
      - 0.113
-     - flow bench, routed layout
+     - routed layout
 
 The power is an estimate from OpenROAD's report_power at the typical corner
 (tt, 25 C, 1.80 V), with both clocks at 78.125 MHz and 0.1 transitions a clock
@@ -459,146 +521,191 @@ total to about 26.7 mW, against 36 mW.
 4.1 Specification rows
 ----------------------
 
-The table gives every row of the specification at the three corners, from the
-CI run of d16f579. The run column names the bench. Every bench that holds
-the DILFD simulates its extracted layout with the other blocks as schematics,
-and the model is fitted to those netlists at each corner. The DILFD's own row
-comes from the DILFD's configuration. The loop bench's two
-kinds of run are described in section 9.
+The table gives every row of the specification at the five corners. The run
+column names the bench and what it simulates. Schematic means the blocks'
+schematics, and extracted DILFD means the schematics with the DILFD's
+extracted netlist in its place. The model rows are the worst over 32
+reference frequencies from 150 to 156.25 MHz, and the loop bench's two kinds
+of run are described in section 9. The logic and flow rows have no process
+corner, and the sign-off lists them under tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 11 11 11 23
+   :widths: 24 11 9 9 9 9 9 20
 
    * - Row
      - Limit
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
      - Run
    * - Lowest output frequency (GHz)
      - <= 4.8
      - 4.391
      - 4.208
      - 4.613
+     - 4.184
+     - 4.653
      - vco_tune, schematic
    * - Highest output frequency (GHz)
      - >= 5.0
      - 5.420
      - 5.223
      - 5.590
+     - 5.200
+     - 5.668
      - vco_tune, schematic
    * - Worst band overlap, share of a step (%)
      - >= 20
      - 90.2
      - 63.6
      - 89.3
+     - 73.4
+     - 83.3
      - vco_tune, schematic
    * - DILFD lowest divided input, tracking (GHz)
      - <= 4.7
      - 4.426
      - 4.230
      - 4.658
+     - 4.212
+     - 4.687
      - dilfd_track, extracted DILFD
    * - DILFD highest divided input, tracking (GHz)
      - >= 5.1
      - 5.498
      - 5.282
      - 5.703
+     - 5.244
+     - 5.761
      - dilfd_track, extracted DILFD
    * - DILFD alone, least locking range (%)
      - >= 3
      - 10
      - 4
      - 15
-     - dilfd_lock, extracted DILFD
-   * - Loop bandwidth over 32 references (MHz)
+     -
+     -
+     - dilfd_lock, extracted DILFD (DILFD configuration)
+   * - Loop bandwidth, worst over 32 references (MHz)
      - 2 to 4
-     - 3.01 to 3.43
-     - 3.12 to 3.63
-     - 2.80 to 3.43
+     - 3.440
+     - 3.709
+     - 3.472
+     - 2.075
+     - 2.481
      - model
    * - Loop peaking, worst (dB)
      - <= 1
-     - 0.84
-     - 0.71
-     - 0.86
+     - 0.859
+     - 0.717
+     - 0.854
+     - 0.989
+     - 0.622
      - model
    * - Lock time from reset, worst (us)
      - <= 15
-     - 7.39
-     - 8.91
-     - 7.05
+     - 7.378
+     - 9.387
+     - 7.050
+     - 11.347
+     - 7.050
      - model
    * - Vctrl margin to the pump's compliance (mV)
      - >= 50
-     - 331
-     - 258
-     - 404
+     - 339.1
+     - 263.4
+     - 343.4
+     - 326.5
+     - 261.7
      - model
    * - Integrated jitter, 10 kHz to 20 MHz, estimate (ps)
      - <= 1.5, stretch 1.2
      -
-     - 0.404
+     - 0.405
      -
-     - model and noise budget
+     - 1.182
+     -
+     - model bench noise budget, schematic and extracted DILFD
    * - Reference spur (dBc)
      - <= -42, stretch -45
-     - -88.3
-     - -90.1
-     - -92.1
-     - spur, extracted DILFD
+     - -88.54
+     - -92.13
+     - -93.41
+     - -77.78
+     - -75.81
+     - spur, extracted DILFD and fitted VCO integrator
    * - Duty cycle after trim, at the corner (%)
      - 48 to 52
-     - 49.98
-     - 49.99
-     - 49.98
-     - duty, schematic
+     - 49.978
+     - 49.990
+     - 49.977
+     - 49.995
+     - 49.949
+     - duty, extracted DILFD
    * - Duty cycle after trim, 10 mismatch samples at tt (%)
      - 48 to 52
-     - 49.70 to 50.06
+     - 49.697 to 50.060
      -
      -
-     - duty, schematic
+     -
+     -
+     - duty, extracted DILFD
    * - Supply power in lock, logic excluded (mW)
      - <= 36 at tt
      - 25.14
      -
      -
+     -
+     -
      - loop, ten-cycle run, extracted DILFD
    * - Settled phase error, peak to peak (ps)
      - <= 5
-     - 2.029
-     - 1.073
-     - 1.098
+     - 0.038
+     - 0.408
+     - 0.072
+     -
+     -
      - loop, settling run, extracted DILFD
    * - Phase error at the start of the settling run (ps)
      - >= 500
-     - 819.5
-     - 796.8
-     - 812.7
+     - 540.9
+     - 540.7
+     - 541.3
+     -
+     -
      - loop, settling run, extracted DILFD
    * - VCO cycles per reference cycle
      - 31.99 to 32.01
      - 32.000
      - 32.000
      - 32.000
+     -
+     -
      - loop, ten-cycle runs, extracted DILFD
    * - Sign of the Vctrl correction
      - +1
      - +1
      - +1
      - +1
+     -
+     -
      - loop, ten-cycle runs, extracted DILFD
    * - Model against the settling run, phase step (%)
      - <= 20
-     - 7.72
-     - 2.44
-     - 2.98
+     - 2.85
+     - 3.01
+     - 4.42
+     -
+     -
      - loop, settling run and model, extracted DILFD
    * - Logic bench failures, cases
      - 0, at least 4
      - 0, 22
+     -
+     -
      -
      -
      - logic, RTL and model
@@ -607,145 +714,193 @@ kinds of run are described in section 9.
      - 0
      -
      -
+     -
+     -
      - logic, RTL in Icarus
    * - Flow violations, slack at slow and fast Liberty (ns)
      - 0, >= 0
      - 0, 0.310, 0.113
      -
      -
+     -
+     -
      - flow, routed layout
 
-Both stretch rows (jitter at most 1.2 ps, spur at most -45 dBc) are met. The
-model rows are printed as the worst over 32 reference frequencies from 150 to
-156.25 MHz.
+Every row is met at every corner where it holds. The settled phase error at
+tt is judged twice, as lock_typical and as lock_corners. Both stretch rows are
+met as well, the jitter with 0.018 ps to spare at ss_cold (1.182 ps against
+1.2 ps) and the spur at -75.81 dBc at ff_hot against -45 dBc.
 
 4.2 Own rows
 ------------
 
 The project's own rows hold the block budgets that the loop relies on. The
-table gives each at the three corners, from the CI run of d16f579. The
-benches that hold the DILFD (vctrl_ac, dilfd_track, dilfd_free, cml_div2)
-simulate its extracted layout.
+table gives each at the five corners. Where a bench prints a row twice at one
+corner (two instances or two input frequencies), the table gives the figure
+further from its target, or both for the PFD's reset pulse. The benches that
+hold the DILFD (vctrl_ac, dilfd_track, dilfd_free, cml_div2) simulate its
+extracted netlist with the other blocks as schematics, and the others
+simulate schematics alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 11 11 11 17
+   :widths: 30 12 9 9 9 9 9 13
 
    * - Row
      - Limit
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
      - Bench
    * - own_pump_compliance_low (V)
      - <= 0.35
-     - 0.175
+     - 0.176
      - 0.209
      - 0.156
+     - 0.137
+     - 0.227
      - cp
    * - own_pump_compliance_high, margin over vdd - 0.35 V (V)
      - >= 0
      - 0.134
      - 0.123
      - 0.133
+     - 0.149
+     - 0.106
      - cp
    * - own_pump_off_current, pump_en low (uA)
      - <= 1
-     - 4.0e-05
-     - 6.0e-05
-     - 9.3e-05
+     - 7.7e-06
+     - 2.1e-05
+     - 1.0e-05
+     - 1.1e-05
+     - 1.4e-05
      - cp
    * - own_vctrl_load_min, 1 MHz (pF)
      - >= 1.2
      - 1.391
      - 1.262
      - 1.460
+     - 1.528
+     - 1.213
      - vctrl_ac
    * - own_vctrl_load_max, 1 MHz (pF)
      - <= 2.4
      - 2.280
      - 2.107
      - 2.338
+     - 2.310
+     - 2.066
      - vctrl_ac
    * - own_vco_tune_transfer, 20 MHz
      - >= 0.707
      - 0.939
      - 0.934
      - 0.948
+     - 0.931
+     - 0.953
      - vctrl_ac
    * - own_kvco_mid (MHz/V)
      - 170 to 230
      - 202.6
      - 194.1
      - 215.8
+     - 199.9
+     - 240.5, missed
      - vco_tune
    * - own_dilfd_lock_low_4p7 (%)
      - >= 3
      - 10.5
-     - 3
+     - 3.5
      - 15.5
+     - 7.5
+     - 8
      - dilfd_track
    * - own_dilfd_lock_high_4p7 (%)
      - >= 3
      - 10.5
      - 6
      - 15.5
+     - 9.5
+     - 8
      - dilfd_track
    * - own_dilfd_lock_low_5p1 (%)
      - >= 3
      - 14.5
      - 7
      - 15.5
+     - 11.5
+     - 12
      - dilfd_track
    * - own_dilfd_lock_high_5p1 (%)
      - >= 3
-     - 14
-     - 10
+     - 14.5
+     - 9.5
      - 15.5
+     - 14.5
+     - 10
      - dilfd_track
    * - own_dilfd_tracking (%)
      - <= 1.5
      - 0.31
      - 0.87
      - 1.11
+     - 0.65
+     - 0.80
      - dilfd_free
    * - own_cml_ratio
      - 1.999 to 2.001
-     - 2.000
-     - 2.000
-     - 2.000
+     - 2.00001
+     - 2.00001
+     - 2.00001
+     - 2.00012
+     - 2.00002
      - cml_div2
    * - own_cml_ratio_dilfd
      - 3.99 to 4.01
-     - 4.000
-     - 4.000
-     - 4.000
+     - 4.00015
+     - 4.00049
+     - 3.99992
+     - 4.00047
+     - 4.00013
      - cml_div2
    * - own_tspc_ratio
      - 1.999 to 2.001
-     - 2.000
-     - 2.000
-     - 2.000
+     - 1.99997
+     - 1.99996
+     - 1.99988
+     - 1.99988
+     - 1.99995
      - dividers
    * - own_div4_ratio
      - 3.999 to 4.001
-     - 4.000
-     - 4.000
-     - 4.000
+     - 4.00002
+     - 4.00012
+     - 4.00025
+     - 4.00026
+     - 4.00004
      - dividers
    * - own_div2_ratio
      - 1.999 to 2.001
-     - 2.000
-     - 2.000
-     - 2.000
+     - 2.00005
+     - 2.00001
+     - 1.99999
+     - 2.00000
+     - 1.99999
      - dividers
    * - own_pfd_reset_pulse (ps)
      - 100 to 200
-     - 139.0
-     - 184.8
-     - 107.0
+     - 138.6, 139.1
+     - 184.2, 184.9
+     - 106.7, 107.1
+     - 169.6, 170.1
+     - 141.5, 142.0
      - pfd
    * - own_pfd_sign
+     - 1
+     - 1
      - 1
      - 1
      - 1
@@ -757,60 +912,68 @@ simulate its extracted layout.
      - 1
      - 1
      - 1
+     - 1
+     - 1
      - comp_trip
    * - own_bias_start (ns)
      - <= 400
      - 103.2
      - 123.2
      - 81.8
+     - 215.3
+     - 79.5
      - bias
    * - own_outbuf_amplitude (mV)
      - >= 250
-     - 299.8
-     - 285.7
+     - 300.1
+     - 286.0
      - 305.3
+     - 291.9
+     - 266.8
      - outbuf
    * - own_duty_trim_low, DAC code 0 (%)
      - <= 46
-     - 44.80
-     - 44.79
-     - 44.36
+     - 44.78
+     - 44.77
+     - 44.35
+     - 44.94
+     - 44.64
      - outbuf
    * - own_duty_trim_high, DAC code 63 (%)
      - >= 54
+     - 55.02
      - 55.01
-     - 55.00
-     - 55.44
+     - 55.45
+     - 54.83
+     - 55.17
      - outbuf
+   * - own_rest_drift (ps a cycle)
+     - <= 0.05
+     - 0.0009
+     - 0.024
+     - 0.0026
+     -
+     -
+     - loop
    * - own_logic_lint, own_logic_latches, own_logic_synthesis
      - 0
      - 0
      -
      -
+     -
+     -
      - logic
 
-Every own row is met at every corner. The logic rows have no corner.
+Every own row is met at every corner except own_kvco_mid at ff_hot, where the
+VCO's gain in the middle of the Vctrl window is 240.5 MHz/V against 170 to
+230 MHz/V (section 11). own_rest_drift holds at tt, ss and ff with the
+transistor loop, and the logic rows have no corner.
 
 5. Loop dynamics
 ================
 
-The tables of fitted parameters, lock bands and lock points in sections 5 and
-6 come from the CI run on a clean clone of 5b192e6, made before the DILFD was
-drawn, with the DILFD as a schematic. The lock-time, spur and loop-bench
-figures in sections 6, 8 and 9 come from the CI run with the drawn DILFD, as
-do those of section 4. The bandwidth, peaking, Kvco and FM-transfer figures
-of section 5 and the jitter of section 7 come from model bench runs that
-added the VCO's FM transfer, with the VCO as a schematic and the DILFD's
-extracted layout.
-
-The CI run of d16f579 carries the VCO with its vdd slice rescaled behind a
-larger coupling and C1 at 110 pF (section 5.1). It gave a bandwidth of 3.01 to
-3.43, 3.12 to 3.63 and 2.80 to 3.43 MHz and a peaking of 0.84, 0.71 and
-0.86 dB at tt, ss and ff, with Kvco on the lock points of 193 to 225, 214 to
-247 and 171 to 217 MHz/V. The tables below come from the earlier runs named
-above.
-
-The loop is a third-order type-II loop. The budget is given below.
+The loop is a third-order type-II loop. Its budget is given below, with the
+block figures that the CI run of 6764dcf measured for it.
 
 .. list-table::
    :header-rows: 1
@@ -820,154 +983,236 @@ The loop is a third-order type-II loop. The budget is given below.
      - Value
    * - Pump current
      - 200 uA at trim code 2 from the V/R leg, so Icp R moves only with the
-       supply and resistor matching (cp at tt: 99, 149, 200 and 251 uA for
-       codes 0 to 3)
+       supply and resistor matching (cp at tt: 99.0, 149.1, 200.0 and
+       250.8 uA up for codes 0 to 3, schematic)
    * - R, C1
      - 12.6 kohm (two res_high_po units), 110 pF cap_mim_m3_1
    * - C2
-     - No MIM. The varactor networks of both tanks, 1.13 to 2.38 pF at
-       1 MHz over the corners and the Vctrl window (vctrl_ac, schematic)
+     - No MIM. The varactor networks of both tanks, 1.213 to 2.338 pF at
+       1 MHz over the five corners and the Vctrl window (vctrl_ac, extracted
+       DILFD)
    * - Tuning feeds
-     - 2.0 kohm (VCO) and 9.3 kohm (DILFD), with equal RC. The VCO's tuning
-       node is at least 0.92 of Vctrl at 20 MHz (vctrl_ac, schematic)
+     - 2.0 kohm (VCO) and 9.3 kohm (DILFD). The feed poles measure 55 to
+       76 MHz in the VCO and 44 to 60 MHz in the DILFD, and the VCO's tuning
+       node is at least 0.931 of Vctrl at 20 MHz (vctrl_ac, extracted DILFD)
    * - Kvco in the middle of the window
-     - 200 MHz/V +-15%
+     - 200 MHz/V +-15% (vco_tune: 194.1 to 240.5 MHz/V, schematic, missed at
+       ff_hot)
    * - Divide ratio
      - 32
 
 Each tank feeds its varactor slices from Vctrl through its own resistor, so
 Vctrl sees a network and not a capacitor. The model bench measures the Vctrl
-port's admittance and its transfer to both tuning nodes with an AC run at each
-lock point, and fits it at the central band and vdd/2 with a direct capacitor
-and RC branches. The first branch is the tuning feed. The second is the slow
-relaxation of the varactor slices' own gate bias networks, which puts part of
-the load behind a pole near the loop bandwidth. The fitted parameters are
-given below (model bench, fitted to the schematic).
+port's admittance and its transfer to both tuning nodes with AC runs, at the
+central band and vdd/2 for the model and along each lock band at most 0.1 V
+apart for the linear loop. The model takes a fit of a direct capacitor and RC
+branches. Two branches carry the tuning feeds.
+The next carries the slow relaxation of the varactor slices' own gate bias
+networks, which puts part of the load behind a pole near the loop bandwidth.
+The fitted parameters are given below (model bench, fitted to the schematics
+with the extracted DILFD). Icp R and R C1 are products of the fitted values.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 25 15 15 15 15 15
 
    * - Figure
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
    * - Central band
      - 4
      - 2
      - 6
-   * - Pump current, code 2 (uA)
-     - 198.3
-     - 157.6
-     - 249.0
+     - 2
+     - 6
+   * - Pump current at code 2, up and down (uA)
+     - 197.7, 198.8
+     - 157.3, 157.9
+     - 248.4, 249.7
+     - 169.6, 171.3
+     - 206.6, 207.4
+   * - Pump compliance, low and high (V)
+     - 0.175, 1.570
+     - 0.210, 1.470
+     - 0.155, 1.665
+     - 0.135, 1.495
+     - 0.225, 1.455
    * - R (kohm), C1 (pF)
-     - 12.58, 92.1
-     - 15.05, 103.4
-     - 10.52, 81.5
+     - 12.58, 110.5
+     - 15.05, 124.0
+     - 10.52, 97.8
+     - 13.81, 124.0
+     - 11.45, 97.8
    * - Icp R (V)
      - 2.49
      - 2.37
      - 2.62
+     - 2.35
+     - 2.37
+   * - R C1 (us)
+     - 1.39
+     - 1.87
+     - 1.03
+     - 1.71
+     - 1.12
    * - Direct capacitance (pF)
-     - 0.28
-     - 0.29
-     - 0.27
-   * - Feed branch R (kohm), C (pF), pole (MHz)
-     - 1.89, 1.10, 76
-     - 2.14, 1.06, 70
-     - 1.68, 1.09, 87
+     - 0.499
+     - 0.478
+     - 0.538
+     - 0.456
+     - 0.509
+   * - Feed branches, R (kohm) and C (pF)
+     - 3.35, 0.609 and 4.82, 0.547
+     - 2.54, 0.863 and 10.55, 0.281
+     - 12.27, 0.147 and 2.41, 0.944
+     - 3.00, 0.783 and 5.79, 0.519
+     - 3.94, 0.424 and 4.02, 0.557
+   * - Feed branch poles (MHz)
+     - 78, 60
+     - 73, 54
+     - 88, 70
+     - 68, 53
+     - 95, 71
    * - Relaxation branch R (kohm), C (pF), pole (MHz)
-     - 68.3, 0.72, 3.2
-     - 96.8, 0.61, 2.7
-     - 50.6, 0.82, 3.9
+     - 138.0, 0.439, 2.6
+     - 201.3, 0.360, 2.2
+     - 99.6, 0.513, 3.1
+     - 175.7, 0.430, 2.1
+     - 120.4, 0.420, 3.2
+   * - Fourth branch R (kohm), C (pF), pole (kHz)
+     -
+     -
+     -
+     -
+     - 4427, 14.04, 2.6
    * - Worst error of the fit (%)
+     - 0.44
      - 0.59
-     - 0.65
-     - 0.74
+     - 0.51
+     - 0.36
+     - 0.39
 
 Bandwidth and peaking are taken from the linear loop at the lock point of
 each of the 32 reference frequencies, with the pump current, R and C1 fitted
-at that corner, the network measured along each lock band at most 0.1 V apart
-and interpolated in Vctrl, the network's transfer to the voltage that sets
-the VCO's frequency (section 5.1), and the local Kvco from the band's tuning
-table. The results are given below (model bench runs that added the FM
-transfer, VCO schematic, DILFD extracted).
+at that corner, the network measured along the lock band and interpolated in
+Vctrl, the network's transfer to the voltage that sets the VCO's frequency
+(section 5.1), and the local Kvco from the band's tuning table. The row's
+bandwidth is the one nearest a limit of 2 to 4 MHz. The bench also prints
+each lock point that falls outside the loop budget's corner window (at least
+2.2 MHz, at most 0.7 dB), and the table counts them. The results are given
+below (model bench).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 25 15 15 15 15 15
 
    * - Figure
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
    * - Lock bands
      - 3 to 5
      - 1 to 3
      - 5 to 7
+     - 1 to 2
+     - 5 to 7
    * - Vctrl at the lock points (V)
-     - 0.58 to 1.25
-     - 0.40 to 1.15
-     - 0.67 to 1.30
+     - 0.514 to 1.168
+     - 0.474 to 1.108
+     - 0.703 to 1.322
+     - 0.462 to 1.058
+     - 0.625 to 1.193
    * - Kvco at the lock points (MHz/V)
-     - 170 to 218
-     - 193 to 233
-     - 154 to 212
+     - 193.6 to 226.4
+     - 212.4 to 252.4
+     - 170.9 to 220.4
+     - 151.2 to 282.4
+     - 160.1 to 217.3
    * - -3 dB bandwidth (MHz)
-     - 2.68 to 3.20
-     - 2.87 to 3.21
-     - 2.51 to 3.26
-   * - Peaking (dB)
-     - 0.58 to 0.88
-     - 0.56 to 0.85
-     - 0.73 to 1.08
+     - 3.043 to 3.440
+     - 3.106 to 3.709
+     - 2.791 to 3.472
+     - 2.075 to 3.858
+     - 2.481 to 3.285
+   * - Most peaking (dB)
+     - 0.859
+     - 0.717
+     - 0.854
+     - 0.989
+     - 0.622
    * - Least bandwidth and most peaking with the frequency taken from the
        tuning node (MHz, dB)
-     - 2.68, 0.49
-     - 2.91, 0.44
-     - 2.54, 0.66
-   * - Reference, band and Vctrl of the lowest bandwidth
-     - 150.403 MHz, 5, 1.247 V
-     - 150.000 MHz, 3, 1.015 V
-     - 151.411 MHz, 7, 1.288 V
+     - 3.152, 0.396
+     - 3.356, 0.379
+     - 2.873, 0.514
+     - 2.324, 0.429
+     - 2.391, 0.528
+   * - Reference, band and Vctrl of the least bandwidth
+     - 150.000 MHz, 5, 1.162 V
+     - 152.016 MHz, 2, 0.671 V
+     - 150.605 MHz, 7, 1.174 V
+     - 153.024 MHz, 1, 0.462 V
+     - 152.621 MHz, 7, 1.193 V
    * - Kvco there (MHz/V)
-     - 170.4
-     - 193.1
-     - 153.7
+     - 193.6
+     - 212.4
+     - 170.9
+     - 151.2
+     - 160.1
    * - Reference, band and Vctrl of the most peaking
-     - 150.000 MHz, 4, 0.582 V
-     - 154.234 MHz, 1, 0.399 V
-     - 151.008 MHz, 6, 0.674 V
+     - 153.024 MHz, 3, 0.514 V
+     - 154.839 MHz, 1, 0.474 V
+     - 154.032 MHz, 5, 0.703 V
+     - 153.831 MHz, 1, 0.593 V
+     - 155.242 MHz, 5, 0.625 V
+   * - Lock points outside the corner window, of 32
+     - 3
+     - 1
+     - 9
+     - 22
+     - 0
+   * - Rise in Icp R for 2.2 MHz everywhere (%)
+     - 0
+     - 0
+     - 0
+     - 6.98
+     - 0
 
-The peaking at ff, 1.08 dB, is above the loop_peaking row's 1 dB (section
-5.1). In the CI run with the drawn DILFD, before the FM transfer was added, a
-direct Kvco from two VCO runs 25 mV either side of the lock point of least
-bandwidth agreed with the table's slope within 5%. That check was dropped
-from the model bench to save CPU time.
+Every lock point outside the corner window is there for its peaking alone,
+except at ss_cold 153.024 MHz, whose 2.075 MHz is also under 2.2 MHz. That
+lock point lies on band 1 at 0.462 V, where Kvco has fallen to 151.2 MHz/V,
+and a rise of 6.98% in Icp R would lift it to 2.2 MHz but take the worst
+peaking there to 1.04 dB. At ss_cold Kvco spans 151 to 282 MHz/V over the lock points,
+against 171 to 252 MHz/V at the tied corners, and 22 of the 32 lock points
+peak by more than 0.7 dB.
 
 Bandwidth follows Kvco, which falls towards both ends of the Vctrl window. The
 band search therefore keeps a trial bit down to one count under the 128
-target, which is about a third of a band step slow. With a threshold of 128
-the search chose the slowest band still faster than the target at vdd/2, so
-every lock point lay up to one band step below the preset. In an earlier model
-bench run at ff with that rule and the 11 kohm resistor, the loop locked at
-0.475 V with Kvco at 117 MHz/V, which gave 1.73 MHz and 1.04 dB. With 127 the
-lock points are centred on the preset (0.90 V at tt). The filter resistor was
-also raised 15%, from 11 to 12.6 kohm, so that the lowest Kvco on a lock point
-still gives at least 2.2 MHz and at most 0.7 dB. The model bench prints the
-rise in Icp R that would still be needed for 2.2 MHz, which is 0% at every
-corner.
+target, which is about a third of a band step slow, so that the lock points
+are centred on the preset rather than up to a band step below it (failure
+note "Band search biased the lock towards the bottom of the window").
+
+.. figure:: vco_tuning_tt.png
+
+   Tuning curves of the VCO's eight bands at tt, from the CI run of 6764dcf
+   (VCO schematic).
 
 5.1 FM transfer
 ---------------
 
 Each VCO varactor slice has its gate biased through 48 kohm from a tap of the
-bias ladder and coupled to the tank through 0.46 pF of MIM. When the tuning
-node moves, each gate first follows it through the coupling and then relaxes
-to its tap, and the ladder taps relax more slowly still. The frequency
-follows the voltage across each slice (tuning node less gate), weighted by
-that slice's share of the VCO's gain. The gain from Vctrl therefore falls
-between about 100 kHz and 10 MHz and lags near the loop's crossover.
+bias ladder (0.8, 1.25 and 1.6 V at 1.8 V) or from vdd, and coupled to the
+tank through MIM. When the tuning node moves, each gate first follows it
+through the coupling and then relaxes to its tap, and the ladder taps relax
+more slowly still. The frequency follows the voltage across each slice
+(tuning node less gate), weighted by that slice's share of the VCO's gain.
+The gain from Vctrl therefore falls between about 100 kHz and 10 MHz and lags
+near the loop's crossover.
 
 The model bench measures both parts at each corner. The AC run of the Vctrl
 port gives the voltage across each slice at every measured lock place. Each
@@ -975,110 +1220,155 @@ slice's share of the gain comes from tank runs at the third and seventh of
 the nine points of the central band's tuning grid, with 0.4 uA pushed into
 both gates of one ladder slice at a time. The slice biased from vdd takes the
 rest of the table's slope. The shares are linear in Vctrl between the two
-points and held beyond them. The gains are given below (model bench runs that
-added the FM transfer, VCO schematic).
+points and held beyond them. The gains are given below (model bench, VCO
+schematic with the extracted DILFD as its load).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Corner, band, Vctrl
-     - Slice at 0.8 V (MHz/V)
-     - Slice at 1.25 V (MHz/V)
-     - Slice at 1.6 V (MHz/V)
-     - Slice at vdd (MHz/V)
-   * - tt, 4, 0.575 V
-     - 153.0
-     - 18.5
-     - 11.5
-     - 17.5
-   * - tt, 4, 1.225 V
-     - -21.1
-     - 59.5
-     - 85.9
-     - 57.2
-   * - ss, 2, 0.552 V
-     - 127.5
-     - 42.6
-     - 17.5
-     - 26.6
-   * - ss, 2, 1.158 V
-     - -80.8
-     - 31.9
-     - 100.0
-     - 165.0
-   * - ff, 6, 0.597 V
-     - 122.7
-     - 14.3
-     - 9.4
-     - 9.2
-   * - ff, 6, 1.292 V
-     - 13.7
-     - 71.0
-     - 59.7
-     - 17.1
-
-The linear loop takes the measured transfer at each lock point. The model's
-VCO takes a fit at the central band and vdd/2, a constant d and first-order
-lags with residues r and time constants tau, d + sum r / (1 + s tau) with a
-gain of 1 at DC, applied to its tuning node. The fits are given below (model
-bench runs that added the FM transfer).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Constant d
-     - 0.751
-     - 0.711
-     - 0.757
-   * - First lag, tau (ns) and r
-     - 35.1, 0.140
-     - 50.9, 0.241
-     - 18.0, 0.054
-   * - Second lag, tau (ns) and r
-     - 132.0, 0.109
-     - 166.7, 0.048
-     - 89.7, 0.189
-   * - Worst error of the fit, 10 kHz to 100 MHz (%)
-     - 0.68
-     - 0.41
-     - 0.93
-   * - Worst error against the lock point of least bandwidth, to 30 MHz (%)
-     - 2.7
-     - 5.4
-     - 5.0
+     - ss_cold
+     - ff_hot
+   * - Lower point, Vctrl (V)
+     - 0.575
+     - 0.553
+     - 0.598
+     - 0.553
+     - 0.553
+   * - Slice on the 0.8 V tap (MHz/V)
+     - 158.3
+     - 130.8
+     - 125.5
+     - 139.1
+     - 98.9
+   * - Slice on the 1.25 V tap (MHz/V)
+     - 16.4
+     - 42.7
+     - 14.5
+     - 18.6
+     - 47.8
+   * - Slice on the 1.6 V tap (MHz/V)
+     - 11.5
+     - 17.2
+     - 8.9
+     - 12.6
+     - 19.4
+   * - Slice at vdd (MHz/V)
+     - 24.9
+     - 31.2
+     - 12.8
+     - 25.1
+     - 23.9
+   * - Upper point, Vctrl (V)
+     - 1.225
+     - 1.158
+     - 1.293
+     - 1.158
+     - 1.158
+   * - Slice on the 0.8 V tap (MHz/V)
+     - -21.4
+     - -85.8
+     - 15.8
+     - 36.0
+     - -74.9
+   * - Slice on the 1.25 V tap (MHz/V)
+     - 60.8
+     - 29.8
+     - 73.7
+     - 98.6
+     - 24.8
+   * - Slice on the 1.6 V tap (MHz/V)
+     - 91.0
+     - 105.3
+     - 61.2
+     - 43.0
+     - 74.9
+   * - Slice at vdd (MHz/V)
+     - 93.6
+     - 193.2
+     - 38.3
+     - 52.3
+     - 152.4
 
-The transfer costs little bandwidth but much phase margin. The peaking rises
-most at the lowest lock Vctrl, where the slice on the 0.8 V tap carries most
-of the gain, with a transfer of 0.869 at -10.9 degrees at 1.6 MHz at ff,
-band 6 and 0.674 V. The peaking at ff was 1.08 dB against the loop_peaking
-row's 1 dB. Two changes bring it under (doc/failures, notes on the Vctrl load
-and on the peaking). The VCO's vdd slice has 38 fingers behind 0.85 pF of
-coupling in place of 54 behind 0.46 pF, which also meets both Vctrl-load rows
-and lets that slice follow Vctrl more closely, and C1 is 110 pF in place of
-92 pF, which adds damping without moving the crossover. The CI run of d16f579
-gave 0.86 dB at ff with both. Lock times moved by less than 0.01 us.
-A 20 mV Vctrl step on the loaded VCO at that ff point (two scratch runs of
-160 ns with and without the step, VCO schematic, DILFD extracted) reached 0.69, 0.76, 0.85 and 0.94 of the
-table's static change 10, 20, 50 and 100 ns after the step, against 0.71,
-0.76, 0.83 and 0.90 from the measured AC transfer. A fix needs the slices'
-relaxation well above crossover, for example with lower gate bias resistance
-or stiffer ladder taps.
+The linear loop takes the measured transfer at each lock point. The model's
+VCO takes a fit at the central band and vdd/2, a constant d and first-order
+lags with residues r and time constants tau, d + sum r / (1 + s tau) with a
+gain of 1 at DC, applied to its tuning node. The fits are given below with
+the measured transfer at 1.6 MHz at the lock point of least bandwidth (model
+bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - Constant d
+     - 0.788
+     - 0.803
+     - 0.771
+     - 0.805
+     - 0.770
+   * - First lag, tau (ns) and r
+     - 36.1, 0.100
+     - 76.8, 0.197
+     - 16.0, 0.040
+     - 6.3, 0.018
+     - 54.1, 0.230
+   * - Second lag, tau (ns) and r
+     - 125.2, 0.112
+     -
+     - 87.1, 0.189
+     - 119.0, 0.177
+     -
+   * - Worst error of the fit (%)
+     - 0.60
+     - 0.76
+     - 0.82
+     - 0.30
+     - 0.85
+   * - Measured transfer at 1.6 MHz, least-bandwidth lock point
+     - 0.940 at -6.4 deg
+     - 0.914 at -6.6 deg
+     - 0.936 at -6.6 deg
+     - 0.822 at -11.2 deg
+     - 0.978 at -4.9 deg
+   * - Worst error of the model's transfer there, to 30 MHz (%)
+     - 2.0
+     - 2.3
+     - 3.2
+     - 16.2
+     - 6.0
+
+The transfer costs little bandwidth but much phase margin, and it costs most
+at the lowest lock Vctrl, where the slice on the 0.8 V tap carries most of
+the gain. At ss_cold the lock point of least bandwidth lies on band 1 at
+0.462 V, off the central band where the fit is made and below its lower
+point, and the model's transfer there is 16% off the measured one, against 2
+to 6% at the other corners. The rows take
+the measured transfer, and the model's lock runs take the fit. The vdd slice
+has 38 fingers behind a larger coupling than the ladder slices, which lets it
+follow Vctrl more closely near crossover, and C1 is 110 pF, which adds damping
+without moving the crossover (failure notes "Vctrl load wider than 2:1 over
+the corners" and "Loop peaking over 1 dB at ff with the VCO's FM transfer").
+A fix of the lag itself needs the slices' relaxation well above crossover,
+for example with lower gate bias resistance or stiffer ladder taps.
 
 6. Lock from reset
 ==================
 
 Lock time is measured in the model with the logic RTL, from reset release to
 the later of the lock flag and the phase error staying within 50 ps, over 32
-reference frequencies at each corner. The worst is 7.05 us at tt and ff and
-8.18 us at ss, against 15 us (model bench). No lock point needed a band step
-in the Vctrl check at any corner. The sequence at the 75 MHz logic clock of
-the lowest reference is given below.
+reference frequencies at each corner. The sequence at the 75 MHz logic clock
+of the lowest reference is given below.
 
 .. list-table::
    :header-rows: 1
@@ -1112,148 +1402,292 @@ the lowest reference is given below.
      - 125
      - 1.67
 
-At tt and ff the lock flag sets the lock time in every run. At ss the phase
-settles later than the flag in 14 of the 32 runs. There the filter zero's
-time constant is longest (R C1 is 1.55 us, against 1.16 us at tt), and the
-acquisition's slow tail decays with about 1.5 us and reaches 50 ps at up to
-8.29 us in the run before the DILFD was drawn (8.18 us with it).
+
+The results are given below (model bench). The count of runs in which the
+phase error settles after the flag is taken from the runs' traces with the
+bench's own rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - Worst lock time (us)
+     - 7.378
+     - 9.387
+     - 7.050
+     - 11.347
+     - 7.050
+   * - Reference of the worst (MHz)
+     - 153.629
+     - 151.008
+     - 150.000
+     - 152.419
+     - 150.000
+   * - Lock flag in that run (us)
+     - 6.883
+     - 7.003
+     - 7.050
+     - 8.578
+     - 7.050
+   * - Runs whose phase settles after the flag, of 32
+     - 6
+     - 21
+     - 0
+     - 9
+     - 1
+   * - Runs with a band step in the Vctrl check, of 32
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+
+Without a band step the lock flag comes at 6.77 to 7.05 us at every corner,
+as the sequence gives. At ss_cold and 152.419 MHz the search ended on band 1,
+the Vctrl check stepped to band 2, and the flag came at 8.58 us, one band step
+later. Where the phase error settles after the flag, the acquisition's slow
+tail sets the lock time. Its time constant follows R C1 (section 5), which is
+longest at ss (1.87 us) and ss_cold (1.71 us).
 
 .. figure:: model_lock_tt.png
 
-   Lock from reset of the model with the logic RTL at tt and 150 MHz, one run
-   of the model bench (model fitted to the schematic). The search tries bands
-   4, 6 and 5, the loop locks on band 5 at 1.18 V, and lock is flagged at
-   7.05 us. Top: Vctrl and the VCO's tuning node. Middle: band and lock.
-   Bottom: fb against ref, clipped at +-2 ns, with lines at +-50 ps.
+   Lock from reset of the model with the logic RTL at tt and 150 MHz, from the
+   model bench in the CI run of 6764dcf (model fitted to the schematics with
+   the extracted DILFD). The search tries bands 4, 6 and 5, the loop locks on
+   band 5 at 1.162 V, lock is flagged at 7.05 us, and the phase error stays
+   within 50 ps from 7.26 us. Top: Vctrl and the VCO's tuning node. Middle:
+   band and lock. Bottom: fb against ref, clipped at +-2 ns, with lines at
+   +-50 ps.
 
 7. Jitter
 =========
 
-The integrated jitter at ss, 10 kHz to 20 MHz, is an estimate of 0.384 ps
-against 1.5 ps (model bench run at ss that added the FM transfer, noise
-budget on the VCO's schematic and the DILFD's extracted layout). It is taken
-at the lock point of the reference nearest 153.125 MHz (153.024 MHz, band 2,
-Vctrl 0.844 V). The CI run of d16f579, with the VCO's vdd slice rescaled and
-C1 at 110 pF, gave an estimate of 0.404 ps, with shares of 49.8% from the
-bias, 22.5% from the pump, 21.4% from the VCO, 6.1% from the filter and 0.14%
-from the DILFD's network. The share of each source in the jitter variance is
-given below for the earlier run, with the jitter that each would give alone
-(same run).
+The integrated jitter from 10 kHz to 20 MHz is estimated by the model bench's
+noise budget at ss and ss_cold, where the jitter rows hold. The budget is a
+part of the model bench, because the locked jitter rows read that bench's
+figure. It runs after the bench's fits and lock points, at the lock point of
+the reference nearest 153.125 MHz, on the VCO's schematic with the DILFD's
+extracted varactor network. Every figure in the table below is an estimate
+(model bench).
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 30 14 14 14 14 14
 
-   * - Source
-     - Share (%)
-     - Alone, estimate (ps)
-   * - Bias references (VCO tail and pump reference)
-     - 49.0
-     - 0.269
-   * - Charge pump
-     - 22.9
-     - 0.184
-   * - VCO tank and its tuning feed
-     - 22.0
-     - 0.180
-   * - Loop filter resistor
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - Lock point, reference, band, Vctrl
+     -
+     - 153.024 MHz, 2, 0.8175 V
+     -
+     - 153.024 MHz, 1, 0.4617 V
+     -
+   * - Integrated jitter, estimate (ps)
+     -
+     - 0.405
+     -
+     - 1.182
+     -
+   * - Free-running VCO phase noise at 1 MHz, estimate (dBc/Hz)
+     -
+     - -100.0
+     -
+     - -92.8
+     -
+   * - The same without the bias references (dBc/Hz)
+     -
+     - -105.6
+     -
+     - -97.4
+     -
+   * - Share of the bias references, VCO tail and pump reference (%)
+     -
+     - 48.9
+     -
+     - 63.2
+     -
+   * - Share of the charge pump (%)
+     -
+     - 23.8
+     -
+     - 1.8
+     -
+   * - Share of the VCO tank and its tuning feed (%)
+     -
+     - 21.1
+     -
+     - 34.8
+     -
+   * - Share of the loop filter resistor (%)
+     -
      - 6.0
-     - 0.094
-   * - DILFD varactor network
-     - 0.12
-     - 0.013
+     -
+     - 0.25
+     -
+   * - Share of the DILFD varactor network (%)
+     -
+     - 0.14
+     -
+     - 0.005
+     -
+   * - Bias references alone, estimate (ps)
+     -
+     - 0.283
+     -
+     - 0.940
+     -
+   * - Charge pump alone, estimate (ps)
+     -
+     - 0.198
+     -
+     - 0.159
+     -
+   * - VCO alone, estimate (ps)
+     -
+     - 0.186
+     -
+     - 0.697
+     -
+   * - Filter resistor alone, estimate (ps)
+     -
+     - 0.099
+     -
+     - 0.059
+     -
+   * - DILFD network alone, estimate (ps)
+     -
+     - 0.015
+     -
+     - 0.008
+     -
+   * - Tail-node pushing from the ISF (GHz/A)
+     -
+     - -5.42
+     -
+     - -14.69
+     -
 
-The free-running VCO with its bias has an estimated phase noise of
--101.2 dBc/Hz at 1 MHz.
+At ss_cold the budget's lock point is the one of least bandwidth (2.075 MHz,
+section 5), the VCO's swing is smaller, and the tail node's pushing is 2.7
+times that at ss. The bias references' flicker, upconverted through the tail,
+then carries 63% of the variance, and the estimate comes within 0.018 ps of
+the 1.2 ps stretch limit.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the budget combines simulated sensitivities with device noise.
 The VCO's impulse sensitivity function comes from 24 charge kicks of 10 fC in
-one transient, placed on the tank and on the tail node in turn, and each
-node's ISF is fitted with five harmonics. .noise of the
-tank held at 32 operating points over one cycle gives each device's noise
-current there, and the ISF turns it into phase noise, with the tail source
-and the bias that feeds it taken through the tail node's ISF. .noise of the
-Vctrl network gives the noise of the feed resistors, varactor bias networks
-and filter resistor at each tuning node, which reaches the varactors through
-the FM transfer of section 5.1 and which Kvco turns into phase. .noise
-of the pump with both sides on and with one side on, gated by the PFD's reset
-pulse and the resting phase offset, gives the pump's output current noise.
-Each source is shaped by the loop's transfer with the measured network at
-the lock point, and the sum is integrated from 10 kHz to 20 MHz.
-
-The kick transient and the kick-free run that places its kicks take almost
-all of the budget's CPU time, so the kicks were cut from 48 to 24. With 48
-kicks the same bench gave 0.368 ps (model bench run at ss with the FM
-transfer), and the two interleaved halves of those 48 kicks, taken alone,
-gave 0.358 and 0.377 ps. The 24-kick run gives 0.384 ps, 4.5% above the
-48-kick run, and its two transients take 291 CPU seconds against 552. The
-spread comes mostly from the cycle average of the tail node's ISF (a pushing
-of -4.70 GHz/A with 24 kicks, -4.44 GHz/A with 48), which sets how far the
-bias references' flicker is upconverted. The 32 held-tank points cost 10 CPU
-seconds in all, and taking every other one moved the estimate by less than
-0.01%, so they were kept.
+one transient, placed in turn on the tank and on the tail node at the
+crossings of a kick-free run of the same deck, and each node's ISF is fitted
+with five harmonics. .noise of the tank held at 32 operating points over one
+cycle gives each device's noise current there, and the ISF turns it into
+phase noise, with the tail source and the bias that feeds it taken through the
+tail node's ISF. .noise of the Vctrl network gives the noise of the feed
+resistors, varactor bias networks and filter resistor at each tuning node,
+which reaches the varactors through the FM transfer of section 5.1 and which
+Kvco turns into phase. .noise of the pump with both sides on and with one side
+on, gated by the PFD's reset pulse and the resting phase offset, gives the
+pump's output current noise. Each source is shaped by the loop's transfer with
+the measured network at the lock point, and the sum is integrated from 10 kHz
+to 20 MHz. The reference receiver, the PFD, the reference's divide-by-2 and
+the divider chain are not in the budget (section 11).
 
 .. figure:: phase_noise_ss.png
 
    Output phase noise by source at ss, an estimate from schematic .noise and
-   the ISF (model bench at ss). The shaded band is the integration range.
+   the ISF (model bench in the CI run of 6764dcf). The shaded band is the
+   integration range.
+
+.. figure:: phase_noise_ss_cold.png
+
+   Output phase noise by source at ss_cold, an estimate from schematic .noise
+   and the ISF (model bench in the CI run of 6764dcf). The shaded band is the
+   integration range.
 
 8. Reference spur
 =================
 
 The spur bench runs the reference receiver, PFD, pump, filter, bias, preset
 and both varactor networks on transistors. The tanks are present with their
-tails off, so only their varactor networks load Vctrl, and a phase integrator
-fitted to VCO runs around the lock point drives a second reference receiver
-that makes fb. Vctrl is first held at the lock point while fb is moved
-through three phases, and the charge the pump gives at each places the
-resting phase. The loop is then released there and runs 16 cycles to settle
-and 20 more, over which the ripple V1 at the reference frequency on the VCO's
-tuning node is fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results
-at 153.125 MHz are given below (spur bench, with the DILFD as a schematic in
-the run before it was drawn, and its last row with the drawn DILFD).
+tails off and their coils' inductance shorted, so only their varactor
+networks load Vctrl, and a phase integrator fitted to VCO runs on the lock
+band drives a second reference receiver that makes fb. Vctrl is
+first held at the lock point while fb is held at -4, +4 and +12 ps for one
+cycle each, and the charge the pump gives at each places the resting phase.
+The loop is then released there, settles for 12 cycles, and runs 12 more, over
+which the ripple V1 at the reference frequency on the VCO's tuning node is
+fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results at 153.125 MHz are
+given below (spur bench, schematics with the extracted DILFD and the fitted
+VCO integrator).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss
      - ff
+     - ss_cold
+     - ff_hot
    * - Band, lock Vctrl (V)
-     - 4, 1.132
-     - 2, 0.896
-     - 6, 1.066
+     - 4, 1.089
+     - 2, 0.828
+     - 6, 1.070
+     - 2, 1.050
+     - 6, 0.800
    * - Kvco there (MHz/V)
-     - 183.1
-     - 200.4
-     - 177.9
-   * - Resting phase, fb after ref (ps)
-     - -2.85
-     - -1.84
-     - 0.34
+     - 203.9
+     - 220.5
+     - 186.5
+     - 227.5
+     - 198.3
+   * - Resting phase from the held probes, fb after ref (ps)
+     - -0.82
+     - 5.74
+     - 3.16
+     - -0.40
+     - 0.23
+   * - Resting phase of the free loop, fb after ref (ps)
+     - -1.26
+     - 4.46
+     - 1.45
+     - -1.45
+     - 0.09
    * - Ripple at fref on Vctrl (uV)
-     - 150.4
-     - 155.1
-     - 80.4
+     - 112.5
+     - 80.1
+     - 66.6
+     - 397.7
+     - 474.3
    * - Ripple at fref on the tuning node, V1 (uV)
-     - 75.8
-     - 67.8
-     - 42.1
+     - 56.2
+     - 34.4
+     - 35.0
+     - 173.9
+     - 250.1
    * - Reference spur (dBc)
-     - -86.9
-     - -87.1
-     - -92.2
-   * - Reference spur, drawn DILFD (dBc)
-     - -86.8
-     - -87.3
-     - -92.8
+     - -88.54
+     - -92.13
+     - -93.41
+     - -77.78
+     - -75.81
 
-The loop rests within 3 ps of zero phase offset at every corner, and the
+The free loop rests within 4.5 ps of zero phase offset at every corner, and the
 tuning feed passes about half of the ripple on Vctrl at the reference
-frequency to the tuning node.
+frequency to the tuning node. At ss_cold and ff_hot the ripple is three to
+seven times that at the tied corners, and the spur is about 11 to 18 dB
+higher, still 33.8 dB inside the -42 dBc row. This run does not show the
+cause.
 
 9. Model and the loop bench
 ===========================
@@ -1272,115 +1706,212 @@ the sign-off's header and netlist. The loop bench fits only the lock band and
 what enters the step response, and keeps the architecture's values for the
 comparators, the duty path and the bias start.
 
+
 The loop bench closes the loop on transistors in two runs, because a settling
-run with every block on transistors would take many CPU hours a corner
-(292 CPU minutes at tt by the bench's own estimate).
-It first picks the band with a 3-step search of VCO runs at the preset Vctrl,
-measures that band along Vctrl, and measures the Vctrl network at the lock
-point.
+run with every block on transistors would take 80 to 92 CPU minutes a corner
+by the bench's own estimate, from the ten-cycle run's rate. It first picks the
+band with a three-step search of VCO runs at the preset Vctrl, measures that
+band along Vctrl and the Vctrl network at the lock point, and times both
+reference receivers on their second cycle. The model, with its band forced to
+the same band through the registers, is then locked and given a 200 ps
+reference phase step. The settling run and the ten-cycle runs both start from
+the model's rest and run side by side.
 
 - The settling run keeps the reference receiver, PFD, pump, filter, preset,
   bias and both varactor networks on transistors. The tanks are present with
-  their tails off. The VCO and the divider chain are a phase integrator,
-  fitted at that corner and driven from the VCO's tuning node, and its fb is
-  squared by a second reference receiver. It starts at the preset Vctrl with fb
-  800 ps late, settles, and then takes a 200 ps reference phase step. The
-  settled phase error is taken over the ten cycles before the step. The run
-  is solved with steps of at most 50 ps and a truncation tolerance of 1. At
-  ngspice's default of 7 the detector's charge per cycle at ff was up to 7 fC
-  off, about 20 ps of phase, and the loop rested wherever that error balanced
-  it.
-- The ten-cycle runs place every block of txclk_top on transistors from a
-  started lock, five cycles with fb 100 ps later and five with it 100 ps
-  earlier than the settling run's resting phase. They count VCO cycles per
-  reference cycle and take the sign of the correction from the change on C1.
+  their tails off and their coils' inductance shorted. The VCO and the
+  divider chain are a phase integrator, fitted at that corner and driven from
+  the VCO's tuning node, and its fb is squared by a second reference
+  receiver. C1 and Vctrl start at the model's resting Vctrl less the charge
+  that the pull-in will add to C1 (start_offset_mv), with fb about 540 ps
+  late, so that the filter's slow pole is left unexcited. The run goes in
+  ngspice's pipe mode. From the 40th reference cycle the bench stops it every
+  five cycles and reads the phase error, and once three successive windows of
+  ten cycles each drift by less than 0.05 ps a cycle, it moves the reference
+  to a copy 200 ps later and resumes, so the step is taken in the same run.
+  rest_drift_ps_per_cycle is the drift of the last window, and the settled
+  phase error is taken over the ten cycles before the step. The run is solved
+  with steps of at most 50 ps, a truncation tolerance of 1 and KLU.
+- The ten-cycle runs place every block of txclk_top on transistors at the
+  model's resting Vctrl, with fb 100 ps later than the model's resting phase
+  for five cycles and 100 ps earlier for five. They count VCO cycles per
+  reference cycle and take the sign of the correction from the difference
+  between the halves. The charge of each half is read on C1 and on the
+  varactor networks, through the fitted Vctrl network, and is printed per
+  cycle and per picosecond of offset beside the pump's DC gain up and down.
+  The supply power is the mean over the last four cycles.
 
-The model, with its band forced to the same band through the registers, is
-locked and given the same 200 ps step. model_error_pct is the largest
-difference between the two phase-error responses over the 450 ns after the
-step, each less its mean over the 10 cycles before the step, as a percentage
-of the step. model_error_rms_pct is the RMS of the same difference. The
-figures are given below. The first rows come from the run before the DILFD was
-drawn, the rows marked drawn DILFD from the CI run of 60141dd, and the rows
-marked trtol 1 from single-corner runs of the loop bench with the settling run
-at a truncation tolerance of 1 (extracted DILFD, sorted netlist). In those
-runs the loop at tt is still in its integrator's tail when the step comes, its
-phase error falling by 0.2 ps a cycle, so the resting phase at tt is the mean
-of a slow drift. The CI run of d16f579 (settling at trtol 1, the rescaled VCO
-and C1 at 110 pF) gave settled phase errors of 2.029, 1.073 and 1.098 ps,
-resting phases of 29.2, -19.3 and 3.0 ps, step overshoots of 5.19, 16.92 and
-15.19 ps against the model's 11.86, 14.51 and 13.47 ps, and model_error_pct of
-7.72, 2.44 and 2.98% at tt, ss and ff. With the larger C1 the tail at tt is
-slower still, so the settling run at tt has not come to rest when the step
-comes, and its settled phase error measures that tail.
+model_error_pct is the largest difference between the settling run's and the
+model's phase-error responses over the 450 ns after the step, each less its
+mean over the 10 cycles before the step, as a percentage of the step.
+model_error_rms_pct is the RMS of the same difference. The figures are given
+below (loop bench, schematics with the extracted DILFD, with the fitted
+integrator in the settling run and the model beside it). The bench runs at
+tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Lock band, Vctrl (V)
-     - 4, 1.096
-     - 2, 0.863
-     - 6, 1.031
-   * - Resting phase, fb after ref (ps)
-     - 1.1
-     - -7.0
-     - 32.5
-   * - Step overshoot, settling run (ps)
-     - 11.7
-     - 9.5
-     - 1.9
-   * - Step overshoot, model (ps)
-     - 13.7
-     - 13.6
-     - 16.3
-   * - model_error_pct (peak)
-     - 7.04
-     - 5.83
-     - 15.61
-   * - model_error_rms_pct
-     - 4.48
-     - 3.66
-     - 10.75
-   * - Drawn DILFD: resting phase (ps)
-     - 1.4
-     - -7.2
-     - 8.8
-   * - Drawn DILFD: step overshoot, settling run and model (ps)
-     - 10.3, 14.0
-     - 9.8, 14.2
-     - 25.2, 16.6
-   * - Drawn DILFD: model_error_pct, peak and rms
-     - 7.34, 4.31
-     - 6.01, 3.82
-     - 9.63, 5.52
-   * - trtol 1: settled phase error (ps)
-     - 1.878
-     - 0.856
-     - 0.920
-   * - trtol 1: resting phase (ps)
-     - 10.4
-     - -13.3
-     - 1.9
-   * - trtol 1: step overshoot, settling run and model (ps)
-     - 8.9, 14.0
-     - 16.9, 14.2
-     - 16.3, 16.6
-   * - trtol 1: model_error_pct, peak and rms
-     - 5.28, 3.53
-     - 5.43, 2.17
-     - 6.97, 2.82
+     - ss_cold
+     - ff_hot
+   * - Lock band, reference (MHz)
+     - 4, 152.966
+     - 2, 153.040
+     - 6, 152.976
+     -
+     -
+   * - Lock Vctrl from the fits (V), Kvco there (MHz/V)
+     - 1.0852, 202.2
+     - 0.8325, 234.1
+     - 1.0711, 188.0
+     -
+     -
+   * - Preset Vctrl (V)
+     - 0.8996
+     - 0.8558
+     - 0.9433
+     -
+     -
+   * - start_offset_mv, start Vctrl (V)
+     - -9.886, 1.0753
+     - -6.256, 0.8271
+     - -14.679, 1.0551
+     -
+     -
+   * - Phase error at the start (ps)
+     - 540.9
+     - 540.7
+     - 541.3
+     -
+     -
+   * - Cycles and time to rest (us)
+     - 95, 0.627
+     - 110, 0.725
+     - 100, 0.660
+     -
+     -
+   * - rest_drift_ps_per_cycle, settling run and model
+     - 0.0009, 0.0002
+     - 0.0240, 0.0020
+     - 0.0026, 0.0000
+     -
+     -
+   * - Resting phase, fb after ref, settling run and model (ps)
+     - -0.16, 0.84
+     - 3.13, 1.28
+     - 4.76, 0.60
+     -
+     -
+   * - Vctrl and C1 at rest, settling run (V)
+     - 1.0849, 1.0852
+     - 0.8334, 0.8332
+     - 1.0695, 1.0698
+     -
+     -
+   * - Vctrl at rest, model (V)
+     - 1.0852
+     - 0.8333
+     - 1.0697
+     -
+     -
+   * - Settled phase error, settling run and model (ps)
+     - 0.038, 0.002
+     - 0.408, 0.018
+     - 0.072, 0.001
+     -
+     -
+   * - Step overshoot, settling run and model (ps)
+     - 9.58, 11.82
+     - 18.35, 14.59
+     - 9.97, 13.46
+     -
+     -
+   * - model_error_pct, peak and rms
+     - 2.85, 1.73
+     - 3.01, 1.37
+     - 4.42, 2.53
+     -
+     -
+   * - Mean offset of the ten-cycle halves, late and early (ps)
+     - 95.33, -103.24
+     - 96.90, -99.01
+     - 93.34, -109.80
+     -
+     -
+   * - C1 change in each half (mV)
+     - 0.4961, -0.1759
+     - 0.3443, -0.0812
+     - 0.6550, -0.3821
+     -
+     -
+   * - Correction charge, late and early (fC/ps)
+     - 0.1941, 0.2010
+     - 0.1493, 0.1788
+     - 0.2346, 0.2418
+     -
+     -
+   * - Pump gain, up and down (fC/ps)
+     - 0.1977, 0.1988
+     - 0.1573, 0.1579
+     - 0.2484, 0.2497
+     -
+     -
+   * - VCO cycles per reference cycle
+     - 32.0000
+     - 32.0000
+     - 32.0000
+     -
+     -
+   * - Sign of the correction
+     - +1
+     - +1
+     - +1
+     -
+     -
+   * - Supply power, logic excluded (mW)
+     - 25.137
+     - 22.949
+     - 27.887
+     -
+     -
+   * - CPU: fits, model (s)
+     - 58.1, 2.9
+     - 55.1, 3.2
+     - 67.0, 3.2
+     -
+     -
+   * - CPU: settling run, ten-cycle runs (s)
+     - 315.7, 342.8
+     - 309.8, 330.0
+     - 342.4, 381.2
+     -
+     -
+   * - CPU: bench in all (s)
+     - 722.5
+     - 701.2
+     - 796.8
+     -
+     -
+
+Every settling run came to rest within 110 cycles, and its resting phase lies
+within 3.4 ps of the spur bench's free loop at the same corner (section 8).
+The correction charge of each half lies within 6% of the pump's DC gain at tt
+and ff, and at ss it lies 5% below it late and 13% above it early. The
+settling run and the ten-cycle runs overlap in time, and the bench's CPU
+counts both.
 
 .. figure:: lock_transient_tt.png
 
-   Settling run of the loop bench at tt and its 200 ps reference phase step
-   (reference path, pump, filter and varactor networks on the schematic,
-   fitted phase integrator for the VCO and dividers). Top: Vctrl. Bottom: fb
-   against ref, with a grey line at the step.
+   Settling run of the loop bench at tt and its 200 ps reference phase step,
+   from the CI run of 6764dcf (reference path, pump, filter and both varactor
+   networks on the schematics with the extracted DILFD, fitted phase
+   integrator for the VCO and dividers). Top: Vctrl. Bottom: fb against ref,
+   with a grey line at the step.
 
 10. Logic bench
 ===============
@@ -1391,9 +1922,9 @@ runs a reset test of the RTL alone in Icarus, which fails on any unknown
 output in three reset styles, Verilator lint with every warning on, and Yosys
 synthesis. The cases use the model's nominal parameter set (the
 architecture's figures, with a linear VCO at 200 MHz/V), not a corner fit.
-The run gave 0 failures in 22 cases, 0 unknown outputs, 0 lint warnings,
-0 latches and 0 synthesis problems (logic bench). The cases are listed
-below.
+The bench gave 0 failures in 22 cases, 0 unknown outputs, 0 lint warnings,
+0 latches and 0 synthesis problems. The cases are listed below with their
+results (logic bench, RTL and model).
 
 .. list-table::
    :header-rows: 1
@@ -1472,51 +2003,80 @@ below.
 11. Items not met or not built
 ==============================
 
-Every row of the specification and every own row is met in the CI run of
-d16f579, on both configurations. The one item in the project's pending list
-(signoff/pending), which CI prints, is the sign-off's own time. The whole
-sign-off took 220.0 CPU minutes and 48.6 minutes of wall time on 8 cores
-against 200 CPU minutes and 40 minutes (signoff_wall). The reasons and the
-four recorded runs are in section 12 and in doc/failures.
+The project's pending list (signoff/pending) holds the rows that are not met
+yet and the parts that are not built yet, and CI prints it. Every item of the
+list at 6764dcf is given below with its figure. A figure that the CI run of
+6764dcf did not print names its source.
 
-The following are open beyond the rows.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
 
-- At tt the loop bench's settling run has not come to rest when the phase
-  step comes (section 9). Its settled phase error of 2.029 ps meets the row,
-  but it measures the integrator's slow tail.
-- The model's peaking at ff, 0.86 dB, holds at the lock points that the 32
-  reference frequencies reach. AC runs of the Vctrl network at lower lock
-  Vctrl at ff (down to the low window trip at 0.475 V) give 0.94 to 1.10 dB
-  with C1 at 110 pF in the linear loop, on the VCO before its vdd slice was
-  rescaled, and a bandwidth under 2 MHz at 0.475 V, where Kvco is 101 to
-  117 MHz/V. The cause, the relaxation of the varactor slices' gate bias near
-  crossover, is still in the design.
-- The peak voltage across the VCO's vdd-slice varactor at ff, band 0 and
-  Vctrl 0.35 V is 1.96 V (1.82 V before the rescale), a scratch run of the
-  vco_tune deck.
-- The corner crossings (section 13) were run with the DILFD as a schematic
-  and before the VCO's last change.
+   * - Item
+     - State
+   * - own_kvco_mid
+     - Missed at ff_hot. The VCO's gain in the middle of the Vctrl window is
+       240.5 MHz/V against 170 to 230 MHz/V (vco_tune, schematic). The cause
+       is not analysed and no design attempt is made, because the regulated
+       VCO and the loop's window are changed for this margin.
+   * - signoff_wall
+     - Met in this run. The sign-off of both configurations took
+       179.9 CPU minutes against 200 and 30.7 minutes of wall time against
+       40 on 8 cores (section 12). The list at 6764dcf still calls it not
+       measured at five corners.
+   * - vreg
+     - The low-dropout regulator for the VCO (vdd_vco), its bench and its
+       rows on rejection, dropout margin and start-up are not built.
+   * - ripple
+     - The supply-ripple bench (output jitter for 10 mV peak to peak on vdd,
+       100 kHz to 100 MHz, at most 3 ps) is not built. The VCO's pushing is
+       -246 MHz/V on vdd at tt (design review, DR-22).
+   * - dilfd_input_margin
+     - The DILFD's input-power margin (VCO swing at the injection gate over
+       the least swing that still divides 4.7 and 5.1 GHz, at least 6 dB) is
+       not built.
+   * - stress
+     - The largest voltage across two terminals of a 1.8 V device in the VCO
+       and DILFD with Vctrl from 0 V to vdd (at most 1.95 V) is not printed.
+       The VCO's vdd varactor slice reaches 1.96 V at ff, band 0 and Vctrl
+       0.35 V (design review, DR-28).
+   * - vco_tail
+     - The VCO's current still falls with temperature, to 4.06 mA at ss_cold
+       against 5.01 mA at tt (vco_tune, band 3, mid window, schematic), and
+       its tail filter pole is at 3.3 MHz (48 kohm and 1 pF in the
+       schematic), not below 10 kHz. The VCO's estimated phase noise at
+       1 MHz is -100.0 dBc/Hz at ss and -92.8 dBc/Hz at ss_cold (section 7),
+       not yet held to -105 dBc/Hz.
+   * - window_sweep
+     - Bandwidth and peaking over every Vctrl that the window check accepts
+       in every lock band are not swept. The rows are judged at the lock
+       points of 32 reference frequencies, of which 3, 1, 9, 22 and 0 lie
+       outside the loop budget's corner window at tt, ss, ff, ss_cold and
+       ff_hot (section 5).
+   * - drift_after_calibration
+     - The model case that locks with the VCO's tables at one temperature
+       end and runs on with the other end's is not built.
+   * - window_recheck
+     - The second window check on settled Vctrl once lock is first declared
+       is not built in the logic.
+   * - reference_loss
+     - The fb2-clocked watch that clears lock and pump_en when the reference
+       stops is not built in the logic.
+   * - noise_reference_path
+     - The noise budget leaves out the reference receiver, the PFD, the
+       reference's divide-by-2 and the divider chain (section 7).
+   * - loop_ss_cold
+     - The transistor loop bench runs at tt, ss and ff. It is not run at
+       ss_cold, because the sign-off's time has no room for it yet.
 
 12. Benches
 ===========
 
-Each block bench is an ngspice deck. The model, loop and spur benches are
+Most block benches are ngspice decks. The model, loop and spur benches are
 Python commands that write and run their own decks through the sign-off's
-header and netlist, and the logic bench is a command with no corners. The
-table gives each bench's CPU time at tt on one thread, measured on the runs
-named in this sheet. The block benches take 13 CPU minutes in all at tt.
-
-The whole sign-off of both configurations, the four faults included, took
-220.0 CPU minutes and 48.6 minutes of wall time on 8 cores in the CI run on a
-clean clone of d16f579, against 200 CPU minutes and 40 minutes, so both limits
-are missed and stand in the pending list. No other simulation ran on the
-machine during that run. The transmit clock's rows took 42.1 minutes, until
-the last loop bench ended, and its fault check 6.5 minutes. The DILFD's
-configuration runs within that fault check. The loop bench is the long pole,
-at 32, 27 and 34 CPU minutes at tt, ss and ff, of which the settling run at a
-truncation tolerance of 1 took 1487, 1175 and 1575 s, and it started 8.3
-minutes in, behind the duty bench's 13 runs. The model bench took 294, 577 and
-403 s, and the filter fault ran it again.
+header and netlist, dilfd_track and dilfd_lock are commands that run one deck
+of several circuits in turn (benches/deckrun.py), and the logic and flow
+benches are commands with no corner. The benches are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1524,81 +2084,170 @@ minutes in, behind the duty bench's 13 runs. The model bench took 294, 577 and
 
    * - Bench
      - Runs
-     - CPU at tt
+     - Corners
    * - vco_tune
      - VCO over 8 bands, Vctrl at both compliance ends and mid window
-     - 42 s
+     - five
    * - dilfd_track
-     - VCO driving the DILFD with tracking, and a sine-driven locking
-       search at 4.7 and 5.1 GHz
-     - 310 s
+     - VCO driving the DILFD with tracking, and a sine-driven locking search
+       at 4.7 and 5.1 GHz
+     - five
    * - dilfd_free
-     - Free-running DILFD against half the VCO, bands 0, 4 and 7 across
-       the window
-     - 21 s
+     - Free-running DILFD against half the VCO, bands 0, 4 and 7 across the
+       window
+     - five
    * - dilfd_lock
-     - DILFD alone, sine-driven at the VCO's measured swing, locking range
-       at bands 7 and 0 (DILFD configuration)
-     - 155 s
+     - DILFD alone, sine-driven at the VCO's measured swing, locking range at
+       bands 7 and 0 (DILFD configuration)
+     - tt, ss, ff
    * - vctrl_ac
      - Load and tuning-node transfer of the Vctrl port of both tanks,
        100 kHz to 100 MHz at three Vctrl points
-     - 3 s
+     - five
    * - cml_div2
      - CML divider from sines and from the VCO and DILFD
-     - 72 s
+     - five
    * - dividers
      - TSPC, divide-by-4, divide-by-2 and refbuf
-     - 72 s
+     - five
    * - pfd
      - PFD at +-200 ps and zero offset
-     - 37 s
+     - five
    * - cp
      - Pump currents at every trim code, compliance, pulse charge, off
        current with pump_en low
-     - 153 s
+     - five
    * - bias
      - Bias start-up and preset
-     - 7 s
+     - five
    * - comp_trip
      - Trip points of both comparators at their thresholds, chop
-     - 43 s
+     - five
    * - outbuf
      - Output buffer amplitude and duty trim range
-     - 40 s
-   * - model
-     - Block runs and fits, the model over 32 references, noise budget at ss
-     - 285 s at tt, 689 s at ss (414 s of it the noise budget)
-   * - spur
-     - Band and gain fit, held start, lock run of the reference path
-       with both varactor networks
-     - 136 s
-   * - logic
-     - 22 cases around the model, reset test, lint, synthesis (no corner)
-     - 42 s
+     - five
    * - duty
      - VCO swing and tank, buffer, detector and comparator closed through
-       the SAR RTL in d_cosim, duty at code 32 and after trim; at every
-       corner and in 10 mismatch samples at tt
-     - 73 to 91 s a run
-   * - flow
-     - The logic through OpenROAD-flow-scripts on sky130hd with two
-       threads, timing, checks and power of the routed layout (no corner)
-     - 214 s
+       the SAR RTL in d_cosim, duty at code 32 and after trim
+     - five, and 10 mismatch samples at tt
+   * - model
+     - Block runs and fits, the model over 32 references, noise budget at ss
+       and ss_cold
+     - five
+   * - spur
+     - Fits on the lock band, held run with three probes, lock run of the
+       reference path with both varactor networks
+     - five
    * - loop
-     - Fits on the lock band, settling run with phase step, model step,
-       two ten-cycle transistor runs
-     - 18.8 min
+     - Fits on the lock band, model step, settling run with its phase step,
+       ten-cycle transistor runs
+     - tt, ss, ff
+   * - logic
+     - 22 cases around the model, reset test, lint, synthesis
+     - none
+   * - flow
+     - The logic through OpenROAD-flow-scripts on sky130hd with two threads,
+       timing, checks and power of the routed layout
+     - none
+
+The whole sign-off of both configurations, the four faults included, took
+179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in the CI run of
+6764dcf, against limits of 200 CPU minutes and 40 minutes and the plan's aim
+of 30 minutes (architecture, section 10). The machine ran one other light
+plotting job during the run. The transmit clock's rows took 1166 s of wall
+time and its fault check 676 s. The DILFD's configuration starts when the
+transmit clock's run reaches its fault check, and its checks took 21 s (DRC),
+4 s (LVS), 4 s (extraction), 139 s (its row) and 13 s (its fault).
+
+The command benches print their own CPU time, and their figures in this run
+are given below in seconds. The deck benches (vco_tune, dilfd_free, vctrl_ac,
+cml_div2, dividers, pfd, cp, bias, comp_trip, outbuf and duty) print no CPU
+figure in the sign-off, so the sheet gives none for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench and figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot
+   * - model, cpu_total_s
+     - 214.2
+     - 426.3
+     - 247.8
+     - 460.0
+     - 220.1
+   * - of which fits, model runs, lock networks
+     - 160.1, 39.1, 15.0
+     - 149.3, 43.1, 12.2
+     - 188.7, 39.9, 19.2
+     - 162.1, 44.5, 21.8
+     - 151.7, 47.2, 21.2
+   * - of which noise budget
+     -
+     - 221.6
+     -
+     - 231.6
+     -
+   * - model under the filter fault, cpu_total_s
+     - 234.4
+     - 463.1
+     - 272.0
+     - 474.2
+     - 231.6
+   * - loop, cpu_total_s
+     - 722.5
+     - 701.2
+     - 796.8
+     -
+     -
+   * - spur, fits and lock run
+     - 37.0, 103.9
+     - 36.1, 102.3
+     - 46.5, 127.9
+     - 37.4, 131.0
+     - 38.9, 101.8
+   * - dilfd_track, ngspice
+     - 171.9
+     - 181.2
+     - 180.2
+     - 177.0
+     - 175.5
+   * - dilfd_lock, ngspice (DILFD configuration)
+     - 113.0
+     - 109.8
+     - 114.6
+     -
+     -
+   * - logic, no corner
+     - 51.6
+     -
+     -
+     -
+     -
+   * - flow, no corner
+     - 278.0
+     -
+     -
+     -
+     -
+
+The loop bench's parts are given in section 9. The logic and flow benches
+run at no corner, and the sign-off lists them under tt.
 
 The sign-off's fault checks apply four patches, each to a copy of the
 project, three in the transmit clock's configuration and one in the DILFD's.
 The two that change the DILFD draw and extract its layout again in the copy.
-The table gives each fault, the row or check it must fail, and the result in
-the CI run.
+A fault reruns its row at every corner where the row holds. The table gives
+each fault, the row or check it must fail, and the result in the CI run of
+6764dcf.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 20 48
+   :widths: 28 18 54
 
    * - Fault
      - Row or check
@@ -1606,72 +2255,78 @@ the CI run.
    * - DILFD injection gate biased from the supply, in the schematic and the
        layout script
      - own_dilfd_tracking
-     - Caught: dilfd_free prints no tracking error at tt, ss and ff
+     - Caught. At tt, ss, ff and ff_hot the free-running DILFD did not
+       oscillate in any of the three cases, and dilfd_free printed no
+       tracking error. At ss_cold it printed 0.47%, inside the row's 1.5%.
    * - Logic band-search decision inverted
      - logic_failures
-     - Caught: 17 of 22 cases fail
+     - Caught. 17 of 22 cases fail.
    * - Filter resistor at half its value
      - loop_bandwidth
-     - Caught: 1.57 to 1.63 MHz at the three corners (CI run of d16f579)
+     - Caught. The worst bandwidth is 1.623, 1.623, 1.565, 1.357 and
+       1.509 MHz at tt, ss, ff, ss_cold and ff_hot, and the peaking 1.17,
+       0.91, 1.52, 1.26 and 1.46 dB (model).
    * - Injection switch's gate wire left out of the layout script
      - lvs (DILFD configuration)
-     - Caught: 38 nets in the layout against 37, gate_inj split in two
+     - Caught. The layout has 38 nets against 37 in the schematic, and
+       gate_inj and gate_dum are left unmatched.
 
 13. Corner crossings
 ====================
 
-Every block bench has also been run once, outside CI, with the DILFD still a
-schematic, at crossings of the
-corners (slow and cold, fast and hot at 1.71 V, and typical with the passives
-at either end), dilfd_track at the first two only. The commands and figures
-are in fescue-txclk corner crossings, section 2. Every row is met there except
-own_vctrl_load_min at fast and hot at 1.71 V (1.121 pF against 1.2 pF). The
-loop, model, spur and logic benches were not run at the crossings.
+The crossings of slow devices with cold and of fast devices with hot at
+1.71 V are the sign-off's corners ss_cold and ff_hot, and every table of this
+sheet gives them. Typical devices with the resistors and capacitors at either
+end (tt_rc_high and tt_rc_low) are run outside CI, and their commands and
+figures are given in fescue-txclk corner crossings.
 
 14. Duty cycle after trim
 =========================
 
 The output buffer's offset DAC steers up to 1.1 mA between the two output
-loads and moves the duty by about 0.16% a code on average over its 64 codes.
-The RC detector averages each output over 10 ns, and the chopped comparator
-compares the two averages on each clk_logic edge. After lock the SAR
-(txclk_duty_sar) searches the code once with the comparator's inputs direct
-and once swapped with its decision inverted, waiting 4 cycles for the detector
-before each decision, and loads the mean of the two codes. The comparator's
-offset enters the two codes with opposite signs, so the mean cancels it to
-within a code.
+loads and moves the duty by 0.157 to 0.176% a code on average over its 64
+codes (outbuf, schematic). The RC detector averages each output over 10 ns,
+and the chopped comparator compares the two averages on each clk_logic edge.
+After lock the SAR (txclk_duty_sar) searches the code once with the
+comparator's inputs direct and once swapped with its decision inverted,
+waiting 4 cycles for the detector before each decision, and loads the mean of
+the two codes. The comparator's offset enters the two codes with opposite
+signs, so the mean cancels it to within a code.
 
 The duty bench runs the buffer, detector, comparator and bias block on
 transistors, closed through the SAR's RTL and the logic's two-flop
 synchroniser in Icarus (d_cosim). A differential 4.9 GHz sine drives the
 buffer through half the VCO tank's parallel resistance a side, at the VCO's
 amplitude and common mode at that corner. These come from runs in the same
-deck of the VCO with its loads (band 4, Vctrl at vdd/2) and of the loaded
-tank's impedance with the VCO's pair off, and the sine is raised by the
-buffer input's measured loss. clk_logic runs at 78.125 MHz with 100 ps edges
-through 300 ohm, and the buffer drives 50 fF a side. The trim runs at steps
-of up to 40 ps. The duty is then read at 4 ps steps (50 a cycle) as the mean
-of 50 cycles at the buffer output, at code 32 and at the code that the SAR
-loaded, in a copy of the circuit without the SAR whose code comes from the
-logic's levels. The copy holds the same mismatch sample, which each run checks
-on two operating points. The offset is the comparator's input offset as the
-search sees it, half the difference of the two codes times the DAC step at
-the comparator's input, which each run measures between its first two trial
-codes.
+deck of the VCO with its loads (band 4, Vctrl at vdd/2, the extracted DILFD
+on its outputs) and of the loaded tank's impedance with the VCO's pair off,
+and the sine is raised by the buffer input's measured loss. clk_logic runs at
+78.125 MHz with 100 ps edges through 300 ohm, and the buffer drives 50 fF a
+side. The trim runs at steps of up to 50 ps. The duty is then read at 4 ps
+steps (50 a cycle) as the mean of 25 cycles at the buffer output, at code 32
+and at the code that the SAR loaded, in a copy of the circuit without the SAR
+whose code comes from the logic's levels. The copy holds the same mismatch
+sample, which each run checks on two operating points. The offset is the
+comparator's input offset as the search sees it, half the difference of the
+two codes times the DAC step at the comparator's input, which each run
+measures between its first two trial codes. at_dac_end is 1 when either
+search ends at code 0 or 63.
 
-Every run is listed below, from the CI run of d16f579 at each corner and in
-the ten fixed-seed mismatch samples of the duty_mismatch row at tt (schematic,
-with the DILFD extracted as the VCO's load).
+Every run is listed below, at each corner and in the ten fixed-seed mismatch
+samples of the duty_mismatch row at tt (duty bench, schematics with the
+extracted DILFD as the VCO's load). The mismatch samples hold at tt only, so
+this table gives the runs as rows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 12 12 12 17 17
+   :widths: 14 12 11 11 11 12 14 15
 
    * - Run
      - Offset (mV)
      - Direct code
      - Swapped code
      - Final code
+     - at_dac_end
      - Duty at code 32 (%)
      - Duty after trim (%)
    * - tt
@@ -1679,114 +2334,137 @@ with the DILFD extracted as the VCO's load).
      - 32
      - 32
      - 32
-     - 49.977
-     - 49.979
+     - 0
+     - 49.975
+     - 49.978
    * - ss
-     - -2.10
-     - 32
-     - 31
-     - 32
-     - 49.987
-     - 49.992
-   * - ff
      - 0.00
      - 32
      - 32
      - 32
-     - 49.975
+     - 0
+     - 49.984
+     - 49.990
+   * - ff
+     - 1.97
+     - 31
+     - 32
+     - 32
+     - 0
      - 49.976
+     - 49.977
+   * - ss_cold
+     - 1.44
+     - 31
+     - 32
+     - 32
+     - 0
+     - 49.990
+     - 49.995
+   * - ff_hot
+     - 0.00
+     - 32
+     - 32
+     - 32
+     - 0
+     - 49.948
+     - 49.949
    * - tt, seed 1
      - 0.00
      - 31
      - 31
      - 31
-     - 50.203
-     - 49.870
+     - 0
+     - 50.201
+     - 49.871
    * - tt, seed 2
-     - 2.02
+     - 2.03
      - 30
      - 31
      - 31
-     - 50.144
-     - 49.695
+     - 0
+     - 50.143
+     - 49.697
    * - tt, seed 3
      - 0.00
      - 32
      - 32
      - 32
-     - 49.890
-     - 49.893
+     - 0
+     - 49.889
+     - 49.891
    * - tt, seed 4
      - 0.00
      - 30
      - 30
      - 30
-     - 50.215
-     - 49.876
+     - 0
+     - 50.214
+     - 49.877
    * - tt, seed 5
-     - 1.99
+     - 2.00
      - 32
      - 33
      - 33
-     - 49.706
-     - 49.938
+     - 0
+     - 49.705
+     - 49.933
    * - tt, seed 6
-     - 4.17
+     - 4.20
      - 31
      - 33
      - 32
-     - 49.813
-     - 49.816
+     - 0
+     - 49.812
+     - 49.814
    * - tt, seed 7
-     - 2.05
+     - 2.07
      - 30
      - 31
      - 31
-     - 50.308
+     - 0
+     - 50.307
      - 50.060
    * - tt, seed 8
-     - -7.12
+     - -7.14
      - 34
      - 30
      - 32
-     - 49.862
-     - 49.864
+     - 0
+     - 49.861
+     - 49.863
    * - tt, seed 9
-     - 3.72
+     - 3.74
      - 29
      - 31
      - 30
-     - 50.251
-     - 49.893
+     - 0
+     - 50.250
+     - 49.894
    * - tt, seed 10
-     - 3.90
+     - 3.92
      - 32
      - 34
      - 33
-     - 49.601
-     - 49.820
+     - 0
+     - 49.599
+     - 49.816
 
-No search ended at code 0 or 63. Without mismatch both searches end at 32 or
-31, and the duty is within 0.03% of 50% before and after trim. In the ten
-mismatch samples the duty spans 49.60 to 50.31% at code 32 and 49.70 to
-50.06% after trim, within the 50 +-1% expected and the 48 to 52% of the
-specification. The offset that the searches see spans -7.1 to +4.2 mV, and the
-mean code cancels it (seeds 8 and 9). An offset reads 0.00 where both searches
-ended on the same code, so that it is below one code there.
+No search ended at code 0 or 63. At the five corners without mismatch both
+searches end at 31 or 32, every final code is 32, and the duty is within
+0.06% of 50% before and after trim. In the ten mismatch samples the duty
+spans 49.60 to 50.31% at code 32 and 49.70 to 50.06% after trim, within the
+50 +-1% expected and the 48 to 52% of the specification. The offset that the
+searches see spans -7.14 to +4.20 mV, and the mean code cancels it (seeds 8
+and 9). An offset reads 0.00 where both searches ended on the same code, so
+that it is below one code there.
 
 Every paralleled device of the buffer's DAC and tail carries mult beside m,
 because the kit's model of sky130_fd_pr__nfet_01v8 scales its mismatch by mult
-and not by m. In an earlier set of the same ten samples with m alone, every
-unit of a bit had the same draw, and the step between codes 31 and 32, where
-the MSB's current replaces the five lower bits', moved the duty by up to 1.32%
-against 0.16% for an average step. Those samples ended at 49.26 to 50.10%.
-
-The plot was made from runs of ``signoff sim signoff/txclk.toml duty`` on the
-working tree just before that CI run, with the VCO as it was before its vdd
-slice was rescaled. Their duty after trim differs from the table's by at most
-0.01%, and at code 32 by at most 0.03%.
+and not by m (failure note "One mismatch draw for every unit of a DAC bit").
 
 .. figure:: duty_trim.png
 
    Duty at code 32 and after trim (top) and the codes of both searches and
-   the loaded mean (bottom), for each run of the duty bench (schematic).
+   the loaded mean (bottom), for each run of the duty bench in the CI run of
+   6764dcf (schematics with the extracted DILFD).

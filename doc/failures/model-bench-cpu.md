@@ -17,6 +17,8 @@ The following were tried and not taken: shorter tank runs (see the note on the t
 
 The FM transfer adds six tank runs with current pushed into one varactor slice. Measured the same way, the bench now takes 296 s at tt, 576 s at ss and 396 s at ff (model bench runs with the FM transfer, on a machine shared with other runs, where the tank runs at ff averaged 9.2 s against 7.8 s in the run before). ss is within its budget. tt and ff are not if CI again runs about 30% slower than this machine, because the 28 tank runs alone take 170 to 260 s. Meeting 360 s there needs fewer tank runs, for example measuring only the bands that the band search can visit, with a check that no other band was visited.
 
+The ISF's kicks were cut from 48 to 24 after a comparison in model bench runs at ss with the FM transfer. With 48 kicks the bench gave an estimated jitter of 0.368 ps, and the two interleaved halves of those 48 kicks, taken alone, gave 0.358 and 0.377 ps. The 24-kick run gave 0.384 ps, 4.5% above the 48-kick run, and its two transients took 291 CPU seconds against 552. The spread comes mostly from the cycle average of the tail node's ISF (a pushing of -4.70 GHz/A with 24 kicks, -4.44 GHz/A with 48), which sets how far the bias references' flicker is upconverted. The 32 held-tank points cost 10 CPU seconds in all, and taking every other one moved the estimate by less than 0.01%, so they were kept.
+
 ## Five corners
 
 With the crossings the bench runs at five corners, and the noise budget at ss and ss_cold, where the jitter rows are. The plan prices the bench at 240 CPU seconds a corner without the noise budget, and the noise budget at 300 CPU seconds at each slow corner. The table gives the bench's CPU seconds by part before the cuts below (runs h-model-CORNER-base, commit ae7c2c5) and after them (runs h-model-CORNER-fin, commit 0a9b553). Each pair was run one corner at a time on this machine, beside other simulations with a load average of 1.5 to 6 on 8 cores, which moves a run's CPU time by up to half.
