@@ -43,6 +43,6 @@ The bench was first built with C1 and Vctrl at the model's resting Vctrl itself.
 | offset | ss | h-loop-ss3 | -6.31 | 115 | 2.90 | -0.1 | 0.0267 |
 | offset | ff | h-loop-ff2 | -14.68 | 100 | 4.78 | 0.1 | 0.0037 |
 
-With the offset the loop bench rests within 1.5 ps of the spur bench's probed phase and within 0.6 ps of its free loop. The spur bench rests at +0.94 ps from its probes and -0.77 ps free at tt (run h-loop-spur-tt), and at +4.33 and +2.67 ps at ss (run h-loop-spur-ss), against -0.21 and +2.90 ps in the loop bench. The two benches lock at Vctrl 38 mV apart at tt and 29 mV apart at ss. The spur bench's lock point comes from two VCO runs whose frequency is not corrected for trap's phase error (0.13% low at 50 steps a cycle, about 31 mV of Vctrl at 203 MHz/V), where the loop bench's fits correct it.
+With the offset the loop bench rests within 1.5 ps of the spur bench's probed phase and within 0.6 ps of its free loop. The spur bench rests at +0.94 ps from its probes and -0.77 ps free at tt (run h-loop-spur-tt), and at +4.33 and +2.67 ps at ss (run h-loop-spur-ss), against -0.21 and +2.90 ps in the loop bench. The two benches lock at Vctrl 38 mV apart at tt and 29 mV apart at ss. The spur bench's lock point comes from two VCO runs whose frequency is not corrected for trap's phase error (0.13% low at 50 steps a cycle, about 31 mV of Vctrl at 203 MHz/V), where the loop bench's fits correct it. The spur bench now corrects it too (Spur bench's lock point read 38 mV above the loop bench's), and in the CI run of 6764dcf the two benches lock at 1.0852 and 1.0889 V at tt.
 
 With the offset the step overshoots are 9.84, 18.58 and 10.27 ps at tt, ss and ff, against the model's 11.86, 14.51 and 13.47 ps, and model_error_pct is 2.90, 3.17 and 4.33%.

@@ -18,7 +18,7 @@ The run of d16f579 added the duty bench (13 runs), the flow bench (214 CPU s), t
 
 At d16f579 neither limit was met, and the loop bench's settling run alone was 20 to 26 CPU minutes a corner.
 
-The run of 6764dcf holds five corners and meets both limits: 179.9 CPU minutes against 200, and 30.7 minutes of wall time against 40, but not the plan's aim of 170 CPU minutes and 30 minutes. The transmit clock's rows took 19.4 minutes and its fault check 11.3 minutes, within which the DILFD's configuration ran. The cuts that brought it there are recorded in the notes on each bench:
+The run of 6764dcf holds five corners and meets both limits: 179.9 CPU minutes against 200, and 30.7 minutes of wall time against 40, but not the aim of 170 CPU minutes and 30 minutes that leaves room for the benches still to come. The transmit clock's rows took 19.4 minutes and its fault check 11.3 minutes, within which the DILFD's configuration ran. The cuts that brought it there are recorded in the notes on each bench:
 
 - The loop bench's settling run starts at the model's lock, stops once it rests and takes the step in the same run, and its ten-cycle runs start beside it. The bench took 12.0, 11.7 and 13.3 CPU minutes at tt, ss and ff, against 32, 27 and 34 at d16f579, and its settling run 315.7, 309.8 and 342.4 CPU s against 1487, 1175 and 1575 s (loop bench over its CPU budget).
 - The stopped tanks left dilfd_track and dilfd_lock. dilfd_track took 172 to 181 CPU s a corner (DILFD benches paying for tanks they had stopped).
