@@ -2020,10 +2020,9 @@ list at 6764dcf is given below with its figure. A figure that the CI run of
        is not analysed and no design attempt is made, because the regulated
        VCO and the loop's window are changed for this margin.
    * - signoff_wall
-     - Met in this run. The sign-off of both configurations took
-       179.9 CPU minutes against 200 and 30.7 minutes of wall time against
-       40 on 8 cores (section 12). The list at 6764dcf still calls it not
-       measured at five corners.
+     - Met in this run, so the item has left the list. The sign-off of both
+       configurations took 179.9 CPU minutes against 200 and 30.7 minutes of
+       wall time against 40 on 8 cores (section 12).
    * - vreg
      - The low-dropout regulator for the VCO (vdd_vco), its bench and its
        rows on rejection, dropout margin and start-up are not built.
@@ -2041,12 +2040,13 @@ list at 6764dcf is given below with its figure. A figure that the CI run of
        The VCO's vdd varactor slice reaches 1.96 V at ff, band 0 and Vctrl
        0.35 V (design review, DR-28).
    * - vco_tail
-     - The VCO's current still falls with temperature, to 4.06 mA at ss_cold
-       against 5.01 mA at tt (vco_tune, band 3, mid window, schematic), and
-       its tail filter pole is at 3.3 MHz (48 kohm and 1 pF in the
-       schematic), not below 10 kHz. The VCO's estimated phase noise at
-       1 MHz is -100.0 dBc/Hz at ss and -92.8 dBc/Hz at ss_cold (section 7),
-       not yet held to -105 dBc/Hz.
+     - The VCO's current is not held over process, supply and temperature.
+       vco_tune prints 5.01, 3.84, 6.57, 4.06 and 4.94 mA at tt, ss, ff,
+       ss_cold and ff_hot (band 3, middle of the window, schematic). Its tail
+       filter pole is at 3.3 MHz (48 kohm and 1 pF in the schematic), not
+       below 10 kHz. The VCO's estimated phase noise at 1 MHz is
+       -100.0 dBc/Hz at ss and -92.8 dBc/Hz at ss_cold (section 7), not yet
+       held to -105 dBc/Hz.
    * - window_sweep
      - Bandwidth and peaking over every Vctrl that the window check accepts
        in every lock band are not swept. The rows are judged at the lock
@@ -2066,8 +2066,10 @@ list at 6764dcf is given below with its figure. A figure that the CI run of
      - The noise budget leaves out the reference receiver, the PFD, the
        reference's divide-by-2 and the divider chain (section 7).
    * - loop_ss_cold
-     - The transistor loop bench runs at tt, ss and ff. It is not run at
-       ss_cold, because the sign-off's time has no room for it yet.
+     - The transistor loop bench runs at tt, ss and ff, so model_agreement
+       is not shown at ss_cold. The bench there would add about 12 CPU
+       minutes to the 179.9 of this run, past the aim of 170 that keeps room
+       for the regulator, ripple and input-margin benches.
 
 12. Benches
 ===========
