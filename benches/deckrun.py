@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spicerun import BenchError  # noqa: E402
+from spicerun import FAILURE_WORDS, BenchError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -20,7 +20,6 @@ COMMON = "common"
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 FAILED_MEASURE = re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", re.IGNORECASE)
 MEASURE_ERROR = re.compile(r"^\s*error:\s+measure\s+(\w+)", re.IGNORECASE)
-FAILURE_WORDS = ("error", "timestep too small", "singular matrix", "aborted", "no such vector")
 
 
 # ---------------------------------------------------------------- deck

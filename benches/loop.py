@@ -7,7 +7,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -137,34 +136,6 @@ def lock_parameters(fit, supply):
 
 
 # ------------------------------------------------------------------ ngspice runs
-
-class TimedRunner(Runner):
-    """Runner that takes each run's CPU time from its own wait, so that runs in parallel
-    threads are not counted twice."""
-
-    def __init__(self, *arguments):
-        super().__init__(*arguments)
-        self.lock = threading.Lock()
-
-    def run(self, name, body, control, stage):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* {name}\n{self.includes()}\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-                        f"option numdgt=12\n{control}\n.endc\n.end\n")
-        with open(self.folder / f"{name}.log", "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                       stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        self.charge(stage, usage)
-        text = (self.folder / f"{name}.log").read_text()
-        bad = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
-        if os.waitstatus_to_exitcode(status) != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck}: {bad[:3] or os.waitstatus_to_exitcode(status)}")
-        return text
-
-    def charge(self, stage, usage):
-        with self.lock:
-            self.cpu[stage] = self.cpu.get(stage, 0.0) + usage.ru_utime + usage.ru_stime
-
 
 class Session:
     """One ngspice in pipe mode, which the bench stops, alters and resumes."""
@@ -571,7 +542,7 @@ def main():
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this through signoff") from None
     root = Path(__file__).resolve().parent.parent
-    runner = TimedRunner(folder, header, netlist, root)
+    runner = Runner(folder, header, netlist, root)
     cpu = {}
 
     def stage(name, since):

@@ -2,8 +2,9 @@
 # spicerun.py   ngspice runs for the command benches
 # ---------------------------------------------------------------------------
 
-import resource
+import os
 import subprocess
+import threading
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
@@ -20,13 +21,18 @@ def bits(code, width=3):
 
 
 class Runner:
-    """Writes decks into one run folder and runs each in a single-threaded ngspice."""
+    """Writes decks into one run folder and runs each in a single-threaded ngspice.
+
+    Each run's CPU time is taken from its own process, so runs from parallel threads are not
+    counted twice.
+    """
 
     def __init__(self, folder, header, netlist, root):
         self.folder, self.header, self.netlist, self.root = Path(folder), header, netlist, Path(root)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.cpu = {}
+        self.lock = threading.Lock()
 
     def includes(self):
         return "\n".join([
@@ -42,14 +48,17 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {name}\n{self.includes()}\n{body}\n.control\nset wr_singlescale\nset wr_vecnames\n"
                         f"option numdgt=12\n{control}\n.endc\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu[stage] = self.cpu.get(stage, 0.0) + used
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
-        if result.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {deck}: {bad[:3] or result.returncode}")
-        return log
+        with open(self.folder / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        self.charge(stage, usage)
+        text = (self.folder / f"{name}.log").read_text()
+        bad = [line for line in text.splitlines() if any(word in line.lower() for word in FAILURE_WORDS)]
+        if os.waitstatus_to_exitcode(status) != 0 or bad:
+            raise BenchError(f"ngspice failed on {deck}: {bad[:3] or os.waitstatus_to_exitcode(status)}")
+        return text
+
+    def charge(self, stage, usage):
+        with self.lock:
+            self.cpu[stage] = self.cpu.get(stage, 0.0) + usage.ru_utime + usage.ru_stime
