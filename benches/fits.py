@@ -59,6 +59,15 @@ PUMP_SETTLE      = 100e-9
 PUMP_STEP        = 2e-9
 COMPLIANCE       = 0.10
 
+GAIN_REFERENCE   = 0.5 * (REF_LOW + REF_HIGH)
+GAIN_OFFSETS     = tuple(k * 10e-12 for k in range(-2, 7))  # detector offsets probed, one cycle each
+GAIN_SETTLE      = 3             # cycles at each Vctrl level before its first probe
+GAIN_STEP        = 10e-12        # within 0.3% of a 5 ps cap on the slope at ss_cold
+GAIN_EDGE        = 100e-12       # reference source rise and fall
+GAIN_START       = 1e-9          # first reference edge
+GAIN_LEVELS      = 0.45          # Vctrl levels from each rail, and vdd/2, where the window check trips
+GAIN_RANGE       = (50e-6, 1e-3) # charge per unit offset the pump can plausibly give
+
 REF_PERIOD       = 6.4e-9
 CLOCK_STOP       = 2.3e-9        # the first reference edge, its reset pulse and the first fb2 edge
 COMP_SPAN        = 0.04          # each search covers +-40 mV
@@ -580,6 +589,181 @@ def pump_figures(table, supply):
     if low == 0 or high == sweep.size - 1 or np.isnan(up[low - 1]) or np.isnan(up[high + 1]):
         raise BenchError("a pump compliance edge lies outside the ramp")
     return {"icp_up": icp_up, "icp_dn": icp_dn, "low": float(sweep[low]), "high": float(sweep[high])}
+
+
+# ------------------------------------------------------------------ pump gain near lock
+
+def gain_plan(levels):
+    """Cycle plan of the near-lock run: [(level index, offset or None)], None for a settling cycle."""
+    plan = []
+    for index in range(len(levels)):
+        plan += [(index, None)] * GAIN_SETTLE + [(index, offset) for offset in GAIN_OFFSETS]
+    return plan
+
+
+def fb_chain(fb_in):
+    """fb as div4's output stage drives it, from a squared sine, with div2 and the wire on it."""
+    return f"""
+xsq1p sq1 {fb_in} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsq1n sq1 {fb_in} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsq2p sq2 sq1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsq2n sq2 sq1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfbp fb sq2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xfbn fb sq2 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cwfb fb 0 10f
+xdivfb vdd 0 fb vdd fb2 div2
+"""
+
+
+def gain_delays_deck():
+    period = 1 / GAIN_REFERENCE
+    return f"""
+vsup vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {GAIN_START:.4e} {GAIN_EDGE:.3e} {GAIN_EDGE:.3e} {period / 2 - GAIN_EDGE:.6e} {period:.6e})
+rref refsrc ref_clk 50
+xrefbuf vdd 0 ref_clk ref refbuf
+bfb fbsine 0 v = {{vdd}} * 0.5 * (1 - sin(2 * pi * {GAIN_REFERENCE:.6e} * time))
+{fb_chain("fbsine")}
+xpfd vdd 0 ref fb up dn pfd
+cup up 0 10f
+cdn dn 0 10f
+.tran 2p {GAIN_START + 2.2 * period:.6e} 0 2p
+.options method=trap
+"""
+
+
+def gain_delays(runner, supply):
+    """Receiver delay on ref from its source's rising edge, and fb chain delay from its sine's falling
+    mid-crossing (the chain inverts three times), both on the second cycle."""
+    runner.run("gain_delays", gain_delays_deck(), "run\nwrdata gain_delays.txt v(refsrc) v(ref) v(fbsine) v(fb)", "pump")
+    table = measure.read_table(runner.folder / "gain_delays.txt", ["time", "v(refsrc)", "v(ref)", "v(fbsine)", "v(fb)"])
+    return delay_pair(table, supply, 1 / GAIN_REFERENCE)
+
+
+def delay_pair(table, supply, period):
+    t, half, delays = table["time"], supply / 2, []
+    for source, out, rising in (("v(refsrc)", "v(ref)", True), ("v(fbsine)", "v(fb)", False)):
+        into = measure.crossings(t, table[source], half, rising)
+        outof = measure.crossings(t, table[out], half)
+        into = into[into > period]
+        if into.size == 0:
+            raise BenchError(f"{source} has no edge on its second cycle")
+        after = outof[outof > into[0]]
+        if after.size == 0 or after[0] - into[0] > period / 2:
+            raise BenchError(f"{out} does not follow {source} within half a cycle")
+        delays.append(float(after[0] - into[0]))
+    return delays
+
+
+def gain_deck(supply, levels, delays):
+    """Vctrl held at each level in turn, fb stepped to one detector offset a cycle."""
+    period = 1 / GAIN_REFERENCE
+    plan = gain_plan(levels)
+    ref_delay, fb_delay = delays
+    quiet = [GAIN_START + (cycle + 0.75) * period for cycle in range(len(plan))]
+    steps = []
+    for cycle, (_, offset) in enumerate(plan):
+        lag = offset if offset is not None else GAIN_OFFSETS[0]
+        # fb's sine falls through mid-supply where its phase is a whole number of cycles
+        phase = ((GAIN_START + GAIN_EDGE / 2 + ref_delay + lag - fb_delay) * GAIN_REFERENCE) % 1
+        steps.append((0.0 if cycle == 0 else quiet[cycle - 1], phase))
+    held = []
+    for cycle, (index, _) in enumerate(plan):
+        held.append((0.0 if cycle == 0 else quiet[cycle - 1], levels[index]))
+    return f"""
+vsup vdd 0 {{vdd}}
+vref refsrc 0 pulse(0 {{vdd}} {GAIN_START:.4e} {GAIN_EDGE:.3e} {GAIN_EDGE:.3e} {period / 2 - GAIN_EDGE:.6e} {period:.6e})
+rref refsrc ref_clk 50
+xrefbuf vdd 0 ref_clk ref refbuf
+vphase phase 0 {held_pwl(steps)}
+bfb fbsine 0 v = {{vdd}} * 0.5 * (1 - sin(2 * pi * ({GAIN_REFERENCE:.6e} * time - v(phase))))
+{fb_chain("fbsine")}
+xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
+rbv ib_vco 0 10k
+rbd ib_dil 0 10k
+rbc ib_cml 0 10k
+rbo ib_ob 0 10k
+xpfd vdd 0 ref fb up dn pfd
+xcp vdd 0 up dn vdd vdd 0 icp_ref vctrl cp
+vhold vctrl 0 {held_pwl(held)}
+.tran {GAIN_STEP} {quiet[-1] + 0.05e-9:.6e} 0 {GAIN_STEP}
+.options method=trap trtol=1
+"""
+
+
+def held_pwl(steps):
+    """PWL text of levels held from each time, each change taking 1 ps."""
+    words, level = ["0", f"{steps[0][1]:.9g}"], steps[0][1]
+    for time, value in steps[1:]:
+        if value != level:
+            words += [f"{time:.9e}", f"{level:.9g}", f"{time + 1e-12:.9e}", f"{value:.9g}"]
+            level = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def pump_gain(runner, supply, level, delays, name="gain"):
+    """Detector and pump charge a cycle against the detector offset near rest, at trim code 2 with
+    Vctrl held at level; returns {"level", "rest", "gain", "offsets", "charges"}."""
+    name = f"{name}_{millivolts(level)}"
+    runner.run(name, gain_deck(supply, [level], delays), f"run\nwrdata {name}.txt v(ref) v(fb) i(vhold)", "pump")
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
+    return gain_figures(table, supply, [level])[0]
+
+
+def gain_figures(table, supply, levels, period=1 / GAIN_REFERENCE):
+    t, current = table["time"], table["i(vhold)"]
+    ref = measure.crossings(t, table["v(ref)"], supply / 2)
+    fb = measure.crossings(t, table["v(fb)"], supply / 2)
+    plan = gain_plan(levels)
+    found = []
+    for index, level in enumerate(levels):
+        offsets, charges = [], []
+        for cycle, (at, offset) in enumerate(plan):
+            if at != index or offset is None:
+                continue
+            start = GAIN_START + (cycle - 0.25) * period
+            stop = start + period
+            inside = (t >= start) & (t <= stop)
+            if t[0] > start or t[-1] < stop - 1e-12 or np.count_nonzero(inside) < 3:
+                raise BenchError(f"probe cycle {cycle} of the near-lock run lies outside the run")
+            edge_ref, edge_fb = ref[(ref > start) & (ref < stop)], fb[(fb > start) & (fb < stop)]
+            if edge_ref.size != 1 or edge_fb.size != 1:
+                raise BenchError(f"probe cycle {cycle} holds {edge_ref.size} ref and {edge_fb.size} fb edges, one each expected")
+            offsets.append(float(edge_fb[0] - edge_ref[0]))
+            charges.append(float(np.trapezoid(current[inside], t[inside])))
+        rest, gain = near_lock_gain(offsets, charges)
+        found.append({"level": float(level), "rest": rest, "gain": gain, "offsets": offsets, "charges": charges})
+    return found
+
+
+def near_lock_gain(offsets, charges):
+    """Resting offset, where the charge a cycle crosses zero, and the charge per unit offset
+    between the two probes that straddle it."""
+    order = np.argsort(offsets)
+    x, q = np.asarray(offsets, float)[order], np.asarray(charges, float)[order]
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise BenchError("the near-lock probes need at least two distinct offsets")
+    straddling = np.nonzero((q[:-1] <= 0) & (q[1:] > 0))[0]
+    if straddling.size != 1:
+        raise BenchError(f"the charge a cycle crosses zero {straddling.size} times upwards over the probes "
+                         f"({', '.join(f'{value * 1e15:.2f}' for value in q)} fC at "
+                         f"{', '.join(f'{value * 1e12:.1f}' for value in x)} ps)")
+    k = straddling[0]
+    gain = (q[k + 1] - q[k]) / (x[k + 1] - x[k])
+    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
+        raise BenchError(f"the pump gives {gain * 1e6:.1f} uA of charge per unit offset near rest, "
+                         f"outside {GAIN_RANGE[0] * 1e6:.0f} to {GAIN_RANGE[1] * 1e6:.0f} uA")
+    return float(x[k] - q[k] / gain), float(gain)
+
+
+def gain_levels(supply):
+    return (GAIN_LEVELS, supply / 2, supply - GAIN_LEVELS)
+
+
+def gain_at(found, control):
+    """Near-lock gain at a Vctrl, linear between the measured levels and held beyond them."""
+    levels = [item["level"] for item in found]
+    return float(np.interp(control, levels, [item["gain"] for item in found]))
 
 
 # ------------------------------------------------------------------ clock path and detector
@@ -1341,6 +1525,8 @@ def measure_corner(runner, supply):
     runs.submit(FIRST_TRIAL, [(middle, None)])
     pump_job = pool.submit(pump, runner, supply)
     bias_job = pool.submit(bias_start, runner)
+    delays = gain_delays(runner, supply)
+    gain_jobs = [pool.submit(pump_gain, runner, supply, level, delays) for level in gain_levels(supply)]
     references = np.linspace(REF_LOW, REF_HIGH, 32)
     while True:
         mids = {code: hz for (code, _), hz in runs.measured(middle).items()}
@@ -1392,6 +1578,7 @@ def measure_corner(runner, supply):
     fit.dilfd = dilfd_rows(volts, fit.vco, ratios, central)
     fit.central, fit.slow, fit.measured, fit.ratios = central, slow, measured, ratios
     fit.pump, fit.bias_start = pump_job.result(), bias_job.result()
+    fit.gain_delays, fit.near_lock = delays, [job.result() for job in gain_jobs]
     fit.clocks, fit.duty, fit.comp, fit.passives = clock_job.result(), duty_fit, comp, passive_job.result()
     fit.lock = [job.result() for job in lock_jobs]
     fit.gains = {volts[index]: slice_gains(runs.get(central, index),
@@ -1405,8 +1592,19 @@ def measure_corner(runner, supply):
     return fit
 
 
-def loop_parameters(supply, pump, clocks, passives, point, network, volts, vco, dilfd):
-    """The model's parameters that the loop's dynamics depend on, and the network fit's error."""
+def pump_scale(pump, gain):
+    """Near-lock gain over the mean DC current at trim code 2; the model's pump currents of every
+    code are scaled by it, so that its gain near lock is the transistors'."""
+    static = 0.5 * (pump["icp_up"][2] + pump["icp_dn"][2])
+    return gain / static
+
+
+def loop_parameters(supply, pump, clocks, passives, point, network, volts, vco, dilfd, gain):
+    """The model's parameters that the loop's dynamics depend on, and the network fit's error.
+
+    gain is the detector and pump's charge per unit offset near rest, at trim code 2.
+    """
+    scale = pump_scale(pump, gain)
     direct, branches, vco_branch, dil_branch, worst = fit_network(network)
     fine, vco_fine = model_grid(volts, vco)
     _, dil_fine = model_grid(volts, dilfd)
@@ -1430,8 +1628,8 @@ def loop_parameters(supply, pump, clocks, passives, point, network, volts, vco, 
         "net_dil_branch":   dil_branch,
         "preset_v":         passives["preset_v"],
         "preset_r_ohm":     passives["preset_r"],
-        "icp_up_a":         list(pump["icp_up"]),
-        "icp_dn_a":         list(pump["icp_dn"]),
+        "icp_up_a":         [scale * current for current in pump["icp_up"]],
+        "icp_dn_a":         [scale * current for current in pump["icp_dn"]],
         "vtune_v":          [float(value) for value in fine],
         "vco_hz":           vco_fine.tolist(),
         "dil_hz":           dil_fine.tolist(),
@@ -1443,7 +1641,8 @@ def parameters(fit):
     """The model's parameter set from the runs."""
     comp, passive, duty_fit = fit.comp, fit.passives, fit.duty
     params, fit.network_fit_error = loop_parameters(fit.supply, fit.pump, fit.clocks, passive, fit.point,
-                                                    fit.model_network, fit.volts, fit.vco, fit.dilfd)
+                                                    fit.model_network, fit.volts, fit.vco, fit.dilfd,
+                                                    gain_at(fit.near_lock, fit.supply / 2))
     direct, poles, fit.fm_fit_error = fit_fm(fit.model_network)
     params.update({
         "fm_direct":        direct,

@@ -84,6 +84,8 @@ def lock_fits(runner, supply):
     row = fits.complete_row(volts, known)
     lock_voltage = measure.crossing_of_curve(volts, row, target)
     network_job = pool.submit(fits.networks, runner, supply, [(code, lock_voltage)], "network_lock")
+    delays = fits.gain_delays(runner, supply)
+    near_job = pool.submit(fits.pump_gain, runner, supply, lock_voltage, delays)
 
     fit = LockFit()
     fit.code, fit.searched, fit.volts, fit.row = code, searched, volts, row
@@ -92,6 +94,7 @@ def lock_fits(runner, supply):
     fit.point, fit.pump = point, pump_job.result()
     fit.clocks, fit.passives = clock_job.result(), passive_job.result()
     fit.network = network_job.result()[0]
+    fit.near = near_job.result()
     fit.ratio = 2 * free.result() / point["freq"]
     fit.params = lock_parameters(fit, supply)
     fit.table_v = np.asarray(fit.params["vtune_v"])
@@ -130,7 +133,7 @@ def lock_parameters(fit, supply):
     dilfd = vco * fit.ratio / 2
 
     params, fit.network_fit_error = fits.loop_parameters(supply, fit.pump, fit.clocks, fit.passives, fit.point,
-                                                         fit.network, volts, vco, dilfd)
+                                                         fit.network, volts, vco, dilfd, fit.near["gain"])
     params["fref_hz"] = REF_TARGET
     return modelparams.check(params)
 
@@ -615,6 +618,9 @@ def main():
     print(f"correction_early_fc_per_ps = {run['gain_early'] * 1e3:.4f}")
     print(f"pump_gain_up_fc_per_ps = {icp_up * 1e3:.4f}")
     print(f"pump_gain_dn_fc_per_ps = {icp_dn * 1e3:.4f}")
+    print(f"pump_near_lock_rest_ps = {fit.near['rest'] * 1e12:.2f}")
+    print(f"pump_near_lock_gain_fc_per_ps = {fit.near['gain'] * 1e3:.4f}")
+    print(f"pump_near_lock_ratio = {fits.pump_scale(fit.pump, fit.near['gain']):.4f}")
     print(f"divide_ratio = {run['ratio']:.4f}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {run['power'] * 1e3:.3f}")

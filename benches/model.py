@@ -129,10 +129,11 @@ def lock_networks(fit, points):
 
 
 def loop_figures(fit, points):
-    """Bandwidth and peaking at each lock point, with the network measured there."""
-    icp = 0.5 * (fit.params["icp_up_a"][ICP_CODE] + fit.params["icp_dn_a"][ICP_CODE])
+    """Bandwidth and peaking at each lock point, with the network measured there and the pump's
+    near-lock gain at its Vctrl."""
     r_ohm, c1 = fit.params["r_ohm"], fit.params["c1_f"]
     for point, network in zip(points, lock_networks(fit, points)):
+        icp = fits.gain_at(fit.near_lock, point["vctrl_v"])
         kvco = fit.kvco(point["band"], point["vctrl_v"])
         bw, peaking = looptf.bandwidth_peaking(icp, r_ohm, c1, network, kvco, fits.RATIO)
         tuning_node = looptf.Network(network.freqs, network.y(network.freqs), network.vco, network.dilfd)
@@ -212,6 +213,7 @@ def main():
         if point["bw_hz"] < BW_FLOOR or point["peaking_db"] > PEAKING_CEILING:
             print(f"fref {point['fref_hz'] / 1e6:.3f} MHz is outside the loop budget's corner window "
                   f"(bandwidth at least {BW_FLOOR / 1e6:.1f} MHz, peaking at most {PEAKING_CEILING} dB)")
+    top_kvco(runner, fit, max(points, key=lambda point: point["kvco_hz_per_v"]))
     print(f"references = {len(points)}")
     print(f"cpu_fits_s = {fits_cpu:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")
@@ -244,6 +246,23 @@ def noise_budget(runner, fit, points, corner):
                        f"model bench at {corner}, VCO schematic, DILFD extracted layout")
 
 
+def top_kvco(runner, fit, point):
+    """Bandwidth and peaking at the lock point of highest Kvco, with the pump's gain measured at
+    that point's own Vctrl and resting phase."""
+    near = fits.pump_gain(runner, fit.supply, point["vctrl_v"], fit.gain_delays, "gain_top")
+    bw, peaking = looptf.bandwidth_peaking(near["gain"], point["r_ohm"], point["c1_f"], point["network"],
+                                           point["kvco_hz_per_v"], fits.RATIO)
+    print(f"top_kvco_fref_mhz = {point['fref_hz'] / 1e6:.3f}")
+    print(f"top_kvco_band = {point['band']}")
+    print(f"top_kvco_vctrl_v = {point['vctrl_v']:.4f}")
+    print(f"top_kvco_mhz_per_v = {point['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"top_kvco_rest_ps = {near['rest'] * 1e12:.2f}")
+    print(f"top_kvco_pump_gain_ua = {near['gain'] * 1e6:.2f}")
+    print(f"top_kvco_pump_gain_ratio = {fits.pump_scale(fit.pump, near['gain']):.4f}")
+    print(f"bw_top_kvco_mhz = {bw / 1e6:.4f}")
+    print(f"peaking_top_kvco_db = {peaking:.4f}")
+
+
 def fm_figures(fit, point):
     """The FM transfer at the lock point of least bandwidth, measured and as the model takes it."""
     network = point["network"]
@@ -266,8 +285,14 @@ def print_fits(fit):
     print(f"fit_clk_delay_ps = {params['clk_delay_s'] * 1e12:.2f}")
     print(f"fit_pfd_reset_ps = {params['pfd_reset_s'] * 1e12:.2f}")
     for code in range(4):
-        print(f"fit_icp_up_{code}_ua = {params['icp_up_a'][code] * 1e6:.3f}")
-        print(f"fit_icp_dn_{code}_ua = {params['icp_dn_a'][code] * 1e6:.3f}")
+        print(f"fit_icp_up_{code}_ua = {fit.pump['icp_up'][code] * 1e6:.3f}")
+        print(f"fit_icp_dn_{code}_ua = {fit.pump['icp_dn'][code] * 1e6:.3f}")
+    for near in fit.near_lock:
+        tag = f"{near['level'] * 1e3:.0f}mv"
+        print(f"fit_near_lock_rest_{tag}_ps = {near['rest'] * 1e12:.2f}")
+        print(f"fit_near_lock_gain_{tag}_ua = {near['gain'] * 1e6:.2f}")
+        print(f"fit_near_lock_ratio_{tag} = {fits.pump_scale(fit.pump, near['gain']):.4f}")
+    print(f"fit_pump_scale = {fits.pump_scale(fit.pump, fits.gain_at(fit.near_lock, fit.supply / 2)):.4f}")
     print(f"fit_pump_lo_v = {params['pump_lo_v']:.4f}")
     print(f"fit_pump_hi_v = {params['pump_hi_v']:.4f}")
     print(f"fit_r_kohm = {params['r_ohm'] / 1e3:.4f}")
