@@ -62,7 +62,7 @@ COMPLIANCE       = 0.10
 GAIN_REFERENCE   = 0.5 * (REF_LOW + REF_HIGH)
 GAIN_OFFSETS     = tuple(k * 10e-12 for k in range(-2, 7))  # detector offsets probed, one cycle each
 GAIN_SETTLE      = 3             # cycles at each Vctrl level before its first probe
-GAIN_STEP        = 10e-12        # within 0.3% of a 5 ps cap on the slope at ss_cold
+GAIN_STEP        = 10e-12        # with reltol 1e-4, within 0.03 of a 2 ps cap on each slope at ss_cold
 GAIN_EDGE        = 100e-12       # reference source rise and fall
 GAIN_START       = 1e-9          # first reference edge
 GAIN_LEVELS      = 0.45          # Vctrl levels from each rail, and vdd/2, where the window check trips
@@ -687,7 +687,8 @@ xpfd vdd 0 ref fb up dn pfd
 xcp vdd 0 up dn vdd vdd 0 icp_ref vctrl cp
 vhold vctrl 0 {held_pwl(held)}
 .tran {GAIN_STEP} {quiet[-1] + 0.05e-9:.6e} 0 {GAIN_STEP}
-.options method=trap trtol=1
+* The default reltol leaves 10 to 20% of error on a 10 ps slope.
+.options method=trap trtol=1 reltol=1e-4
 """
 
 

@@ -5,7 +5,10 @@
 * ---------------------------------------------------------------- current units
 * Source and cascode conduct all the time. The current is steered at the
 * cascode drain, so no internal node of the unit moves when the pump switches.
-* The output groups below are the same devices with m= on the kit model.
+* The output groups below are these devices with m= on the kit model, their
+* sources 6% narrower, because near lock the detector and pump give about 7%
+* more charge per picosecond than their DC current and the loop is set on
+* that gain.
 .subckt cp_nunit vss out gcas gsrc
 xsrc    m       gsrc    vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA, wide for 0.15 V saturation
 xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ cascode, wide for headroom
@@ -29,24 +32,37 @@ xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2
 .ends cp_steer
 
 * ---------------------------------------------------------------- switch drive
-* True and complement come from a pass gate and a nand of equal delay.
-* The up and dn drivers are the same cell with the same load, so their pulse
-* widths stretch alike. With en low both outputs rest in the off state, so
-* the current goes to the dump node whatever the detector does.
-.subckt cp_drive vdd vss in en enb on onb
-xi1n    c1      in      n1      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ series pair, each twice 0.5 um for one inverter's pull-down
-xi1e    n1      en      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ enable at the rail end, off the fast input's path
-xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ light load, the pfd's short pulse must swing fully
-xi1q    c1      en      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
-xgn     t1      en      in      vss  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ pass gate, delay of the nand
-xgp     t1      enb     in      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xgo     t1      enb     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
-xc2n    c2      c1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xc2p    c2      c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xt2n    t2      t1      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xt2p    t2      t1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* True and complement come from a pass gate and a nand of equal delay, and
+* both must pass the detector's 110 to 185 ps pulses at full width, so
+* every stage has a fan-out near two. Each driver buffers its own enable,
+* because the pass gates kick their gate nodes at every edge, and a node
+* shared by the up and dn drivers made each pulse's width depend on the
+* other's timing. With en low both outputs rest in the off state, so the
+* current goes to the dump node whatever the detector does.
+.subckt cp_drive vdd vss in en on onb
+
+* local enable
+xe1n    enl_b   en      vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xe1p    enl_b   en      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xe2n    enl     enl_b   vss     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xe2p    enl     enl_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* complement path, nand with the enable
+xi1n    c1      in      n1      vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ series pair
+xi1e    n1      enl     vss     vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ enable at the rail end, off the fast input's path
+xi1p    c1      in      vdd     vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ rises as fast as the pair falls
+xi1q    c1      enl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
+xc2n    c2      c1      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xc2p    c2      c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xc3n    onb     c2      vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ drives 12 um of switch gate
 xc3p    onb     c2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+
+* true path, pass gate in place of the nand
+xgn     t1      enl     in      vss  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+xgp     t1      enl_b   in      vdd  sky130_fd_pr__pfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xgo     t1      enl_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ static hold while disabled, minimum
+xt2n    t2      t1      vss     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xt2p    t2      t1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xt3n    on      t2      vss     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.15 nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xt3p    on      t2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
 .ends cp_drive
@@ -112,33 +128,29 @@ xs0n    gp0     icp0    yp      vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 nf=1
 xs0p    gp0     icp0b   yp      vdd  sky130_fd_pr__pfet_01v8 w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xq0p    gp0     icp0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* enable, static
-xenn    pump_enb pump_en vss    vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ static, minimum
-xenp    pump_enb pump_en vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-
 * switch drive
-xdrvu vdd vss up   pump_en pump_enb upon upoff  cp_drive
-xdrvd vdd vss dn   pump_en pump_enb dnon dnoff  cp_drive
+xdrvu vdd vss up   pump_en upon upoff  cp_drive
+xdrvd vdd vss dn   pump_en dnon dnoff  cp_drive
 
 * dump node
 xfol  vdd vss vctrl dump yn yp  cp_follow
 
 * dn units, four fixed, four on icp1, two on icp0
-* (100, 150, 200 and 250 uA for icp1 icp0 = 00, 01, 10, 11)
-xdsa    dna     yn      vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=4  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ four pump units
+* (94, 141, 188 and 235 uA for icp1 icp0 = 00, 01, 10, 11)
+xdsa    dna     yn      vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=4  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ four pump units
 xdca    dsink   icp_ref dna     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xdsb    dnb     gn1     vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=4  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ four pump units
+xdsb    dnb     gn1     vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=4  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ four pump units
 xdcb    dsink   icp_ref dnb     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xdsc    dnc     gn0     vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  m=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ two pump units
+xdsc    dnc     gn0     vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=2  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ two pump units
 xdcc    dsink   icp_ref dnc     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
 xsdn  vdd vss dsink vctrl dump dnon dnoff  cp_steer
 
 * up units, the same
-xusa    upa     yp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ four pump units
+xusa    upa     yp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=4  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ four pump units
 xuca    dsrc    xp      upa     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
-xusb    upb     gp1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ four pump units
+xusb    upb     gp1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=4  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ four pump units
 xucb    dsrc    xp      upb     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
-xusc    upc     gp0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  m=2  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ two pump units
+xusc    upc     gp0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=2  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ two pump units
 xucc    dsrc    xp      upc     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=2  ad=3.48   as=5.22   pd=25.16  ps=37.74
 xsup  vdd vss dsrc  vctrl dump upon upoff  cp_steer
 
