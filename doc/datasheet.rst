@@ -32,7 +32,11 @@ Every table and figure in this sheet comes from the CI run of 6764dcf, which
 ran ``signoff run signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml``
 on a clean clone of that commit. The DILFD's configuration ended SIGNOFF PASS
 and the transmit clock's SIGNOFF OPEN, with one pending row (section 11). A
-table names another run only where it must.
+table names another run only where it must. The PFD, the pump's switch drive
+and the pump's output sources changed after that run, so every figure that
+depends on them (the pfd, cp, model, loop and spur benches) comes instead from
+``signoff sim`` runs of those benches on a9e386b, on the same netlists as a
+sign-off run.
 
 The five corners are listed below. The transistor loop's rows hold at tt, ss
 and ff, the jitter rows at ss and ss_cold, the power row at tt, and every
@@ -424,7 +428,7 @@ and addresses 6 to 15 read 0.
      - 1:0
      - read, write
      - 0x02
-     - Pump trim, 100, 150, 200 and 250 uA for codes 0 to 3. The loop is
+     - Pump trim, 94, 141, 188 and 235 uA for codes 0 to 3. The loop is
        designed at code 2
    * - 3
      - DUTY
@@ -510,10 +514,10 @@ Its figures are given below (flow bench, CI run of 6764dcf).
 The power is an estimate from OpenROAD's report_power at the typical corner
 (tt, 25 C, 1.80 V), with both clocks at 78.125 MHz and 0.1 transitions a clock
 period at the other inputs, propagated through the logic without simulation.
-Sequential cells take 45% of it and the clock tree 38%. Beside the 25.14 mW
+Sequential cells take 45% of it and the clock tree 38%. Beside the 25.21 mW
 that the loop bench's ten-cycle run draws at tt with every analog block on
 transistors and the logic excluded (section 4.1), the logic would bring the
-total to about 26.7 mW, against 36 mW.
+total to about 26.8 mW, against 36 mW.
 
 4. Results
 ==========
@@ -591,51 +595,51 @@ corner, and the sign-off lists them under tt.
      - dilfd_lock, extracted DILFD (DILFD configuration)
    * - Loop bandwidth, worst over 32 references (MHz)
      - 2 to 4
-     - 3.440
-     - 3.709
-     - 3.472
-     - 2.075
-     - 2.481
+     - 3.490
+     - 3.810
+     - 3.572
+     - 2.007
+     - 2.410
      - model
    * - Loop peaking, worst (dB)
      - <= 1
-     - 0.859
-     - 0.717
-     - 0.854
-     - 0.989
-     - 0.622
+     - 0.842
+     - 0.682
+     - 0.861
+     - 0.966
+     - 0.623
      - model
    * - Lock time from reset, worst (us)
      - <= 15
-     - 7.378
-     - 9.387
+     - 7.287
+     - 9.288
      - 7.050
-     - 11.347
+     - 11.262
      - 7.050
      - model
    * - Vctrl margin to the pump's compliance (mV)
      - >= 50
-     - 339.1
-     - 263.4
-     - 343.4
-     - 326.5
-     - 261.7
+     - 344.1
+     - 268.4
+     - 348.4
+     - 331.4
+     - 271.7
      - model
    * - Integrated jitter, 10 kHz to 20 MHz, estimate (ps)
      - <= 1.5, stretch 1.2
      -
-     - 0.405
+     - 0.397
      -
-     - 1.182
+     - 1.218
      -
      - model bench noise budget, schematic and extracted DILFD
    * - Reference spur (dBc)
      - <= -42, stretch -45
-     - -88.54
-     - -92.13
-     - -93.41
-     - -77.78
-     - -75.81
+     - -90.12
+     - -102.92
+     - -94.34
+     - -77.60
+     - -76.13
      - spur, extracted DILFD and fitted VCO integrator
    * - Duty cycle after trim, at the corner (%)
      - 48 to 52
@@ -655,7 +659,7 @@ corner, and the sign-off lists them under tt.
      - duty, extracted DILFD
    * - Supply power in lock, logic excluded (mW)
      - <= 36 at tt
-     - 25.14
+     - 25.21
      -
      -
      -
@@ -663,9 +667,9 @@ corner, and the sign-off lists them under tt.
      - loop, ten-cycle run, extracted DILFD
    * - Settled phase error, peak to peak (ps)
      - <= 5
-     - 0.038
-     - 0.408
-     - 0.072
+     - 0.116
+     - 0.016
+     - 0.169
      -
      -
      - loop, settling run, extracted DILFD
@@ -695,9 +699,9 @@ corner, and the sign-off lists them under tt.
      - loop, ten-cycle runs, extracted DILFD
    * - Model against the settling run, phase step (%)
      - <= 20
-     - 2.85
-     - 3.01
-     - 4.42
+     - 15.20
+     - 16.36
+     - 17.80
      -
      -
      - loop, settling run and model, extracted DILFD
@@ -727,9 +731,9 @@ corner, and the sign-off lists them under tt.
      - flow, routed layout
 
 Every row is met at every corner where it holds. The settled phase error at
-tt is judged twice, as lock_typical and as lock_corners. Both stretch rows are
-met as well, the jitter with 0.018 ps to spare at ss_cold (1.182 ps against
-1.2 ps) and the spur at -75.81 dBc at ff_hot against -45 dBc.
+tt is judged twice, as lock_typical and as lock_corners. The spur's stretch
+row is met, at -76.13 dBc at ff_hot against -45 dBc. The jitter's stretch row is missed at ss_cold, at
+1.218 ps against 1.2 ps (section 7), and stays in signoff/pending.
 
 4.2 Own rows
 ------------
@@ -756,27 +760,27 @@ simulate schematics alone.
      - Bench
    * - own_pump_compliance_low (V)
      - <= 0.35
-     - 0.176
-     - 0.209
-     - 0.156
+     - 0.171
+     - 0.205
+     - 0.151
      - 0.137
-     - 0.227
+     - 0.218
      - cp
    * - own_pump_compliance_high, margin over vdd - 0.35 V (V)
      - >= 0
-     - 0.134
-     - 0.123
-     - 0.133
-     - 0.149
-     - 0.106
+     - 0.139
+     - 0.132
+     - 0.142
+     - 0.153
+     - 0.115
      - cp
    * - own_pump_off_current, pump_en low (uA)
      - <= 1
-     - 7.7e-06
-     - 2.1e-05
-     - 1.0e-05
-     - 1.1e-05
-     - 1.4e-05
+     - 6.6e-06
+     - 2.0e-05
+     - 8.4e-05
+     - 8.9e-05
+     - 2.7e-05
      - cp
    * - own_vctrl_load_min, 1 MHz (pF)
      - >= 1.2
@@ -892,12 +896,28 @@ simulate schematics alone.
      - dividers
    * - own_pfd_reset_pulse (ps)
      - 100 to 200
-     - 138.6, 139.1
-     - 184.2, 184.9
-     - 106.7, 107.1
-     - 169.6, 170.1
-     - 141.5, 142.0
+     - 141.7, 141.8
+     - 182.6, 182.6
+     - 107.9, 107.9
+     - 174.9, 174.9
+     - 144.4, 144.6
      - pfd
+   * - own_loop_bandwidth_near_lock, at the lock point of highest Kvco (MHz)
+     - 2 to 4
+     - 3.417
+     - 3.925
+     - 3.532
+     - 3.867
+     - 3.371
+     - model
+   * - own_loop_peaking_near_lock, at the same point (dB)
+     - <= 1
+     - 0.630
+     - 0.640
+     - 0.714
+     - 0.864
+     - 0.515
+     - model
    * - own_pfd_sign
      - 1
      - 1
@@ -949,9 +969,9 @@ simulate schematics alone.
      - outbuf
    * - own_rest_drift (ps a cycle)
      - <= 0.05
-     - 0.0009
-     - 0.024
-     - 0.0026
+     - 0.0135
+     - 0.0003
+     - 0.0157
      -
      -
      - loop
@@ -982,9 +1002,12 @@ block figures that the CI run of 6764dcf measured for it.
    * - Parameter
      - Value
    * - Pump current
-     - 200 uA at trim code 2 from the V/R leg, so Icp R moves only with the
-       supply and resistor matching (cp at tt: 99.0, 149.1, 200.0 and
-       250.8 uA up for codes 0 to 3, schematic)
+     - 188 uA at trim code 2 from the V/R leg, so Icp R moves only with the
+       supply and resistor matching (cp at tt: 93.6, 140.8, 188.9 and
+       237.2 uA up for codes 0 to 3, schematic)
+   * - PFD and pump gain near lock
+     - 1.01 to 1.11 times the pump's DC current per unit of phase, at the
+       resting phase (model bench, below)
    * - R, C1
      - 12.6 kohm (two res_high_po units), 110 pF cap_mim_m3_1
    * - C2
@@ -1029,17 +1052,29 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 2
      - 6
    * - Pump current at code 2, up and down (uA)
-     - 197.7, 198.8
-     - 157.3, 157.9
-     - 248.4, 249.7
-     - 169.6, 171.3
-     - 206.6, 207.4
+     - 187.1, 185.6
+     - 148.8, 148.2
+     - 235.2, 232.1
+     - 160.4, 159.3
+     - 195.4, 195.6
+   * - Near-lock gain over the DC current, Vctrl 0.45 V, vdd/2, vdd - 0.45 V
+     - 1.027, 1.090, 1.027
+     - 1.012, 1.088, 1.101
+     - 1.067, 1.106, 0.951
+     - 1.026, 1.049, 1.037
+     - 1.013, 1.073, 1.021
+   * - Resting phase there, fb after ref (ps)
+     - 10.1, 12.0, 41.5
+     - 10.8, 12.8, 36.5
+     - 8.5, 11.0, 48.5
+     - 8.0, -0.2, 48.5
+     - 10.4, 15.3, 40.7
    * - Pump compliance, low and high (V)
-     - 0.175, 1.570
-     - 0.210, 1.470
-     - 0.155, 1.665
-     - 0.135, 1.495
-     - 0.225, 1.455
+     - 0.170, 1.575
+     - 0.205, 1.475
+     - 0.150, 1.670
+     - 0.130, 1.500
+     - 0.220, 1.465
    * - R (kohm), C1 (pF)
      - 12.58, 110.5
      - 15.05, 124.0
@@ -1047,11 +1082,11 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 13.81, 124.0
      - 11.45, 97.8
    * - Icp R (V)
-     - 2.49
-     - 2.37
-     - 2.62
      - 2.35
-     - 2.37
+     - 2.24
+     - 2.47
+     - 2.22
+     - 2.24
    * - R C1 (us)
      - 1.39
      - 1.87
@@ -1095,8 +1130,23 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 0.36
      - 0.39
 
+The pump's gain in the loop is its charge per unit of phase at the resting
+phase, and not its DC current. The model bench holds Vctrl at 0.45 V, vdd/2
+and vdd - 0.45 V in turn, steps fb in 10 ps offsets from -20 to +60 ps, one
+cycle each, through the reference receiver, the PFD and the pump at code 2,
+and takes the slope of the charge per cycle between the two probes that
+straddle its zero. The loop takes that gain interpolated in Vctrl, and the
+gain at the lock point of highest Kvco is measured there as well (own rows
+own_loop_bandwidth_near_lock and own_loop_peaking_near_lock). Near rest both
+detector pulses are 108 to 183 ps wide, and the gain stays 0.95 to 1.13 times
+the DC current, because the PFD's outputs reach the rail before the clear and
+the switch drive passes such pulses at their full width (failure note
+"Detector and pump: 1.35 to 1.7 times the DC current per picosecond near
+lock"). The pump's output sources are 6% narrower than its reference for the
+rest of that excess.
+
 Bandwidth and peaking are taken from the linear loop at the lock point of
-each of the 32 reference frequencies, with the pump current, R and C1 fitted
+each of the 32 reference frequencies, with the near-lock gain, R and C1 fitted
 at that corner, the network measured along the lock band and interpolated in
 Vctrl, the network's transfer to the voltage that sets the VCO's frequency
 (section 5.1), and the local Kvco from the band's tuning table. The row's
@@ -1131,38 +1181,38 @@ below (model bench).
      - 193.6 to 226.4
      - 212.4 to 252.4
      - 170.9 to 220.4
-     - 151.2 to 282.4
+     - 151.1 to 282.4
      - 160.1 to 217.3
    * - -3 dB bandwidth (MHz)
-     - 3.043 to 3.440
-     - 3.106 to 3.709
-     - 2.791 to 3.472
-     - 2.075 to 3.858
-     - 2.481 to 3.285
+     - 3.013 to 3.490
+     - 3.072 to 3.810
+     - 2.697 to 3.572
+     - 2.007 to 3.788
+     - 2.410 to 3.287
    * - Most peaking (dB)
-     - 0.859
-     - 0.717
-     - 0.854
-     - 0.989
-     - 0.622
+     - 0.842
+     - 0.682
+     - 0.861
+     - 0.966
+     - 0.623
    * - Least bandwidth and most peaking with the frequency taken from the
        tuning node (MHz, dB)
-     - 3.152, 0.396
-     - 3.356, 0.379
-     - 2.873, 0.514
-     - 2.324, 0.429
-     - 2.391, 0.528
+     - 3.117, 0.399
+     - 3.323, 0.359
+     - 2.757, 0.528
+     - 2.233, 0.439
+     - 2.320, 0.539
    * - Reference, band and Vctrl of the least bandwidth
      - 150.000 MHz, 5, 1.162 V
-     - 152.016 MHz, 2, 0.671 V
-     - 150.605 MHz, 7, 1.174 V
+     - 151.815 MHz, 2, 0.641 V
+     - 150.806 MHz, 7, 1.211 V
      - 153.024 MHz, 1, 0.462 V
      - 152.621 MHz, 7, 1.193 V
    * - Kvco there (MHz/V)
      - 193.6
-     - 212.4
-     - 170.9
-     - 151.2
+     - 213.2
+     - 171.4
+     - 151.1
      - 160.1
    * - Reference, band and Vctrl of the most peaking
      - 153.024 MHz, 3, 0.514 V
@@ -1171,8 +1221,8 @@ below (model bench).
      - 153.831 MHz, 1, 0.593 V
      - 155.242 MHz, 5, 0.625 V
    * - Lock points outside the corner window, of 32
-     - 3
-     - 1
+     - 2
+     - 0
      - 9
      - 22
      - 0
@@ -1180,14 +1230,17 @@ below (model bench).
      - 0
      - 0
      - 0
-     - 6.98
+     - 11.15
      - 0
 
 Every lock point outside the corner window is there for its peaking alone,
-except at ss_cold 153.024 MHz, whose 2.075 MHz is also under 2.2 MHz. That
-lock point lies on band 1 at 0.462 V, where Kvco has fallen to 151.2 MHz/V,
-and a rise of 6.98% in Icp R would lift it to 2.2 MHz but take the worst
-peaking there to 1.04 dB. At ss_cold Kvco spans 151 to 282 MHz/V over the lock points,
+except at ss_cold 153.024 MHz, whose 2.007 MHz is also under 2.2 MHz. That
+lock point lies on band 1 at 0.462 V, where Kvco has fallen to 151.1 MHz/V,
+and a rise of 11.15% in Icp R would lift it to 2.2 MHz but take the worst
+peaking there to 1.05 dB. The margins are thin at both ends: 2.007 MHz at
+that point, and 3.925 MHz at ss at the lock point of highest Kvco (154.637
+MHz, band 2, 1.030 V), where the near-lock gain is 1.13 times the DC
+current. At ss_cold Kvco spans 151 to 282 MHz/V over the lock points,
 against 171 to 252 MHz/V at the tied corners, and 22 of the 32 lock points
 peak by more than 0.7 dB.
 
@@ -1418,10 +1471,10 @@ bench's own rule.
      - ss_cold
      - ff_hot
    * - Worst lock time (us)
-     - 7.378
-     - 9.387
+     - 7.287
+     - 9.288
      - 7.050
-     - 11.347
+     - 11.262
      - 7.050
    * - Reference of the worst (MHz)
      - 153.629
@@ -1436,8 +1489,8 @@ bench's own rule.
      - 8.578
      - 7.050
    * - Runs whose phase settles after the flag, of 32
-     - 6
-     - 21
+     - 7
+     - 20
      - 0
      - 9
      - 1
@@ -1490,13 +1543,13 @@ extracted varactor network. Every figure in the table below is an estimate
      -
      - 153.024 MHz, 2, 0.8175 V
      -
-     - 153.024 MHz, 1, 0.4617 V
+     - 153.024 MHz, 1, 0.4616 V
      -
    * - Integrated jitter, estimate (ps)
      -
-     - 0.405
+     - 0.397
      -
-     - 1.182
+     - 1.218
      -
    * - Free-running VCO phase noise at 1 MHz, estimate (dBc/Hz)
      -
@@ -1512,27 +1565,27 @@ extracted varactor network. Every figure in the table below is an estimate
      -
    * - Share of the bias references, VCO tail and pump reference (%)
      -
-     - 48.9
+     - 49.5
      -
      - 63.2
      -
    * - Share of the charge pump (%)
      -
-     - 23.8
+     - 22.8
      -
      - 1.8
      -
    * - Share of the VCO tank and its tuning feed (%)
      -
-     - 21.1
+     - 21.4
      -
      - 34.8
      -
    * - Share of the loop filter resistor (%)
      -
-     - 6.0
+     - 6.2
      -
-     - 0.25
+     - 0.24
      -
    * - Share of the DILFD varactor network (%)
      -
@@ -1542,33 +1595,33 @@ extracted varactor network. Every figure in the table below is an estimate
      -
    * - Bias references alone, estimate (ps)
      -
-     - 0.283
+     - 0.279
      -
-     - 0.940
+     - 0.968
      -
    * - Charge pump alone, estimate (ps)
      -
-     - 0.198
+     - 0.189
      -
-     - 0.159
+     - 0.162
      -
    * - VCO alone, estimate (ps)
      -
-     - 0.186
+     - 0.184
      -
-     - 0.697
+     - 0.718
      -
    * - Filter resistor alone, estimate (ps)
      -
-     - 0.099
+     - 0.098
      -
-     - 0.059
+     - 0.060
      -
    * - DILFD network alone, estimate (ps)
      -
      - 0.015
      -
-     - 0.008
+     - under 0.01
      -
    * - Tail-node pushing from the ISF (GHz/A)
      -
@@ -1577,11 +1630,11 @@ extracted varactor network. Every figure in the table below is an estimate
      - -14.69
      -
 
-At ss_cold the budget's lock point is the one of least bandwidth (2.075 MHz,
+At ss_cold the budget's lock point is the one of least bandwidth (2.007 MHz,
 section 5), the VCO's swing is smaller, and the tail node's pushing is 2.7
 times that at ss. The bias references' flicker, upconverted through the tail,
-then carries 63% of the variance, and the estimate comes within 0.018 ps of
-the 1.2 ps stretch limit.
+then carries 63% of the variance, and the estimate is 0.018 ps over the
+1.2 ps stretch limit (signoff/pending).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the budget combines simulated sensitivities with device noise.
@@ -1621,8 +1674,10 @@ and both varactor networks on transistors. The tanks are present with their
 tails off and their coils' inductance shorted, so only their varactor
 networks load Vctrl, and a phase integrator fitted to VCO runs on the lock
 band drives a second reference receiver that makes fb. Vctrl is
-first held at the lock point while fb is held at -4, +4 and +12 ps for one
-cycle each, and the charge the pump gives at each places the resting phase.
+first held at the lock point for nine cycles, while the pump's dump follower
+slews back from the detector's DC state, and then fb is held at -4, +4 and
++12 ps for one cycle each. The charge the pump gives at each places the
+resting phase.
 The loop is then released there, settles for 12 cycles, and runs 12 more, over
 which the ripple V1 at the reference frequency on the VCO's tuning node is
 fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results at 153.125 MHz are
@@ -1652,41 +1707,41 @@ VCO integrator).
      - 227.5
      - 198.3
    * - Resting phase from the held probes, fb after ref (ps)
-     - -0.82
-     - 5.74
-     - 3.16
-     - -0.40
-     - 0.23
+     - -0.15
+     - 5.95
+     - 1.18
+     - -5.09
+     - 4.96
    * - Resting phase of the free loop, fb after ref (ps)
-     - -1.26
-     - 4.46
-     - 1.45
-     - -1.45
-     - 0.09
+     - -2.86
+     - 5.70
+     - -0.46
+     - -6.03
+     - 4.34
    * - Ripple at fref on Vctrl (uV)
-     - 112.5
-     - 80.1
-     - 66.6
-     - 397.7
-     - 474.3
+     - 93.5
+     - 23.3
+     - 59.0
+     - 404.4
+     - 458.1
    * - Ripple at fref on the tuning node, V1 (uV)
-     - 56.2
-     - 34.4
-     - 35.0
-     - 173.9
-     - 250.1
+     - 46.9
+     - 9.9
+     - 31.5
+     - 177.4
+     - 241.1
    * - Reference spur (dBc)
-     - -88.54
-     - -92.13
-     - -93.41
-     - -77.78
-     - -75.81
+     - -90.12
+     - -102.92
+     - -94.34
+     - -77.60
+     - -76.13
 
-The free loop rests within 4.5 ps of zero phase offset at every corner, and the
+The free loop rests within 6.1 ps of zero phase offset at every corner, and the
 tuning feed passes about half of the ripple on Vctrl at the reference
-frequency to the tuning node. At ss_cold and ff_hot the ripple is three to
-seven times that at the tied corners, and the spur is about 11 to 18 dB
-higher, still 33.8 dB inside the -42 dBc row. This run does not show the
+frequency to the tuning node. At ss_cold and ff_hot the ripple is four to
+twenty times that at the tied corners, and the spur is about 13 to 27 dB
+higher, still 34.1 dB inside the -42 dBc row. This run does not show the
 cause.
 
 9. Model and the loop bench
@@ -1778,9 +1833,9 @@ tt, ss and ff.
      -
      -
    * - start_offset_mv, start Vctrl (V)
-     - -9.886, 1.0753
-     - -6.256, 0.8271
-     - -14.679, 1.0551
+     - -9.920, 1.0752
+     - -6.269, 0.8271
+     - -14.755, 1.0550
      -
      -
    * - Phase error at the start (ps)
@@ -1790,27 +1845,27 @@ tt, ss and ff.
      -
      -
    * - Cycles and time to rest (us)
-     - 95, 0.627
-     - 110, 0.725
+     - 105, 0.693
      - 100, 0.660
+     - 85, 0.562
      -
      -
    * - rest_drift_ps_per_cycle, settling run and model
-     - 0.0009, 0.0002
-     - 0.0240, 0.0020
-     - 0.0026, 0.0000
+     - 0.0135, 0.0002
+     - 0.0003, 0.0020
+     - 0.0157, 0.0000
      -
      -
    * - Resting phase, fb after ref, settling run and model (ps)
-     - -0.16, 0.84
-     - 3.13, 1.28
-     - 4.76, 0.60
+     - -3.17, -1.23
+     - 4.70, -0.17
+     - -0.01, -1.54
      -
      -
    * - Vctrl and C1 at rest, settling run (V)
-     - 1.0849, 1.0852
+     - 1.0849, 1.0853
      - 0.8334, 0.8332
-     - 1.0695, 1.0698
+     - 1.0694, 1.0700
      -
      -
    * - Vctrl at rest, model (V)
@@ -1820,45 +1875,49 @@ tt, ss and ff.
      -
      -
    * - Settled phase error, settling run and model (ps)
-     - 0.038, 0.002
-     - 0.408, 0.018
-     - 0.072, 0.001
+     - 0.116, 0.002
+     - 0.016, 0.018
+     - 0.169, 0.001
      -
      -
    * - Step overshoot, settling run and model (ps)
-     - 9.58, 11.82
-     - 18.35, 14.59
-     - 9.97, 13.46
+     - 9.22, 11.89
+     - 13.99, 14.88
+     - 12.14, 13.27
      -
      -
    * - model_error_pct, peak and rms
-     - 2.85, 1.73
-     - 3.01, 1.37
-     - 4.42, 2.53
+     - 15.20, 7.41
+     - 16.36, 7.69
+     - 17.80, 8.73
+   * - Near-lock gain at the lock Vctrl over the DC current, resting phase (ps)
+     - 1.106, 4.88
+     - 1.084, 14.11
+     - 1.140, 4.73
      -
      -
    * - Mean offset of the ten-cycle halves, late and early (ps)
-     - 95.33, -103.24
-     - 96.90, -99.01
-     - 93.34, -109.80
+     - 94.39, -101.49
+     - 96.81, -94.96
+     - 92.40, -108.51
      -
      -
    * - C1 change in each half (mV)
-     - 0.4961, -0.1759
-     - 0.3443, -0.0812
-     - 0.6550, -0.3821
+     - 0.4207, -0.1271
+     - 0.2765, -0.0573
+     - 0.5374, -0.2706
      -
      -
    * - Correction charge, late and early (fC/ps)
-     - 0.1941, 0.2010
-     - 0.1493, 0.1788
-     - 0.2346, 0.2418
+     - 0.1609, 0.1606
+     - 0.1096, 0.1377
+     - 0.1921, 0.1853
      -
      -
    * - Pump gain, up and down (fC/ps)
-     - 0.1977, 0.1988
-     - 0.1573, 0.1579
-     - 0.2484, 0.2497
+     - 0.1871, 0.1856
+     - 0.1488, 0.1482
+     - 0.2352, 0.2321
      -
      -
    * - VCO cycles per reference cycle
@@ -1874,34 +1933,38 @@ tt, ss and ff.
      -
      -
    * - Supply power, logic excluded (mW)
-     - 25.137
-     - 22.949
-     - 27.887
+     - 25.206
+     - 23.019
+     - 27.954
      -
      -
    * - CPU: fits, model (s)
-     - 58.1, 2.9
-     - 55.1, 3.2
-     - 67.0, 3.2
+     - 99.5, 1.9
+     - 94.1, 1.9
+     - 98.7, 1.9
      -
      -
    * - CPU: settling run, ten-cycle runs (s)
-     - 315.7, 342.8
-     - 309.8, 330.0
-     - 342.4, 381.2
+     - 274.1, 248.4
+     - 267.2, 251.6
+     - 276.5, 278.6
      -
      -
    * - CPU: bench in all (s)
-     - 722.5
-     - 701.2
-     - 796.8
+     - 626.2
+     - 616.8
+     - 657.5
      -
      -
 
-Every settling run came to rest within 110 cycles, and its resting phase lies
-within 3.4 ps of the spur bench's free loop at the same corner (section 8).
-The correction charge of each half lies within 6% of the pump's DC gain at tt
-and ff, and at ss it lies 5% below it late and 13% above it early. The
+Every settling run came to rest within 105 cycles, and its resting phase lies
+within 1.0 ps of the spur bench's free loop at the same corner (section 8).
+The model takes the pump's near-lock gain, 8 to 14% above its DC current at
+the lock Vctrl, while the correction charge of the ten-cycle halves, at about
+100 ps of offset, lies 14 to 26% below the DC gain (7% below early at ss).
+The 200 ps step spends most of its time at such offsets, so the model's step
+is the faster one and model_error_pct is 15.2 to 17.8%, against 2.9 to 4.4%
+when the model took the DC current. The
 settling run and the ten-cycle runs overlap in time, and the bench's CPU
 counts both.
 
@@ -2050,9 +2113,15 @@ list at 6764dcf is given below with its figure. A figure that the CI run of
    * - window_sweep
      - Bandwidth and peaking over every Vctrl that the window check accepts
        in every lock band are not swept. The rows are judged at the lock
-       points of 32 reference frequencies, of which 3, 1, 9, 22 and 0 lie
+       points of 32 reference frequencies, of which 2, 0, 9, 22 and 0 lie
        outside the loop budget's corner window at tt, ss, ff, ss_cold and
-       ff_hot (section 5).
+       ff_hot (section 5, model bench on a9e386b).
+   * - jitter_stretch
+     - Missed at ss_cold, at 1.218 ps against the stretch row's 1.2 ps
+       (model bench on a9e386b, estimate, section 7). The budget's point is
+       the lock point of least bandwidth, 2.007 MHz, and the bandwidth there
+       cannot rise without taking the highest bandwidth at ss, 3.925 MHz,
+       over 4 MHz. The stretch row gates nothing in the sign-off.
    * - drift_after_calibration
      - The model case that locks with the VCO's tables at one temperature
        end and runs on with the other end's is not built.

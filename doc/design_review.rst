@@ -404,3 +404,11 @@ The findings are listed in the table below.
        ss_cold too once the sign-off has room in its budget.
      - model_agreement at tt, ss and ff in the CI run (run). ss_cold is not
        run, because the budget has no room for it (signoff/pending).
+   * - DR-38
+     - Near lock the PFD and pump gave up to 1.7 times their DC charge per
+       picosecond.
+     - High
+     - Flat-topped PFD pulses, width-preserving switch drive, pump set on the
+       near-lock gain.
+     - own_loop_bandwidth_near_lock, own_loop_peaking_near_lock (model
+       bench, run).
