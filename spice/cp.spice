@@ -33,7 +33,7 @@ xoffp   dump    on      d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2
 
 * ---------------------------------------------------------------- switch drive
 * True and complement come from a pass gate and a nand of equal delay, and
-* both must pass the detector's 110 to 185 ps pulses at full width, so
+* both must pass the detector's 108 to 183 ps pulses at full width, so
 * every stage has a fan-out near two. Each driver buffers its own enable,
 * because the pass gates kick their gate nodes at every edge, and a node
 * shared by the up and dn drivers made each pulse's width depend on the

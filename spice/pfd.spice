@@ -54,8 +54,8 @@ xn8     m3 mb vss vss            sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12
 
 * slave, open while ck is high
 * A clocked inverter from the rails drives sa, so sa is settled at the
-* rail when the reset arrives, even in the later flop. A pass gate from
-* mb leaves sa on a slow ramp that shifts the later flop's clear edge.
+* rail when the reset arrives, even in the later flop, and the clear edge
+* does not move with the offset.
 * pull-up doubled, it sets the set edge
 xp9a    c1 ma vdd vdd            sky130_fd_pr__pfet_01v8  w=2 l=0.15     ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp9b    sa ckb c1 vdd            sky130_fd_pr__pfet_01v8  w=2 l=0.15     ad=0.58 as=0.58 pd=4.58 ps=4.58
