@@ -60,13 +60,20 @@ PUMP_STEP        = 2e-9
 COMPLIANCE       = 0.10
 
 GAIN_REFERENCE   = 0.5 * (REF_LOW + REF_HIGH)
-GAIN_OFFSETS     = tuple(k * 10e-12 for k in range(-2, 7))  # detector offsets probed, one cycle each
-GAIN_SETTLE      = 3             # cycles at each Vctrl level before its first probe
-GAIN_STEP        = 10e-12        # with reltol 1e-4, within 0.03 of a 2 ps cap on each slope at ss_cold
 GAIN_EDGE        = 100e-12       # reference source rise and fall
 GAIN_START       = 1e-9          # first reference edge
-GAIN_LEVELS      = 0.45          # Vctrl levels from each rail, and vdd/2, where the window check trips
 GAIN_RANGE       = (50e-6, 1e-3) # charge per unit offset the pump can plausibly give
+
+MOVING_HZ        = 3e6           # fb phase modulation, near the loop's crossover
+MOVING_AMPLITUDE = 5e-12
+MOVING_SETTLE    = 80e-9         # cycles before the fit
+MOVING_PERIODS   = 1
+MOVING_STEP      = 50e-12
+MOVING_CENTRE    = 15e-12        # first guess of the resting fb lag
+MOVING_RECENTRE  = 10e-12        # a rest further than this from its centre is run once more, centred there
+# Against reltol 1e-4, 1e-3 left the gain 8% low and 3e-4 left it 3% high.
+# KLU runs the deck 12% faster.
+MOVING_OPTIONS   = ".options method=trap trtol=1 reltol=1e-4 klu"
 
 REF_PERIOD       = 6.4e-9
 CLOCK_STOP       = 2.3e-9        # the first reference edge, its reset pulse and the first fb2 edge
@@ -591,15 +598,7 @@ def pump_figures(table, supply):
     return {"icp_up": icp_up, "icp_dn": icp_dn, "low": float(sweep[low]), "high": float(sweep[high])}
 
 
-# ------------------------------------------------------------------ pump gain near lock
-
-def gain_plan(levels):
-    """Cycle plan of the near-lock run: [(level index, offset or None)], None for a settling cycle."""
-    plan = []
-    for index in range(len(levels)):
-        plan += [(index, None)] * GAIN_SETTLE + [(index, offset) for offset in GAIN_OFFSETS]
-    return plan
-
+# ------------------------------------------------------------------ pump gain with fb's phase moving
 
 def fb_chain(fb_in):
     """fb as div4's output stage drives it, from a squared sine, with div2 and the wire on it."""
@@ -655,27 +654,29 @@ def delay_pair(table, supply, period):
     return delays
 
 
-def gain_deck(supply, levels, delays):
-    """Vctrl held at each level in turn, fb stepped to one detector offset a cycle."""
+def moving_deck(supply, level, delays, network, centre):
+    """PFD and pump into Vctrl as the loop has it, with fb's phase moving MOVING_AMPLITUDE about
+    centre at MOVING_HZ. The filter is the transistor-level one, and every other load on Vctrl
+    is the fit of network.without_pump. Vctrl's DC level is set through 1 Gohm."""
     period = 1 / GAIN_REFERENCE
-    plan = gain_plan(levels)
     ref_delay, fb_delay = delays
-    quiet = [GAIN_START + (cycle + 0.75) * period for cycle in range(len(plan))]
-    steps = []
-    for cycle, (_, offset) in enumerate(plan):
-        lag = offset if offset is not None else GAIN_OFFSETS[0]
-        # fb's sine falls through mid-supply where its phase is a whole number of cycles
-        phase = ((GAIN_START + GAIN_EDGE / 2 + ref_delay + lag - fb_delay) * GAIN_REFERENCE) % 1
-        steps.append((0.0 if cycle == 0 else quiet[cycle - 1], phase))
-    held = []
-    for cycle, (index, _) in enumerate(plan):
-        held.append((0.0 if cycle == 0 else quiet[cycle - 1], levels[index]))
+    # fb's sine falls through mid-supply where its phase is a whole number of cycles
+    phase = ((GAIN_START + GAIN_EDGE / 2 + ref_delay + centre - fb_delay) * GAIN_REFERENCE) % 1
+    swing = MOVING_AMPLITUDE * GAIN_REFERENCE
+    direct, branches, *_ = fit_network(network.without_pump)
+    loads = [f"cnet vctrl 0 {direct:.6e}"]
+    starts = [f"v({node})={level:.6f}" for node in ("vctrl", "xlpf.rc", "xlpf.r1")]
+    for index, (resistance, capacitance) in enumerate(branches, 1):
+        loads += [f"rnet{index} vctrl net{index} {resistance:.6e}", f"cnet{index} net{index} 0 {capacitance:.6e}"]
+        starts.append(f"v(net{index})={level:.6f}")
+    loads, starts = "\n".join(loads), " ".join(starts)
+    stop = MOVING_SETTLE + GAIN_START + MOVING_PERIODS / MOVING_HZ
     return f"""
 vsup vdd 0 {{vdd}}
 vref refsrc 0 pulse(0 {{vdd}} {GAIN_START:.4e} {GAIN_EDGE:.3e} {GAIN_EDGE:.3e} {period / 2 - GAIN_EDGE:.6e} {period:.6e})
 rref refsrc ref_clk 50
 xrefbuf vdd 0 ref_clk ref refbuf
-vphase phase 0 {held_pwl(steps)}
+bphase phase 0 v = {phase:.9f} + {swing:.9e} * sin(2 * pi * {MOVING_HZ:.6e} * time)
 bfb fbsine 0 v = {{vdd}} * 0.5 * (1 - sin(2 * pi * ({GAIN_REFERENCE:.6e} * time - v(phase))))
 {fb_chain("fbsine")}
 xbias vdd 0 vdd ib_vco ib_dil ib_cml ib_ob icp_ref bias
@@ -684,87 +685,107 @@ rbd ib_dil 0 10k
 rbc ib_cml 0 10k
 rbo ib_ob 0 10k
 xpfd vdd 0 ref fb up dn pfd
-xcp vdd 0 up dn vdd vdd 0 icp_ref vctrl cp
-vhold vctrl 0 {held_pwl(held)}
-.tran {GAIN_STEP} {quiet[-1] + 0.05e-9:.6e} 0 {GAIN_STEP}
-* The default reltol leaves 10 to 20% of error on a 10 ps slope.
-.options method=trap trtol=1 reltol=1e-4
+xcp vdd 0 up dn vdd vdd 0 icp_ref vcp cp
+vpump vcp vctrl 0
+
+* Vctrl node as the loop has it, its level set through 1 Gohm
+xlpf vctrl 0 lpf
+{loads}
+vlevel level 0 {level:.6f}
+rlevel level vctrl 1g
+.ic {starts}
+.tran {MOVING_STEP} {stop:.6e} 0 {MOVING_STEP}
+{MOVING_OPTIONS}
 """
 
 
-def held_pwl(steps):
-    """PWL text of levels held from each time, each change taking 1 ps."""
-    words, level = ["0", f"{steps[0][1]:.9g}"], steps[0][1]
-    for time, value in steps[1:]:
-        if value != level:
-            words += [f"{time:.9e}", f"{level:.9g}", f"{time + 1e-12:.9e}", f"{value:.9g}"]
-            level = value
-    return "pwl(" + " ".join(words) + ")"
-
-
-def pump_gain(runner, supply, level, delays, name="gain"):
-    """Detector and pump charge a cycle against the detector offset near rest, at trim code 2 with
-    Vctrl held at level; returns {"level", "rest", "gain", "offsets", "charges"}."""
+def moving_gain(runner, supply, level, delays, network, centre=MOVING_CENTRE, name="moving"):
+    """Detector and pump gain at trim code 2 with fb's phase moving about centre, on a Vctrl node
+    at level built from network. A run that rests further than MOVING_RECENTRE from its centre
+    is run once more, centred at that rest. Returns {"level", "centre", "rest", "gain",
+    "phase_deg", "charge_error", "cycles"}."""
     name = f"{name}_{millivolts(level)}"
-    runner.run(name, gain_deck(supply, [level], delays), f"run\nwrdata {name}.txt v(ref) v(fb) i(vhold)", "pump")
-    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(ref)", "v(fb)", "i(vhold)"])
-    return gain_figures(table, supply, [level])[0]
-
-
-def gain_figures(table, supply, levels, period=1 / GAIN_REFERENCE):
-    t, current = table["time"], table["i(vhold)"]
-    ref = measure.crossings(t, table["v(ref)"], supply / 2)
-    fb = measure.crossings(t, table["v(fb)"], supply / 2)
-    plan = gain_plan(levels)
-    found = []
-    for index, level in enumerate(levels):
-        offsets, charges = [], []
-        for cycle, (at, offset) in enumerate(plan):
-            if at != index or offset is None:
-                continue
-            start = GAIN_START + (cycle - 0.25) * period
-            stop = start + period
-            inside = (t >= start) & (t <= stop)
-            if t[0] > start or t[-1] < stop - 1e-12 or np.count_nonzero(inside) < 3:
-                raise BenchError(f"probe cycle {cycle} of the near-lock run lies outside the run")
-            edge_ref, edge_fb = ref[(ref > start) & (ref < stop)], fb[(fb > start) & (fb < stop)]
-            if edge_ref.size != 1 or edge_fb.size != 1:
-                raise BenchError(f"probe cycle {cycle} holds {edge_ref.size} ref and {edge_fb.size} fb edges, one each expected")
-            offsets.append(float(edge_fb[0] - edge_ref[0]))
-            charges.append(float(np.trapezoid(current[inside], t[inside])))
-        rest, gain = near_lock_gain(offsets, charges)
-        found.append({"level": float(level), "rest": rest, "gain": gain, "offsets": offsets, "charges": charges})
+    found = moving_run(runner, supply, level, delays, network, centre, name)
+    if abs(found["rest"] - centre) > MOVING_RECENTRE:
+        print(f"{name}: rest at {found['rest'] * 1e12:.2f} ps, centre at {centre * 1e12:.2f} ps; "
+              f"run again centred at its rest")
+        found = moving_run(runner, supply, level, delays, network, found["rest"], f"{name}_recentred")
+        if abs(found["rest"] - found["centre"]) > MOVING_RECENTRE:
+            print(f"{name}_recentred: rest at {found['rest'] * 1e12:.2f} ps, centre at "
+                  f"{found['centre'] * 1e12:.2f} ps")
+            raise BenchError(f"at {level:.3f} V the detector and pump rest {found['rest'] * 1e12:.2f} ps, more than "
+                             f"{MOVING_RECENTRE * 1e12:.0f} ps from the centre of the recentred run")
     return found
 
 
-def near_lock_gain(offsets, charges):
-    """Resting offset, where the charge a cycle crosses zero, and the charge per unit offset
-    between the two probes that straddle it."""
-    order = np.argsort(offsets)
-    x, q = np.asarray(offsets, float)[order], np.asarray(charges, float)[order]
-    if x.size < 2 or np.any(np.diff(x) <= 0):
-        raise BenchError("the near-lock probes need at least two distinct offsets")
-    straddling = np.nonzero((q[:-1] <= 0) & (q[1:] > 0))[0]
-    if straddling.size != 1:
-        raise BenchError(f"the charge a cycle crosses zero {straddling.size} times upwards over the probes "
-                         f"({', '.join(f'{value * 1e15:.2f}' for value in q)} fC at "
-                         f"{', '.join(f'{value * 1e12:.1f}' for value in x)} ps)")
-    k = straddling[0]
-    gain = (q[k + 1] - q[k]) / (x[k + 1] - x[k])
-    if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
-        raise BenchError(f"the pump gives {gain * 1e6:.1f} uA of charge per unit offset near rest, "
-                         f"outside {GAIN_RANGE[0] * 1e6:.0f} to {GAIN_RANGE[1] * 1e6:.0f} uA")
-    return float(x[k] - q[k] / gain), float(gain)
+def moving_run(runner, supply, level, delays, network, centre, name):
+    runner.run(name, moving_deck(supply, level, delays, network, centre),
+               f"run\nwrdata {name}.txt v(ref) v(fb) i(vpump)", "moving")
+    table = measure.read_table(runner.folder / f"{name}.txt", ["time", "v(ref)", "v(fb)", "i(vpump)"])
+    found = moving_fit(*moving_cycles(table, supply))
+    found.update(level=float(level), centre=float(centre))
+    return found
 
 
-def gain_levels(supply):
-    return (GAIN_LEVELS, supply / 2, supply - GAIN_LEVELS)
+def moving_cycles(table, supply, period=1 / GAIN_REFERENCE, settle=MOVING_SETTLE):
+    """Each whole cycle after settle, from a quarter cycle before its ref edge: the ref edge's
+    time, fb's lag behind it at the detector's inputs, and the pump's charge into Vctrl."""
+    t, current = table["time"], table["i(vpump)"]
+    ref = measure.crossings(t, table["v(ref)"], supply / 2)
+    fb = measure.crossings(t, table["v(fb)"], supply / 2)
+    times, lags, charges = [], [], []
+    for edge in ref:
+        start, stop = edge - 0.25 * period, edge + 0.75 * period
+        if start < settle or stop > t[-1]:
+            continue
+        inside = (t >= start) & (t <= stop)
+        lagging = fb[(fb > start) & (fb < stop)]
+        if lagging.size != 1:
+            raise BenchError(f"the cycle of the ref edge at {edge * 1e9:.3f} ns holds {lagging.size} fb edges, "
+                             f"one expected")
+        times.append(float(edge))
+        lags.append(float(lagging[0] - edge))
+        charges.append(float(np.trapezoid(current[inside], t[inside])))
+    return np.array(times), np.array(lags), np.array(charges)
+
+
+def moving_fit(times, lags, charges, hz=MOVING_HZ):
+    """Gain from the charge's and the lag's phasors at hz, each fitted with an offset and a
+    linear drift. The rest is the lag at which the mean charge would be zero."""
+    times, lags, charges = (np.asarray(values, float) for values in (times, lags, charges))
+    least = int(0.9 * MOVING_PERIODS * GAIN_REFERENCE / hz)
+    if times.size < least:
+        raise BenchError(f"only {times.size} cycles after the settling time, {least} needed")
+    omega = 2 * np.pi * hz
+    basis = np.column_stack([np.ones_like(times), np.cos(omega * times), np.sin(omega * times),
+                             times - times.mean()])
+    charge_fit = np.linalg.lstsq(basis, charges, rcond=None)[0]
+    lag_fit = np.linalg.lstsq(basis, lags, rcond=None)[0]
+    charge = charge_fit[1] - 1j * charge_fit[2]
+    lag = lag_fit[1] - 1j * lag_fit[2]
+    if abs(lag) == 0:
+        raise BenchError("fb's lag does not move")
+    gain = charge / lag
+    if not GAIN_RANGE[0] < abs(gain) < GAIN_RANGE[1] or gain.real <= 0:
+        raise BenchError(f"the pump gives {abs(gain) * 1e6:.1f} uA at {np.degrees(np.angle(gain)):.1f} degrees of "
+                         f"charge per unit lag, outside {GAIN_RANGE[0] * 1e6:.0f} to {GAIN_RANGE[1] * 1e6:.0f} uA "
+                         f"in phase")
+    residual = charges - basis @ charge_fit
+    return {
+        "rest": float(lag_fit[0] - charge_fit[0] / gain.real),
+        "gain": float(abs(gain)),
+        "phase_deg": float(np.degrees(np.angle(gain))),
+        "charge_error": float(np.sqrt(np.mean(residual ** 2))),
+        "cycles": int(times.size),
+    }
 
 
 def gain_at(found, control):
-    """Near-lock gain at a Vctrl, linear between the measured levels and held beyond them."""
-    levels = [item["level"] for item in found]
-    return float(np.interp(control, levels, [item["gain"] for item in found]))
+    """Detector and pump gain at a Vctrl, linear between the measured levels and held beyond them."""
+    if not found:
+        raise BenchError("no detector and pump gain has been measured")
+    ordered = sorted(found, key=lambda item: item["level"])
+    return float(np.interp(control, [item["level"] for item in ordered], [item["gain"] for item in ordered]))
 
 
 # ------------------------------------------------------------------ clock path and detector
@@ -1169,11 +1190,11 @@ def passive_figures(table, preset_v):
 
 def network_deck(supply):
     """Everything on Vctrl but the filter's R and C1: both tanks' varactor networks (with the
-    next stages as their input capacitances, as in the vctrl_ac bench), and beside them the idle
-    pump, the open preset switch and the window comparators between decisions.
+    next stages as their input capacitances, as in the vctrl_ac bench), the open preset switch
+    and the window comparators between decisions, and the idle pump.
 
-    The two groups hang on two sources held at the same Vctrl, each with its own bias block,
-    and their admittances add.
+    The three groups hang on three sources held at the same Vctrl, and their admittances add.
+    The varactor networks have a bias block of their own, and the other two groups share one.
     """
     return f"""
 vsup vdd 0 {{vdd}}
@@ -1200,10 +1221,12 @@ rjv jb_vco 0 10k
 rjd jb_dil 0 10k
 rjc jb_cml 0 10k
 rjo jb_ob 0 10k
-xcp vdd 0 0 0 vdd vdd 0 jcp_ref vctrl2 cp
 xpre vdd 0 0 vctrl2 vref_lo vref_hi vpreset
 xchi vdd 0 vctrl2 vref_hi 0 0 q_hi comp
 xclo vdd 0 vctrl2 vref_lo 0 0 q_lo comp_lo
+
+vctl3 vctrl3 0 dc {supply / 2:.6f} ac 1
+xcp vdd 0 0 0 vdd vdd 0 jcp_ref vctrl3 cp
 """
 
 
@@ -1214,22 +1237,29 @@ def network_control(points, supply):
     for index, (code, control) in enumerate(points):
         for bit, level in zip((2, 1, 0), bits(code)):
             lines.append(f"alter vb{bit} dc = {supply if level == 'vdd' else 0:.6f}")
-        lines += [f"alter vctl dc = {control:.6f}", f"alter vctl2 dc = {control:.6f}", f"ac {NETWORK_SWEEP}",
-                  f"wrdata network_{index}.txt i(vctl) i(vctl2) v(xvco.vtune) v(xdil.vtune) {' '.join(GATE_VECTORS[1:])}",
+        lines += [f"alter {source} dc = {control:.6f}" for source in ("vctl", "vctl2", "vctl3")]
+        lines += [f"ac {NETWORK_SWEEP}",
+                  f"wrdata network_{index}.txt i(vctl) i(vctl2) i(vctl3) v(xvco.vtune) v(xdil.vtune) "
+                  f"{' '.join(GATE_VECTORS[1:])}",
                   "destroy all"]
     return "\n".join(lines)
 
 
 def networks(runner, supply, points, name="network"):
     """looptf.Network of the Vctrl port at each (band, Vctrl) point, from one ngspice run, with
-    the transfer from Vctrl to the voltage across each VCO varactor slice (slices)."""
+    the transfer from Vctrl to the voltage across each VCO varactor slice (slices) and the same
+    port without the idle pump (without_pump), for a deck that places the pump on transistors."""
     runner.run(name, network_deck(supply), network_control(points, supply), "network")
     found = []
     for index in range(len(points)):
         path = runner.folder / f"network_{index}.txt"
-        table = read_complex(path, ["i(vctl)", "i(vctl2)", "v(xvco.vtune)", "v(xdil.vtune)"] + GATE_VECTORS[1:])
-        network = looptf.Network(table["frequency"], -table["i(vctl)"] - table["i(vctl2)"],
+        table = read_complex(path, ["i(vctl)", "i(vctl2)", "i(vctl3)", "v(xvco.vtune)", "v(xdil.vtune)"]
+                             + GATE_VECTORS[1:])
+        others = -table["i(vctl)"] - table["i(vctl2)"]
+        network = looptf.Network(table["frequency"], others - table["i(vctl3)"],
                                  table["v(xvco.vtune)"], table["v(xdil.vtune)"])
+        network.without_pump = looptf.Network(table["frequency"], others, table["v(xvco.vtune)"],
+                                              table["v(xdil.vtune)"])
         order = np.argsort(table["frequency"])
         network.slices = np.array([(table["v(xvco.vtune)"] - 0.5 * (table[f"v({slice_name}.gate_p)"]
                                                                     + table[f"v({slice_name}.gate_n)"]))[order]
@@ -1527,7 +1557,6 @@ def measure_corner(runner, supply):
     pump_job = pool.submit(pump, runner, supply)
     bias_job = pool.submit(bias_start, runner)
     delays = gain_delays(runner, supply)
-    gain_jobs = [pool.submit(pump_gain, runner, supply, level, delays) for level in gain_levels(supply)]
     references = np.linspace(REF_LOW, REF_HIGH, 32)
     while True:
         mids = {code: hz for (code, _), hz in runs.measured(middle).items()}
@@ -1545,6 +1574,7 @@ def measure_corner(runner, supply):
         runs.submit(central, [(index, None) for index in indices] + [(pushed_at, k) for k in LADDER_SLICES])
     free = {(central, index): pool.submit(dilfd_free, runner, central, volts[index])
             for index in (1, middle, GRID_POINTS - 2)}
+    network_job = pool.submit(networks, runner, supply, [(central, volts[middle])], "network_model")
     point = runs.get(central, middle)
     clock_job = pool.submit(clocks, runner, supply, point["freq"] / 4, point["cml_amplitude"], point["cml_common"])
     duty_job = pool.submit(duty, runner, point["freq"], point["amplitude"], point["common"])
@@ -1552,6 +1582,9 @@ def measure_corner(runner, supply):
     comp_job = pool.submit(comparators, runner, supply, duty_fit["det_common"])
     passive_job = pool.submit(passives, runner, duty_fit["det_common"])
     comp = comp_job.result()
+
+    # detector and pump gain at vdd/2, on the central band's Vctrl node
+    moving_job = pool.submit(moving_gain, runner, supply, volts[middle], delays, network_job.result()[0])
 
     # the other bands that can hold a lock point, along Vctrl
     central_row = complete_row(volts, {index: runs.get(central, index)["freq"] for index in (*CENTRAL_POINTS, middle)})
@@ -1569,7 +1602,6 @@ def measure_corner(runner, supply):
     slow_point, slow_free = runs.get(slow, middle), free[slow, middle].result()
     lock_jobs = [pool.submit(dilfd_lock, runner, slow, volts[middle], 2 * slow_free, slow_point["amplitude"],
                              slow_point["common"], side) for side in (-1, 1)]
-    network_job = pool.submit(networks, runner, supply, [(central, volts[middle])], "network_model")
 
     # results
     measured = runs.measured()
@@ -1579,7 +1611,7 @@ def measure_corner(runner, supply):
     fit.dilfd = dilfd_rows(volts, fit.vco, ratios, central)
     fit.central, fit.slow, fit.measured, fit.ratios = central, slow, measured, ratios
     fit.pump, fit.bias_start = pump_job.result(), bias_job.result()
-    fit.gain_delays, fit.near_lock = delays, [job.result() for job in gain_jobs]
+    fit.gain_delays, fit.moving = delays, [moving_job.result()]
     fit.clocks, fit.duty, fit.comp, fit.passives = clock_job.result(), duty_fit, comp, passive_job.result()
     fit.lock = [job.result() for job in lock_jobs]
     fit.gains = {volts[index]: slice_gains(runs.get(central, index),
@@ -1643,7 +1675,7 @@ def parameters(fit):
     comp, passive, duty_fit = fit.comp, fit.passives, fit.duty
     params, fit.network_fit_error = loop_parameters(fit.supply, fit.pump, fit.clocks, passive, fit.point,
                                                     fit.model_network, fit.volts, fit.vco, fit.dilfd,
-                                                    gain_at(fit.near_lock, fit.supply / 2))
+                                                    gain_at(fit.moving, fit.supply / 2))
     direct, poles, fit.fm_fit_error = fit_fm(fit.model_network)
     params.update({
         "fm_direct":        direct,

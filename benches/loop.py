@@ -85,7 +85,8 @@ def lock_fits(runner, supply):
     lock_voltage = measure.crossing_of_curve(volts, row, target)
     network_job = pool.submit(fits.networks, runner, supply, [(code, lock_voltage)], "network_lock")
     delays = fits.gain_delays(runner, supply)
-    near_job = pool.submit(fits.pump_gain, runner, supply, lock_voltage, delays)
+    network = network_job.result()[0]
+    moving_job = pool.submit(fits.moving_gain, runner, supply, lock_voltage, delays, network)
 
     fit = LockFit()
     fit.code, fit.searched, fit.volts, fit.row = code, searched, volts, row
@@ -93,8 +94,8 @@ def lock_fits(runner, supply):
     fit.kvco = fits.local_gain(volts, row, lock_voltage)
     fit.point, fit.pump = point, pump_job.result()
     fit.clocks, fit.passives = clock_job.result(), passive_job.result()
-    fit.network = network_job.result()[0]
-    fit.near = near_job.result()
+    fit.network = network
+    fit.moving = moving_job.result()
     fit.ratio = 2 * free.result() / point["freq"]
     fit.params = lock_parameters(fit, supply)
     fit.table_v = np.asarray(fit.params["vtune_v"])
@@ -133,7 +134,7 @@ def lock_parameters(fit, supply):
     dilfd = vco * fit.ratio / 2
 
     params, fit.network_fit_error = fits.loop_parameters(supply, fit.pump, fit.clocks, fit.passives, fit.point,
-                                                         fit.network, volts, vco, dilfd, fit.near["gain"])
+                                                         fit.network, volts, vco, dilfd, fit.moving["gain"])
     params["fref_hz"] = REF_TARGET
     return modelparams.check(params)
 
@@ -618,9 +619,9 @@ def main():
     print(f"correction_early_fc_per_ps = {run['gain_early'] * 1e3:.4f}")
     print(f"pump_gain_up_fc_per_ps = {icp_up * 1e3:.4f}")
     print(f"pump_gain_dn_fc_per_ps = {icp_dn * 1e3:.4f}")
-    print(f"pump_near_lock_rest_ps = {fit.near['rest'] * 1e12:.2f}")
-    print(f"pump_near_lock_gain_fc_per_ps = {fit.near['gain'] * 1e3:.4f}")
-    print(f"pump_near_lock_ratio = {fits.pump_scale(fit.pump, fit.near['gain']):.4f}")
+    print(f"pump_moving_rest_ps = {fit.moving['rest'] * 1e12:.2f}")
+    print(f"pump_moving_gain_fc_per_ps = {fit.moving['gain'] * 1e3:.4f}")
+    print(f"pump_moving_ratio = {fits.pump_scale(fit.pump, fit.moving['gain']):.4f}")
     print(f"divide_ratio = {run['ratio']:.4f}")
     print(f"correction_sign = {sign}")
     print(f"power_mw = {run['power'] * 1e3:.3f}")

@@ -128,12 +128,31 @@ def lock_networks(fit, points):
     return found
 
 
+def kvco_ends(fit, points):
+    """The lock points of least and highest Kvco, each with the detector and pump gain measured
+    on its own Vctrl node, centred at the rest of the run at vdd/2. Both gains join fit.moving."""
+    def kvco(point):
+        return fit.kvco(point["band"], point["vctrl_v"])
+
+    ends = [min(points, key=kvco), max(points, key=kvco)]
+    found = fits.networks(fit.runner, fit.supply, [(point["band"], point["vctrl_v"]) for point in ends],
+                          "network_gain")
+    centre = fit.moving[0]["rest"]
+    with ThreadPoolExecutor(fits.WORKERS) as pool:
+        jobs = [pool.submit(fits.moving_gain, fit.runner, fit.supply, point["vctrl_v"], fit.gain_delays, network,
+                            centre, name)
+                for point, network, name in zip(ends, found, ("moving_least", "moving_top"))]
+        gains = [job.result() for job in jobs]
+    fit.moving += gains
+    return list(zip(ends, gains))
+
+
 def loop_figures(fit, points):
-    """Bandwidth and peaking at each lock point, with the network measured there and the pump's
-    near-lock gain at its Vctrl."""
+    """Bandwidth and peaking at each lock point, with the network measured there and the
+    detector and pump gain at its Vctrl."""
     r_ohm, c1 = fit.params["r_ohm"], fit.params["c1_f"]
     for point, network in zip(points, lock_networks(fit, points)):
-        icp = fits.gain_at(fit.near_lock, point["vctrl_v"])
+        icp = fits.gain_at(fit.moving, point["vctrl_v"])
         kvco = fit.kvco(point["band"], point["vctrl_v"])
         bw, peaking = looptf.bandwidth_peaking(icp, r_ohm, c1, network, kvco, fits.RATIO)
         tuning_node = looptf.Network(network.freqs, network.y(network.freqs), network.vco, network.dilfd)
@@ -181,8 +200,12 @@ def main():
     # model over the reference range
     points, _ = model_points(fit, folder / "model")
     model_cpu = fits.cpu_seconds() - fits_cpu
+
+    # detector and pump gain at the Kvco ends, then the loop at every lock point
+    (least, least_gain), (top, top_gain) = kvco_ends(fit, points)
+    gain_cpu = fits.cpu_seconds() - fits_cpu - model_cpu
     points = loop_figures(fit, points)
-    network_cpu = fits.cpu_seconds() - fits_cpu - model_cpu
+    network_cpu = fits.cpu_seconds() - fits_cpu - model_cpu - gain_cpu
     for point in points:
         print(f"fref {point['fref_hz'] / 1e6:8.3f} MHz: band {point['band']}, lock at {point['vctrl_v']:.4f} V, "
               f"local Kvco {point['kvco_hz_per_v'] / 1e6:6.1f} MHz/V, bandwidth {point['bw_hz'] / 1e6:.3f} MHz, "
@@ -213,11 +236,14 @@ def main():
         if point["bw_hz"] < BW_FLOOR or point["peaking_db"] > PEAKING_CEILING:
             print(f"fref {point['fref_hz'] / 1e6:.3f} MHz is outside the loop budget's corner window "
                   f"(bandwidth at least {BW_FLOOR / 1e6:.1f} MHz, peaking at most {PEAKING_CEILING} dB)")
-    top_kvco(runner, fit, max(points, key=lambda point: point["kvco_hz_per_v"]))
+    kvco_end("least_kvco", fit, least, least_gain)
+    kvco_end("top_kvco", fit, top, top_gain)
     print(f"references = {len(points)}")
     print(f"cpu_fits_s = {fits_cpu:.1f}")
     print(f"cpu_model_s = {model_cpu:.1f}")
+    print(f"cpu_kvco_ends_s = {gain_cpu:.1f}")
     print(f"cpu_lock_networks_s = {network_cpu:.1f}")
+    print(f"cpu_moving_gain_s = {runner.cpu['moving']:.1f}")
 
     # noise budget at the slow corners
     if corner in NOISE_CORNERS:
@@ -246,21 +272,21 @@ def noise_budget(runner, fit, points, corner):
                        f"model bench at {corner}, VCO schematic, DILFD extracted layout")
 
 
-def top_kvco(runner, fit, point):
-    """Bandwidth and peaking at the lock point of highest Kvco, with the pump's gain measured at
-    that point's own Vctrl and resting phase."""
-    near = fits.pump_gain(runner, fit.supply, point["vctrl_v"], fit.gain_delays, "gain_top")
-    bw, peaking = looptf.bandwidth_peaking(near["gain"], point["r_ohm"], point["c1_f"], point["network"],
+def kvco_end(prefix, fit, point, gain):
+    """Bandwidth and peaking at a lock point with the detector and pump gain measured at that
+    point's own Vctrl and resting phase."""
+    bw, peaking = looptf.bandwidth_peaking(gain["gain"], point["r_ohm"], point["c1_f"], point["network"],
                                            point["kvco_hz_per_v"], fits.RATIO)
-    print(f"top_kvco_fref_mhz = {point['fref_hz'] / 1e6:.3f}")
-    print(f"top_kvco_band = {point['band']}")
-    print(f"top_kvco_vctrl_v = {point['vctrl_v']:.4f}")
-    print(f"top_kvco_mhz_per_v = {point['kvco_hz_per_v'] / 1e6:.2f}")
-    print(f"top_kvco_rest_ps = {near['rest'] * 1e12:.2f}")
-    print(f"top_kvco_pump_gain_ua = {near['gain'] * 1e6:.2f}")
-    print(f"top_kvco_pump_gain_ratio = {fits.pump_scale(fit.pump, near['gain']):.4f}")
-    print(f"bw_top_kvco_mhz = {bw / 1e6:.4f}")
-    print(f"peaking_top_kvco_db = {peaking:.4f}")
+    print(f"{prefix}_fref_mhz = {point['fref_hz'] / 1e6:.3f}")
+    print(f"{prefix}_band = {point['band']}")
+    print(f"{prefix}_vctrl_v = {point['vctrl_v']:.4f}")
+    print(f"{prefix}_mhz_per_v = {point['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"{prefix}_rest_ps = {gain['rest'] * 1e12:.2f}")
+    print(f"{prefix}_pump_gain_ua = {gain['gain'] * 1e6:.2f}")
+    print(f"{prefix}_pump_gain_deg = {gain['phase_deg']:.2f}")
+    print(f"{prefix}_pump_gain_ratio = {fits.pump_scale(fit.pump, gain['gain']):.4f}")
+    print(f"bw_{prefix}_mhz = {bw / 1e6:.4f}")
+    print(f"peaking_{prefix}_db = {peaking:.4f}")
 
 
 def fm_figures(fit, point):
@@ -287,12 +313,14 @@ def print_fits(fit):
     for code in range(4):
         print(f"fit_icp_up_{code}_ua = {fit.pump['icp_up'][code] * 1e6:.3f}")
         print(f"fit_icp_dn_{code}_ua = {fit.pump['icp_dn'][code] * 1e6:.3f}")
-    for near in fit.near_lock:
-        tag = f"{near['level'] * 1e3:.0f}mv"
-        print(f"fit_near_lock_rest_{tag}_ps = {near['rest'] * 1e12:.2f}")
-        print(f"fit_near_lock_gain_{tag}_ua = {near['gain'] * 1e6:.2f}")
-        print(f"fit_near_lock_ratio_{tag} = {fits.pump_scale(fit.pump, near['gain']):.4f}")
-    print(f"fit_pump_scale = {fits.pump_scale(fit.pump, fits.gain_at(fit.near_lock, fit.supply / 2)):.4f}")
+    for moving in fit.moving:
+        tag = f"fit_moving_{fits.millivolts(moving['level'])}"
+        print(f"{tag}_gain_ua = {moving['gain'] * 1e6:.2f}")
+        print(f"{tag}_ratio = {fits.pump_scale(fit.pump, moving['gain']):.4f}")
+        print(f"{tag}_rest_ps = {moving['rest'] * 1e12:.2f}")
+        print(f"{tag}_deg = {moving['phase_deg']:.2f}")
+        print(f"{tag}_charge_error_fc = {moving['charge_error'] * 1e15:.3f}")
+    print(f"fit_pump_scale = {fits.pump_scale(fit.pump, fits.gain_at(fit.moving, fit.supply / 2)):.4f}")
     print(f"fit_pump_lo_v = {params['pump_lo_v']:.4f}")
     print(f"fit_pump_hi_v = {params['pump_hi_v']:.4f}")
     print(f"fit_r_kohm = {params['r_ohm'] / 1e3:.4f}")
