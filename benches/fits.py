@@ -64,13 +64,13 @@ GAIN_EDGE        = 100e-12       # reference source rise and fall
 GAIN_START       = 1e-9          # first reference edge
 GAIN_RANGE       = (50e-6, 1e-3) # charge per unit offset the pump can plausibly give
 
-MOVING_HZ        = 3e6           # fb phase modulation, near the loop's crossover
+MOVING_HZ        = 4e6           # fb phase modulation, at the top of the loop's bandwidth range
 MOVING_AMPLITUDE = 5e-12
-MOVING_SETTLE    = 80e-9         # cycles before the fit
+MOVING_SETTLE    = 50e-9         # cycles before the fit
 MOVING_PERIODS   = 1
 MOVING_STEP      = 50e-12
-MOVING_CENTRE    = 15e-12        # first guess of the resting fb lag
-MOVING_RECENTRE  = 10e-12        # a rest further than this from its centre is run once more, centred there
+MOVING_CENTRE    = 5e-12         # first guess of the resting fb lag
+MOVING_RECENTRE  = 20e-12        # a rest further than this from its centre is run once more, centred there
 # Against reltol 1e-4, 1e-3 left the gain 8% low and 3e-4 left it 3% high.
 # KLU runs the deck 12% faster.
 MOVING_OPTIONS   = ".options method=trap trtol=1 reltol=1e-4 klu"

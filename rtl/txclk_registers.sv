@@ -53,7 +53,7 @@ module txclk_registers (
       manual_duty <= 1'b0;
       relock      <= 1'b0;
       forced_band <= 3'd4;
-      icp         <= 2'd2;      // 188 uA, the designed pump current
+      icp         <= 2'd2;      // 214 uA, the designed pump current
       forced_duty <= 6'd32;
     end else if (reg_we)
       case (reg_addr)

@@ -5,25 +5,28 @@
 * ---------------------------------------------------------------- current units
 * Source and cascode conduct all the time. The current is steered at the
 * cascode drain, so no internal node of the unit moves when the pump switches.
-* The output groups below are these devices with m= on the kit model, their
-* sources 6% narrower, because near lock the detector and pump give about 7%
-* more charge per picosecond than their DC current and the loop is set on
-* that gain.
+* The output groups below are these devices with m= on the kit model.
+* The steered drain follows Vctrl while its switch is on, and Vctrl moves by
+* the pulse's net charge over about 0.5 pF, so the drain's capacitance takes
+* a share of every net charge (12% at ss_cold, 0.47 V). The cascodes are
+* therefore half the width that headroom alone would take, and the reference
+* units match them. The output sources are sized for the loop's gain as the
+* model bench measures it with the phase moving on that node.
 .subckt cp_nunit vss out gcas gsrc
 xsrc    m       gsrc    vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA, wide for 0.15 V saturation
-xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ cascode, wide for headroom
+xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.3  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ cascode, small steered drain
 .ends cp_nunit
 
 .subckt cp_punit vdd out gcas gsrc
 xsrc    m       gsrc    vdd     vdd  sky130_fd_pr__pfet_01v8 w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74  $ 25 uA, wide for 0.15 V saturation
-xcas    out     gcas    m       vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  ad=3.48   as=5.22   pd=25.16  ps=37.74  $ cascode, wide for headroom
+xcas    out     gcas    m       vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.3  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  $ cascode, small steered drain
 .ends cp_punit
 
 * ---------------------------------------------------------------- steering
 * Two equal transmission gates take the summed drain either to the output or
-* to the dump node, which is held at the output voltage, so the drain does not
-* move. Each gate's channel charge and overlap charge leave at turn-off what
-* they took at turn-on.
+* to the dump node, which the follower holds at Vctrl, so the drain only
+* moves as far as Vctrl does during a pulse. Each gate's channel charge and
+* overlap charge leave at turn-off what they took at turn-on.
 .subckt cp_steer vdd vss d out dump on onb
 xon     out     on      d       vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ low threshold, conducts at mid-supply
 xonp    out     onb     d       vdd  sky130_fd_pr__pfet_01v8 w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ carries the upper part of the range
@@ -136,22 +139,22 @@ xdrvd vdd vss dn   pump_en dnon dnoff  cp_drive
 xfol  vdd vss vctrl dump yn yp  cp_follow
 
 * dn units, four fixed, four on icp1, two on icp0
-* (94, 141, 188 and 235 uA for icp1 icp0 = 00, 01, 10, 11)
-xdsa    dna     yn      vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=4  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ four pump units
-xdca    dsink   icp_ref dna     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xdsb    dnb     gn1     vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=4  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ four pump units
-xdcb    dsink   icp_ref dnb     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=4  ad=0.87   as=1.74   pd=6.58   ps=13.16
-xdsc    dnc     gn0     vss     vss  sky130_fd_pr__nfet_01v8 w=9.4   l=0.5  nf=2  m=2  ad=1.363  as=2.726  pd=9.98   ps=19.96  $ two pump units
-xdcc    dsink   icp_ref dnc     vss  sky130_fd_pr__nfet_01v8 w=6     l=0.3  nf=2  m=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+* (106, 160, 214 and 268 uA at tt for icp1 icp0 = 00, 01, 10, 11)
+xdsa    dna     yn      vss     vss  sky130_fd_pr__nfet_01v8 w=10.8  l=0.5  nf=2  m=4  ad=1.566  as=3.132  pd=11.38  ps=22.76  $ four pump units
+xdca    dsink   icp_ref dna     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.3  nf=1  m=4  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xdsb    dnb     gn1     vss     vss  sky130_fd_pr__nfet_01v8 w=10.8  l=0.5  nf=2  m=4  ad=1.566  as=3.132  pd=11.38  ps=22.76  $ four pump units
+xdcb    dsink   icp_ref dnb     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.3  nf=1  m=4  ad=0.87   as=0.87   pd=6.58   ps=6.58
+xdsc    dnc     gn0     vss     vss  sky130_fd_pr__nfet_01v8 w=10.8  l=0.5  nf=2  m=2  ad=1.566  as=3.132  pd=11.38  ps=22.76  $ two pump units
+xdcc    dsink   icp_ref dnc     vss  sky130_fd_pr__nfet_01v8 w=3     l=0.3  nf=1  m=2  ad=0.87   as=0.87   pd=6.58   ps=6.58
 xsdn  vdd vss dsink vctrl dump dnon dnoff  cp_steer
 
 * up units, the same
-xusa    upa     yp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=4  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ four pump units
-xuca    dsrc    xp      upa     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
-xusb    upb     gp1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=4  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ four pump units
-xucb    dsrc    xp      upb     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=4  ad=3.48   as=5.22   pd=25.16  ps=37.74
-xusc    upc     gp0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=37.6  l=0.5  nf=4  m=2  ad=5.452  as=8.178  pd=38.76  ps=58.14  $ two pump units
-xucc    dsrc    xp      upc     vdd  sky130_fd_pr__pfet_01v8 w=24    l=0.3  nf=4  m=2  ad=3.48   as=5.22   pd=25.16  ps=37.74
+xusa    upa     yp      vdd     vdd  sky130_fd_pr__pfet_01v8 w=43.2  l=0.5  nf=4  m=4  ad=6.264  as=9.396  pd=44.36  ps=66.54  $ four pump units
+xuca    dsrc    xp      upa     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.3  nf=2  m=4  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xusb    upb     gp1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=43.2  l=0.5  nf=4  m=4  ad=6.264  as=9.396  pd=44.36  ps=66.54  $ four pump units
+xucb    dsrc    xp      upb     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.3  nf=2  m=4  ad=1.74   as=3.48   pd=12.58  ps=25.16
+xusc    upc     gp0     vdd     vdd  sky130_fd_pr__pfet_01v8 w=43.2  l=0.5  nf=4  m=2  ad=6.264  as=9.396  pd=44.36  ps=66.54  $ two pump units
+xucc    dsrc    xp      upc     vdd  sky130_fd_pr__pfet_01v8 w=12    l=0.3  nf=2  m=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
 xsup  vdd vss dsrc  vctrl dump upon upoff  cp_steer
 
 .ends cp
