@@ -8,7 +8,7 @@
 * The output groups below are these devices with m= on the kit model.
 * The steered drain follows Vctrl while its switch is on, and Vctrl moves by
 * the pulse's net charge over about 0.5 pF, so the drain's capacitance takes
-* a share of every net charge (12% at ss_cold, 0.47 V). The cascodes are
+* a share of every net charge. The cascodes are
 * therefore half the width that headroom alone would take, and the reference
 * units match them. The output sources are sized for the loop's gain as the
 * model bench measures it with the phase moving on that node.
