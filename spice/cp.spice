@@ -8,10 +8,10 @@
 * The output groups below are these devices with m= on the kit model.
 * The steered drain follows Vctrl while its switch is on, and Vctrl moves by
 * the pulse's net charge over about 0.5 pF, so the drain's capacitance takes
-* a share of every net charge. The cascodes are
-* therefore half the width that headroom alone would take, and the reference
-* units match them. The output sources are sized for the loop's gain as the
-* model bench measures it with the phase moving on that node.
+* a share of every net charge. The cascodes are therefore half the width that
+* headroom alone would take, and the reference units match them. The output
+* sources are sized for the loop's gain as the model bench measures it with
+* the phase moving on that node.
 .subckt cp_nunit vss out gcas gsrc
 xsrc    m       gsrc    vss     vss  sky130_fd_pr__nfet_01v8 w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ 25 uA, wide for 0.15 V saturation
 xcas    out     gcas    m       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.3  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58   $ cascode, small steered drain
