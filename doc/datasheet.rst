@@ -32,11 +32,11 @@ Every table and figure in this sheet comes from the CI run of 6764dcf, which
 ran ``signoff run signoff/txclk.toml`` and ``signoff run signoff/dilfd.toml``
 on a clean clone of that commit. The DILFD's configuration ended SIGNOFF PASS
 and the transmit clock's SIGNOFF OPEN, with one pending row (section 11). A
-table names another run only where it must. The PFD, the pump's switch drive
-and the pump's output sources changed after that run, so every figure that
-depends on them (the pfd, cp, model, loop and spur benches) comes instead from
-``signoff sim`` runs of those benches on a9e386b, on the same netlists as a
-sign-off run.
+table names another run only where it must. The PFD, the pump and the model
+bench's measure of the pump's gain changed after that run, so the figures that
+depend on them come instead from ``signoff sim`` runs on the same netlists as
+a sign-off run. The pfd bench's figures come from runs of a9e386b, and those
+of the cp, model, loop and spur benches from runs of 46d99a0.
 
 The five corners are listed below. The transistor loop's rows hold at tt, ss
 and ff, the jitter rows at ss and ss_cold, the power row at tt, and every
@@ -428,7 +428,7 @@ and addresses 6 to 15 read 0.
      - 1:0
      - read, write
      - 0x02
-     - Pump trim, 94, 141, 188 and 235 uA for codes 0 to 3. The loop is
+     - Pump trim, 106, 160, 214 and 268 uA for codes 0 to 3. The loop is
        designed at code 2
    * - 3
      - DUTY
@@ -514,7 +514,7 @@ Its figures are given below (flow bench, CI run of 6764dcf).
 The power is an estimate from OpenROAD's report_power at the typical corner
 (tt, 25 C, 1.80 V), with both clocks at 78.125 MHz and 0.1 transitions a clock
 period at the other inputs, propagated through the logic without simulation.
-Sequential cells take 45% of it and the clock tree 38%. Beside the 25.21 mW
+Sequential cells take 45% of it and the clock tree 38%. Beside the 25.27 mW
 that the loop bench's ten-cycle run draws at tt with every analog block on
 transistors and the logic excluded (section 4.1), the logic would bring the
 total to about 26.8 mW, against 36 mW.
@@ -530,8 +530,9 @@ column names the bench and what it simulates. Schematic means the blocks'
 schematics, and extracted DILFD means the schematics with the DILFD's
 extracted netlist in its place. The model rows are the worst over 32
 reference frequencies from 150 to 156.25 MHz, and the loop bench's two kinds
-of run are described in section 9. The logic and flow rows have no process
-corner, and the sign-off lists them under tt.
+of run are described in section 9. The model, loop and spur rows come from
+signoff sim runs of 46d99a0 (section 1). The logic and flow rows have no
+process corner, and the sign-off lists them under tt.
 
 .. list-table::
    :header-rows: 1
@@ -595,51 +596,51 @@ corner, and the sign-off lists them under tt.
      - dilfd_lock, extracted DILFD (DILFD configuration)
    * - Loop bandwidth, worst over 32 references (MHz)
      - 2 to 4
-     - 3.490
-     - 3.810
-     - 3.572
-     - 2.007
-     - 2.410
+     - 3.355
+     - 3.640
+     - 3.472
+     - 2.033
+     - 2.281
      - model
    * - Loop peaking, worst (dB)
      - <= 1
-     - 0.842
-     - 0.682
-     - 0.861
-     - 0.966
-     - 0.623
+     - 0.824
+     - 0.657
+     - 0.850
+     - 0.891
+     - 0.626
      - model
    * - Lock time from reset, worst (us)
      - <= 15
-     - 7.287
-     - 9.288
+     - 7.443
+     - 9.374
      - 7.050
-     - 11.262
+     - 11.446
      - 7.050
      - model
    * - Vctrl margin to the pump's compliance (mV)
      - >= 50
-     - 344.1
-     - 268.4
-     - 348.4
-     - 331.4
-     - 271.7
+     - 299.1
+     - 218.3
+     - 318.4
+     - 291.8
+     - 226.8
      - model
    * - Integrated jitter, 10 kHz to 20 MHz, estimate (ps)
      - <= 1.5, stretch 1.2
      -
-     - 0.397
+     - 0.415
      -
-     - 1.218
+     - 1.207
      -
      - model bench noise budget, schematic and extracted DILFD
    * - Reference spur (dBc)
      - <= -42, stretch -45
-     - -90.12
-     - -102.92
-     - -94.34
-     - -77.60
-     - -76.13
+     - -91.01
+     - -104.40
+     - -98.96
+     - -77.73
+     - -76.07
      - spur, extracted DILFD and fitted VCO integrator
    * - Duty cycle after trim, at the corner (%)
      - 48 to 52
@@ -659,7 +660,7 @@ corner, and the sign-off lists them under tt.
      - duty, extracted DILFD
    * - Supply power in lock, logic excluded (mW)
      - <= 36 at tt
-     - 25.21
+     - 25.27
      -
      -
      -
@@ -667,9 +668,9 @@ corner, and the sign-off lists them under tt.
      - loop, ten-cycle run, extracted DILFD
    * - Settled phase error, peak to peak (ps)
      - <= 5
-     - 0.116
-     - 0.016
-     - 0.169
+     - 0.049
+     - 0.168
+     - 0.027
      -
      -
      - loop, settling run, extracted DILFD
@@ -699,9 +700,9 @@ corner, and the sign-off lists them under tt.
      - loop, ten-cycle runs, extracted DILFD
    * - Model against the settling run, phase step (%)
      - <= 20
-     - 15.20
-     - 16.36
-     - 17.80
+     - 5.22
+     - 4.54
+     - 7.47
      -
      -
      - loop, settling run and model, extracted DILFD
@@ -732,8 +733,9 @@ corner, and the sign-off lists them under tt.
 
 Every row is met at every corner where it holds. The settled phase error at
 tt is judged twice, as lock_typical and as lock_corners. The spur's stretch
-row is met, at -76.13 dBc at ff_hot against -45 dBc. The jitter's stretch row is missed at ss_cold, at
-1.218 ps against 1.2 ps (section 7), and stays in signoff/pending.
+row is met, at -76.07 dBc at ff_hot against -45 dBc. The jitter's stretch row
+is missed at ss_cold, at 1.207 ps against 1.2 ps (section 7), and stays on the
+pending list (section 11).
 
 4.2 Own rows
 ------------
@@ -744,7 +746,9 @@ corner (two instances or two input frequencies), the table gives the figure
 further from its target, or both for the PFD's reset pulse. The benches that
 hold the DILFD (vctrl_ac, dilfd_track, dilfd_free, cml_div2) simulate its
 extracted netlist with the other blocks as schematics, and the others
-simulate schematics alone.
+simulate schematics alone. The cp, model and loop rows come from signoff sim
+runs of 46d99a0 and the pfd rows from signoff sim runs of a9e386b
+(section 1).
 
 .. list-table::
    :header-rows: 1
@@ -760,27 +764,27 @@ simulate schematics alone.
      - Bench
    * - own_pump_compliance_low (V)
      - <= 0.35
+     - 0.216
+     - 0.252
+     - 0.189
      - 0.171
-     - 0.205
-     - 0.151
-     - 0.137
-     - 0.218
+     - 0.269
      - cp
    * - own_pump_compliance_high, margin over vdd - 0.35 V (V)
      - >= 0
-     - 0.139
-     - 0.132
-     - 0.142
-     - 0.153
-     - 0.115
+     - 0.098
+     - 0.085
+     - 0.104
+     - 0.119
+     - 0.064
      - cp
    * - own_pump_off_current, pump_en low (uA)
      - <= 1
-     - 6.6e-06
+     - 6.7e-06
      - 2.0e-05
-     - 8.4e-05
+     - 8.5e-05
      - 8.9e-05
-     - 2.7e-05
+     - 2.8e-05
      - cp
    * - own_vctrl_load_min, 1 MHz (pF)
      - >= 1.2
@@ -904,19 +908,35 @@ simulate schematics alone.
      - pfd
    * - own_loop_bandwidth_near_lock, at the lock point of highest Kvco (MHz)
      - 2 to 4
-     - 3.417
-     - 3.925
-     - 3.532
-     - 3.867
-     - 3.371
+     - 3.247
+     - 3.640
+     - 3.436
+     - 2.735
+     - 3.187
      - model
    * - own_loop_peaking_near_lock, at the same point (dB)
      - <= 1
-     - 0.630
-     - 0.640
-     - 0.714
-     - 0.864
-     - 0.515
+     - 0.606
+     - 0.564
+     - 0.706
+     - 0.631
+     - 0.519
+     - model
+   * - own_loop_bandwidth_least_kvco, at the lock point of least Kvco (MHz)
+     - 2 to 4
+     - 3.038
+     - 2.893
+     - 2.873
+     - 2.033
+     - 2.281
+     - model
+   * - own_loop_peaking_least_kvco, at the same point (dB)
+     - <= 1
+     - 0.460
+     - 0.506
+     - 0.592
+     - 0.823
+     - 0.589
      - model
    * - own_pfd_sign
      - 1
@@ -969,9 +989,9 @@ simulate schematics alone.
      - outbuf
    * - own_rest_drift (ps a cycle)
      - <= 0.05
-     - 0.0135
-     - 0.0003
-     - 0.0157
+     - 0.0036
+     - 0.0180
+     - 0.0021
      -
      -
      - loop
@@ -993,7 +1013,8 @@ transistor loop, and the logic rows have no corner.
 ================
 
 The loop is a third-order type-II loop. Its budget is given below, with the
-block figures that the CI run of 6764dcf measured for it.
+block figures measured for it. The pump's figures come from signoff sim runs
+of 46d99a0 and the others from the CI run of 6764dcf.
 
 .. list-table::
    :header-rows: 1
@@ -1002,12 +1023,13 @@ block figures that the CI run of 6764dcf measured for it.
    * - Parameter
      - Value
    * - Pump current
-     - 188 uA at trim code 2 from the V/R leg, so Icp R moves only with the
-       supply and resistor matching (cp at tt: 93.6, 140.8, 188.9 and
-       237.2 uA up for codes 0 to 3, schematic)
-   * - PFD and pump gain near lock
-     - 1.01 to 1.11 times the pump's DC current per unit of phase, at the
-       resting phase (model bench, below)
+     - 214 uA at trim code 2 from the V/R leg, so Icp R moves only with the
+       supply and resistor matching. The cp bench at tt gives 105.6, 159.3,
+       213.8 and 267.8 uA up and 107.0, 160.4, 214.2 and 268.0 uA down for
+       codes 0 to 3 (schematic)
+   * - PFD and pump gain on the loop's Vctrl node
+     - 0.64 to 0.99 times the pump's DC current per unit of phase, with fb's
+       phase moving 5 ps at 4 MHz (model bench, below)
    * - R, C1
      - 12.6 kohm (two res_high_po units), 110 pF cap_mim_m3_1
    * - C2
@@ -1028,12 +1050,15 @@ Each tank feeds its varactor slices from Vctrl through its own resistor, so
 Vctrl sees a network and not a capacitor. The model bench measures the Vctrl
 port's admittance and its transfer to both tuning nodes with AC runs, at the
 central band and vdd/2 for the model and along each lock band at most 0.1 V
-apart for the linear loop. The model takes a fit of a direct capacitor and RC
-branches. Two branches carry the tuning feeds.
-The next carries the slow relaxation of the varactor slices' own gate bias
-networks, which puts part of the load behind a pole near the loop bandwidth.
-The fitted parameters are given below (model bench, fitted to the schematics
-with the extracted DILFD). Icp R and R C1 are products of the fitted values.
+apart for the linear loop. The deck holds the varactor networks of both
+tanks, the preset and the comparators, and the idle pump on three sources at
+the same Vctrl, so the network without the pump is measured as well. The
+model takes a fit of a direct capacitor and RC branches. Two branches carry
+the tuning feeds. The next carries the slow relaxation of the varactor
+slices' own gate bias networks, which puts part of the load behind a pole
+near the loop bandwidth. The fitted parameters are given below (model bench,
+signoff sim runs of 46d99a0, fitted to the schematics with the extracted
+DILFD). Icp R and R C1 are products of the fitted values.
 
 .. list-table::
    :header-rows: 1
@@ -1052,29 +1077,35 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 2
      - 6
    * - Pump current at code 2, up and down (uA)
-     - 187.1, 185.6
-     - 148.8, 148.2
-     - 235.2, 232.1
-     - 160.4, 159.3
-     - 195.4, 195.6
-   * - Near-lock gain over the DC current, Vctrl 0.45 V, vdd/2, vdd - 0.45 V
-     - 1.027, 1.090, 1.027
-     - 1.012, 1.088, 1.101
-     - 1.067, 1.106, 0.951
-     - 1.026, 1.049, 1.037
-     - 1.013, 1.073, 1.021
-   * - Resting phase there, fb after ref (ps)
-     - 10.1, 12.0, 41.5
-     - 10.8, 12.8, 36.5
-     - 8.5, 11.0, 48.5
-     - 8.0, -0.2, 48.5
-     - 10.4, 15.3, 40.7
+     - 210.7, 213.6
+     - 167.8, 167.0
+     - 265.0, 272.0
+     - 180.1, 186.8
+     - 220.6, 219.1
+   * - Gain over the DC current at vdd/2, and resting phase, fb after ref (ps)
+     - 0.921, 16.69
+     - 0.915, 9.04
+     - 0.947, 18.36
+     - 0.990, 12.17
+     - 0.924, 13.05
+   * - The same at the lock point of least Kvco
+     - 0.933, 9.87
+     - 0.872, 19.66
+     - 0.957, 6.64
+     - 0.906, 30.28
+     - 0.867, 22.02
+   * - The same at the lock point of highest Kvco
+     - 0.880, 21.95
+     - 0.922, 5.46
+     - 0.917, 19.86
+     - 0.639, 52.66
+     - 0.911, 10.74
    * - Pump compliance, low and high (V)
-     - 0.170, 1.575
-     - 0.205, 1.475
-     - 0.150, 1.670
-     - 0.130, 1.500
-     - 0.220, 1.465
+     - 0.215, 1.540
+     - 0.255, 1.435
+     - 0.190, 1.640
+     - 0.170, 1.475
+     - 0.270, 1.420
    * - R (kohm), C1 (pF)
      - 12.58, 110.5
      - 15.05, 124.0
@@ -1082,11 +1113,11 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 13.81, 124.0
      - 11.45, 97.8
    * - Icp R (V)
-     - 2.35
-     - 2.24
-     - 2.47
-     - 2.22
-     - 2.24
+     - 2.65
+     - 2.53
+     - 2.79
+     - 2.49
+     - 2.53
    * - R C1 (us)
      - 1.39
      - 1.87
@@ -1094,17 +1125,17 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 1.71
      - 1.12
    * - Direct capacitance (pF)
-     - 0.499
-     - 0.478
-     - 0.538
-     - 0.456
-     - 0.509
+     - 0.503
+     - 0.484
+     - 0.540
+     - 0.457
+     - 0.516
    * - Feed branches, R (kohm) and C (pF)
-     - 3.35, 0.609 and 4.82, 0.547
-     - 2.54, 0.863 and 10.55, 0.281
-     - 12.27, 0.147 and 2.41, 0.944
-     - 3.00, 0.783 and 5.79, 0.519
-     - 3.94, 0.424 and 4.02, 0.557
+     - 3.49, 0.585 and 4.65, 0.568
+     - 2.63, 0.834 and 9.71, 0.306
+     - 13.86, 0.130 and 2.37, 0.960
+     - 3.05, 0.772 and 5.67, 0.530
+     - 4.30, 0.388 and 3.81, 0.587
    * - Feed branch poles (MHz)
      - 78, 60
      - 73, 54
@@ -1112,48 +1143,62 @@ with the extracted DILFD). Icp R and R C1 are products of the fitted values.
      - 68, 53
      - 95, 71
    * - Relaxation branch R (kohm), C (pF), pole (MHz)
-     - 138.0, 0.439, 2.6
-     - 201.3, 0.360, 2.2
+     - 137.8, 0.439, 2.6
+     - 200.8, 0.360, 2.2
      - 99.6, 0.513, 3.1
-     - 175.7, 0.430, 2.1
-     - 120.4, 0.420, 3.2
+     - 175.6, 0.430, 2.1
+     - 120.3, 0.420, 3.2
    * - Fourth branch R (kohm), C (pF), pole (kHz)
      -
      -
      -
      -
-     - 4427, 14.04, 2.6
+     - 4427, 14.02, 2.6
    * - Worst error of the fit (%)
-     - 0.44
+     - 0.45
      - 0.59
      - 0.51
      - 0.36
-     - 0.39
+     - 0.40
 
-The pump's gain in the loop is its charge per unit of phase at the resting
-phase, and not its DC current. The model bench holds Vctrl at 0.45 V, vdd/2
-and vdd - 0.45 V in turn, steps fb in 10 ps offsets from -20 to +60 ps, one
-cycle each, through the reference receiver, the PFD and the pump at code 2,
-and takes the slope of the charge per cycle between the two probes that
-straddle its zero. The loop takes that gain interpolated in Vctrl, and the
-gain at the lock point of highest Kvco is measured there as well (own rows
-own_loop_bandwidth_near_lock and own_loop_peaking_near_lock). Near rest both
-detector pulses are 108 to 183 ps wide, and the gain stays 0.95 to 1.13 times
-the DC current, because the PFD's outputs reach the rail before the clear and
-the switch drive passes such pulses at their full width (failure note
-"Detector and pump: 1.35 to 1.7 times the DC current per picosecond near
-lock"). The pump's output sources are 6% narrower than its reference for the
-rest of that excess.
+The pump's gain in the loop is its charge per unit of phase on Vctrl as the
+loop has it, and not its DC current. The loop has no C2, so Vctrl carries
+about 0.5 pF of direct capacitance with the filter resistor behind it, and
+during each pump pulse it moves by the pulse's net charge over that
+capacitance. The leading side's steered cascode drain follows Vctrl while its
+switch is on and takes part of its source's current. At mid-rail at ss_cold
+the transmission gates are weak, and the drain node moves further. The model
+bench therefore drives the reference receiver, the PFD, the pump at code 2 and
+the transistor filter into a Vctrl node that carries every other load as the
+fit of the network measured without the pump, and moves fb's phase 5 ps at
+4 MHz. The charge and the lag of each cycle after the first 50 ns are fitted
+at 4 MHz, and the ratio of their phasors is the gain. A run whose resting phase
+lies more than 20 ps from its centre is run once more, centred at that rest.
+
+The gain is measured at three points of each corner. At vdd/2 on the central
+band it sets the model's pump currents, which are the DC currents scaled by
+the gain over the DC current at code 2. At the lock points of least and
+highest Kvco it is measured on that point's own network, and the own rows
+own_loop_bandwidth_least_kvco, own_loop_peaking_least_kvco,
+own_loop_bandwidth_near_lock and own_loop_peaking_near_lock hold the loop
+there (section 4.2). Every other lock point takes the gain interpolated in
+Vctrl between the three points, held flat beyond them. Over the three points
+and the five corners the gain is 0.64 to 0.99 times the DC current (failure
+note "Detector and pump: 0.64 to 0.99 of the DC current per picosecond on the
+loop's own Vctrl node"). The pump's cascodes, and the reference units that
+bias them, are half the width that headroom alone would take, so the steered
+drains take less of each net charge, and the output sources are sized for the
+gain as measured here.
 
 Bandwidth and peaking are taken from the linear loop at the lock point of
-each of the 32 reference frequencies, with the near-lock gain, R and C1 fitted
-at that corner, the network measured along the lock band and interpolated in
-Vctrl, the network's transfer to the voltage that sets the VCO's frequency
-(section 5.1), and the local Kvco from the band's tuning table. The row's
-bandwidth is the one nearest a limit of 2 to 4 MHz. The bench also prints
-each lock point that falls outside the loop budget's corner window (at least
-2.2 MHz, at most 0.7 dB), and the table counts them. The results are given
-below (model bench).
+each of the 32 reference frequencies, with the gain interpolated in Vctrl as
+above, R and C1 fitted at that corner, the network measured along the lock
+band and interpolated in Vctrl, the network's transfer to the voltage that
+sets the VCO's frequency (section 5.1), and the local Kvco from the band's
+tuning table. The row's bandwidth is the one nearest a limit of 2 to 4 MHz.
+The bench also prints each lock point that falls outside the loop budget's
+corner window (at least 2.2 MHz, at most 0.7 dB), and the table counts them.
+The results are given below (model bench, signoff sim runs of 46d99a0).
 
 .. list-table::
    :header-rows: 1
@@ -1173,7 +1218,7 @@ below (model bench).
      - 5 to 7
    * - Vctrl at the lock points (V)
      - 0.514 to 1.168
-     - 0.474 to 1.108
+     - 0.473 to 1.108
      - 0.703 to 1.322
      - 0.462 to 1.058
      - 0.625 to 1.193
@@ -1181,68 +1226,81 @@ below (model bench).
      - 193.6 to 226.4
      - 212.4 to 252.4
      - 170.9 to 220.4
-     - 151.1 to 282.4
+     - 151.4 to 282.4
      - 160.1 to 217.3
+   * - Reference, band and Vctrl of the least Kvco
+     - 150.000 MHz, 5, 1.162 V
+     - 152.016 MHz, 2, 0.671 V
+     - 150.605 MHz, 7, 1.174 V
+     - 153.024 MHz, 1, 0.462 V
+     - 152.621 MHz, 7, 1.193 V
+   * - Reference, band and Vctrl of the highest Kvco
+     - 154.839 MHz, 3, 0.773 V
+     - 154.637 MHz, 2, 1.030 V
+     - 155.040 MHz, 5, 0.853 V
+     - 155.040 MHz, 1, 0.736 V
+     - 154.234 MHz, 6, 0.958 V
    * - -3 dB bandwidth (MHz)
-     - 3.013 to 3.490
-     - 3.072 to 3.810
-     - 2.697 to 3.572
-     - 2.007 to 3.788
-     - 2.410 to 3.287
+     - 2.966 to 3.355
+     - 2.893 to 3.640
+     - 2.873 to 3.472
+     - 2.033 to 3.901
+     - 2.281 to 3.187
    * - Most peaking (dB)
-     - 0.842
-     - 0.682
-     - 0.861
-     - 0.966
-     - 0.623
+     - 0.824
+     - 0.657
+     - 0.850
+     - 0.891
+     - 0.626
    * - Least bandwidth and most peaking with the frequency taken from the
        tuning node (MHz, dB)
-     - 3.117, 0.399
-     - 3.323, 0.359
-     - 2.757, 0.528
-     - 2.233, 0.439
-     - 2.320, 0.539
+     - 3.1461, 0.4032
+     - 3.1032, 0.3467
+     - 2.9676, 0.5025
+     - 2.2675, 0.4351
+     - 2.1913, 0.5631
    * - Reference, band and Vctrl of the least bandwidth
-     - 150.000 MHz, 5, 1.162 V
-     - 151.815 MHz, 2, 0.641 V
-     - 150.806 MHz, 7, 1.211 V
+     - 153.024 MHz, 3, 0.514 V
+     - 152.016 MHz, 2, 0.671 V
+     - 150.605 MHz, 7, 1.174 V
      - 153.024 MHz, 1, 0.462 V
      - 152.621 MHz, 7, 1.193 V
    * - Kvco there (MHz/V)
-     - 193.6
-     - 213.2
-     - 171.4
-     - 151.1
+     - 215.4
+     - 212.4
+     - 170.9
+     - 151.4
      - 160.1
    * - Reference, band and Vctrl of the most peaking
      - 153.024 MHz, 3, 0.514 V
-     - 154.839 MHz, 1, 0.474 V
+     - 154.839 MHz, 1, 0.473 V
      - 154.032 MHz, 5, 0.703 V
-     - 153.831 MHz, 1, 0.593 V
-     - 155.242 MHz, 5, 0.625 V
+     - 153.427 and 153.629 MHz, 1, 0.533 and 0.565 V
+     - 152.218 MHz, 6, 0.641 V
    * - Lock points outside the corner window, of 32
-     - 2
+     - 1
      - 0
      - 9
-     - 22
+     - 13
      - 0
    * - Rise in Icp R for 2.2 MHz everywhere (%)
      - 0
      - 0
      - 0
-     - 11.15
+     - 9.53
      - 0
 
-Every lock point outside the corner window is there for its peaking alone,
-except at ss_cold 153.024 MHz, whose 2.007 MHz is also under 2.2 MHz. That
-lock point lies on band 1 at 0.462 V, where Kvco has fallen to 151.1 MHz/V,
-and a rise of 11.15% in Icp R would lift it to 2.2 MHz but take the worst
-peaking there to 1.05 dB. The margins are thin at both ends: 2.007 MHz at
-that point, and 3.925 MHz at ss at the lock point of highest Kvco (154.637
-MHz, band 2, 1.030 V), where the near-lock gain is 1.13 times the DC
-current. At ss_cold Kvco spans 151 to 282 MHz/V over the lock points,
-against 171 to 252 MHz/V at the tied corners, and 22 of the 32 lock points
-peak by more than 0.7 dB.
+Every lock point outside the corner window is there for its peaking, and
+ss_cold 153.024 MHz for its bandwidth as well, 2.033 MHz against 2.2 MHz.
+That lock point lies on band 1 at 0.462 V, where Kvco has fallen to
+151.4 MHz/V, and a rise of 9.53% in Icp R would lift it to 2.2 MHz but take
+the corner's worst peaking to 0.95 dB. The margins are thin at both ends of
+ss_cold, with 2.033 MHz at that point and 3.901 MHz at 156.048 MHz (band 1,
+0.8515 V), where the gain is interpolated close to the 0.990 measured at
+vdd/2. At ss_cold Kvco spans 151 to 282 MHz/V over the lock points, against
+171 to 252 MHz/V at the tied corners, and 13 of the 32 lock points peak by
+more than 0.7 dB. Two of them share the most peaking, 0.891 dB as the bench
+prints it.
 
 Bandwidth follows Kvco, which falls towards both ends of the Vctrl window. The
 band search therefore keeps a trial bit down to one count under the 128
@@ -1352,7 +1410,7 @@ VCO takes a fit at the central band and vdd/2, a constant d and first-order
 lags with residues r and time constants tau, d + sum r / (1 + s tau) with a
 gain of 1 at DC, applied to its tuning node. The fits are given below with
 the measured transfer at 1.6 MHz at the lock point of least bandwidth (model
-bench).
+bench, signoff sim runs of 46d99a0).
 
 .. list-table::
    :header-rows: 1
@@ -1389,31 +1447,31 @@ bench).
      - 0.30
      - 0.85
    * - Measured transfer at 1.6 MHz, least-bandwidth lock point
-     - 0.940 at -6.4 deg
+     - 0.868 at -9.6 deg
      - 0.914 at -6.6 deg
      - 0.936 at -6.6 deg
      - 0.822 at -11.2 deg
      - 0.978 at -4.9 deg
    * - Worst error of the model's transfer there, to 30 MHz (%)
-     - 2.0
+     - 11.7
      - 2.3
      - 3.2
      - 16.2
      - 6.0
 
 The transfer costs little bandwidth but much phase margin, and it costs most
-at the lowest lock Vctrl, where the slice on the 0.8 V tap carries most of
-the gain. At ss_cold the lock point of least bandwidth lies on band 1 at
-0.462 V, off the central band where the fit is made and below its lower
-point, and the model's transfer there is 16% off the measured one, against 2
-to 6% at the other corners. The rows take
-the measured transfer, and the model's lock runs take the fit. The vdd slice
-has 38 fingers behind a larger coupling than the ladder slices, which lets it
+at the lowest lock Vctrl, where the slice on the 0.8 V tap carries most of the
+gain. At ss_cold the lock point of least bandwidth lies on band 1 at 0.462 V,
+and at tt on band 3 at 0.514 V. Both are off the central band where the fit is
+made and below its lower point, and the model's transfer there is 16% and 12%
+off the measured one, against 2 to 6% at the other corners. The rows take the
+measured transfer, and the model's lock runs take the fit. The vdd slice has
+38 fingers behind a larger coupling than the ladder slices, which lets it
 follow Vctrl more closely near crossover, and C1 is 110 pF, which adds damping
 without moving the crossover (failure notes "Vctrl load wider than 2:1 over
-the corners" and "Loop peaking over 1 dB at ff with the VCO's FM transfer").
-A fix of the lag itself needs the slices' relaxation well above crossover,
-for example with lower gate bias resistance or stiffer ladder taps.
+the corners" and "Loop peaking over 1 dB at ff with the VCO's FM transfer"). A
+fix of the lag itself needs the slices' relaxation well above crossover, for
+example with lower gate bias resistance or stiffer ladder taps.
 
 6. Lock from reset
 ==================
@@ -1456,9 +1514,9 @@ of the lowest reference is given below.
      - 1.67
 
 
-The results are given below (model bench). The count of runs in which the
-phase error settles after the flag is taken from the runs' traces with the
-bench's own rule.
+The results are given below (model bench, signoff sim runs of 46d99a0). The
+count of runs in which the phase error settles after the flag is taken from
+the runs' traces with the bench's own rule.
 
 .. list-table::
    :header-rows: 1
@@ -1471,10 +1529,10 @@ bench's own rule.
      - ss_cold
      - ff_hot
    * - Worst lock time (us)
-     - 7.287
-     - 9.288
+     - 7.443
+     - 9.374
      - 7.050
-     - 11.262
+     - 11.446
      - 7.050
    * - Reference of the worst (MHz)
      - 153.629
@@ -1489,10 +1547,10 @@ bench's own rule.
      - 8.578
      - 7.050
    * - Runs whose phase settles after the flag, of 32
-     - 7
-     - 20
+     - 5
+     - 22
      - 0
-     - 9
+     - 11
      - 1
    * - Runs with a band step in the Vctrl check, of 32
      - 0
@@ -1527,7 +1585,7 @@ part of the model bench, because the locked jitter rows read that bench's
 figure. It runs after the bench's fits and lock points, at the lock point of
 the reference nearest 153.125 MHz, on the VCO's schematic with the DILFD's
 extracted varactor network. Every figure in the table below is an estimate
-(model bench).
+(model bench, signoff sim runs of 46d99a0).
 
 .. list-table::
    :header-rows: 1
@@ -1543,13 +1601,13 @@ extracted varactor network. Every figure in the table below is an estimate
      -
      - 153.024 MHz, 2, 0.8175 V
      -
-     - 153.024 MHz, 1, 0.4616 V
+     - 153.024 MHz, 1, 0.4620 V
      -
    * - Integrated jitter, estimate (ps)
      -
-     - 0.397
+     - 0.415
      -
-     - 1.218
+     - 1.207
      -
    * - Free-running VCO phase noise at 1 MHz, estimate (dBc/Hz)
      -
@@ -1565,76 +1623,76 @@ extracted varactor network. Every figure in the table below is an estimate
      -
    * - Share of the bias references, VCO tail and pump reference (%)
      -
-     - 49.5
+     - 50.3
      -
      - 63.2
      -
    * - Share of the charge pump (%)
      -
-     - 22.8
+     - 22.4
      -
-     - 1.8
+     - 1.7
      -
    * - Share of the VCO tank and its tuning feed (%)
      -
-     - 21.4
+     - 21.3
      -
      - 34.8
      -
    * - Share of the loop filter resistor (%)
      -
-     - 6.2
+     - 6.0
      -
      - 0.24
      -
    * - Share of the DILFD varactor network (%)
      -
-     - 0.14
+     - 0.13
      -
      - 0.005
      -
    * - Bias references alone, estimate (ps)
      -
-     - 0.279
+     - 0.294
      -
-     - 0.968
+     - 0.960
      -
    * - Charge pump alone, estimate (ps)
      -
-     - 0.189
+     - 0.196
      -
-     - 0.162
+     - 0.158
      -
    * - VCO alone, estimate (ps)
      -
-     - 0.184
+     - 0.191
      -
-     - 0.718
+     - 0.712
      -
    * - Filter resistor alone, estimate (ps)
      -
-     - 0.098
+     - 0.101
      -
-     - 0.060
+     - 0.059
      -
    * - DILFD network alone, estimate (ps)
      -
      - 0.015
      -
-     - under 0.01
+     - 0.008
      -
    * - Tail-node pushing from the ISF (GHz/A)
      -
      - -5.42
      -
-     - -14.69
+     - -14.72
      -
 
-At ss_cold the budget's lock point is the one of least bandwidth (2.007 MHz,
+At ss_cold the budget's lock point is the one of least bandwidth (2.033 MHz,
 section 5), the VCO's swing is smaller, and the tail node's pushing is 2.7
 times that at ss. The bias references' flicker, upconverted through the tail,
-then carries 63% of the variance, and the estimate is 0.018 ps over the
-1.2 ps stretch limit (signoff/pending).
+then carries 63% of the variance, and the estimate is 0.007 ps over the
+1.2 ps stretch limit (section 11).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the budget combines simulated sensitivities with device noise.
@@ -1681,8 +1739,8 @@ resting phase.
 The loop is then released there, settles for 12 cycles, and runs 12 more, over
 which the ripple V1 at the reference frequency on the VCO's tuning node is
 fitted. The spur is 20 log(Kvco V1 / (2 fref)). The results at 153.125 MHz are
-given below (spur bench, schematics with the extracted DILFD and the fitted
-VCO integrator).
+given below (spur bench, signoff sim runs of 46d99a0, schematics with the
+extracted DILFD and the fitted VCO integrator).
 
 .. list-table::
    :header-rows: 1
@@ -1707,40 +1765,40 @@ VCO integrator).
      - 227.5
      - 198.3
    * - Resting phase from the held probes, fb after ref (ps)
-     - -0.15
-     - 5.95
-     - 1.18
-     - -5.09
-     - 4.96
+     - 2.18
+     - 3.41
+     - 6.93
+     - 0.17
+     - 3.97
    * - Resting phase of the free loop, fb after ref (ps)
-     - -2.86
-     - 5.70
-     - -0.46
-     - -6.03
-     - 4.34
+     - 0.02
+     - 3.30
+     - 5.89
+     - -0.70
+     - 3.61
    * - Ripple at fref on Vctrl (uV)
-     - 93.5
-     - 23.3
-     - 59.0
-     - 404.4
-     - 458.1
+     - 83.8
+     - 19.5
+     - 29.6
+     - 398.5
+     - 460.8
    * - Ripple at fref on the tuning node, V1 (uV)
-     - 46.9
-     - 9.9
-     - 31.5
-     - 177.4
-     - 241.1
+     - 42.3
+     - 8.4
+     - 18.5
+     - 174.7
+     - 242.7
    * - Reference spur (dBc)
-     - -90.12
-     - -102.92
-     - -94.34
-     - -77.60
-     - -76.13
+     - -91.01
+     - -104.40
+     - -98.96
+     - -77.73
+     - -76.07
 
-The free loop rests within 6.1 ps of zero phase offset at every corner, and the
-tuning feed passes about half of the ripple on Vctrl at the reference
-frequency to the tuning node. At ss_cold and ff_hot the ripple is four to
-twenty times that at the tied corners, and the spur is about 13 to 27 dB
+The free loop rests within 5.9 ps of zero phase offset at every corner, and
+the tuning feed passes about half of the ripple on Vctrl at the reference
+frequency to the tuning node. At ss_cold and ff_hot the ripple is about five
+to 24 times that at the tied corners, and the spur is about 13 to 28 dB
 higher, still 34.1 dB inside the -42 dBc row. This run does not show the
 cause.
 
@@ -1764,13 +1822,15 @@ comparators, the duty path and the bias start.
 
 The loop bench closes the loop on transistors in two runs, because a settling
 run with every block on transistors would take 80 to 92 CPU minutes a corner
-by the bench's own estimate, from the ten-cycle run's rate. It first picks the
-band with a three-step search of VCO runs at the preset Vctrl, measures that
-band along Vctrl and the Vctrl network at the lock point, and times both
-reference receivers on their second cycle. The model, with its band forced to
-the same band through the registers, is then locked and given a 200 ps
-reference phase step. The settling run and the ten-cycle runs both start from
-the model's rest and run side by side.
+by the bench's own estimate in the CI run of 6764dcf, from the ten-cycle run's
+rate. It first picks the band with a three-step search of VCO runs at the
+preset Vctrl, measures that band along Vctrl and the Vctrl network at the lock
+point, and times both reference receivers on their second cycle. It measures
+the PFD and pump gain at the lock Vctrl with fb's phase moving, as the model
+bench does (section 5). The model, with its band forced to the same band
+through the registers, is then locked and given a 200 ps reference phase step.
+The settling run and the ten-cycle runs both start from the model's rest and
+run side by side.
 
 - The settling run keeps the reference receiver, PFD, pump, filter, preset,
   bias and both varactor networks on transistors. The tanks are present with
@@ -1800,9 +1860,9 @@ model_error_pct is the largest difference between the settling run's and the
 model's phase-error responses over the 450 ns after the step, each less its
 mean over the 10 cycles before the step, as a percentage of the step.
 model_error_rms_pct is the RMS of the same difference. The figures are given
-below (loop bench, schematics with the extracted DILFD, with the fitted
-integrator in the settling run and the model beside it). The bench runs at
-tt, ss and ff.
+below (loop bench, signoff sim runs of 46d99a0, schematics with the extracted
+DILFD, with the fitted integrator in the settling run and the model beside
+it). The bench runs at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -1833,9 +1893,9 @@ tt, ss and ff.
      -
      -
    * - start_offset_mv, start Vctrl (V)
-     - -9.920, 1.0752
-     - -6.269, 0.8271
-     - -14.755, 1.0550
+     - -9.852, 1.0753
+     - -6.244, 0.8271
+     - -14.597, 1.0551
      -
      -
    * - Phase error at the start (ps)
@@ -1845,27 +1905,27 @@ tt, ss and ff.
      -
      -
    * - Cycles and time to rest (us)
-     - 105, 0.693
+     - 90, 0.595
      - 100, 0.660
-     - 85, 0.562
+     - 100, 0.660
      -
      -
    * - rest_drift_ps_per_cycle, settling run and model
-     - 0.0135, 0.0002
-     - 0.0003, 0.0020
-     - 0.0157, 0.0000
+     - 0.0036, 0.0001
+     - 0.0180, 0.0022
+     - 0.0021, 0.0006
      -
      -
    * - Resting phase, fb after ref, settling run and model (ps)
-     - -3.17, -1.23
-     - 4.70, -0.17
-     - -0.01, -1.54
+     - 0.01, 2.14
+     - 1.59, -0.41
+     - 7.60, 3.08
      -
      -
    * - Vctrl and C1 at rest, settling run (V)
-     - 1.0849, 1.0853
+     - 1.0849, 1.0852
      - 0.8334, 0.8332
-     - 1.0694, 1.0700
+     - 1.0695, 1.0698
      -
      -
    * - Vctrl at rest, model (V)
@@ -1875,49 +1935,52 @@ tt, ss and ff.
      -
      -
    * - Settled phase error, settling run and model (ps)
-     - 0.116, 0.002
-     - 0.016, 0.018
-     - 0.169, 0.001
+     - 0.049, 0.002
+     - 0.168, 0.019
+     - 0.027, 0.011
      -
      -
    * - Step overshoot, settling run and model (ps)
-     - 9.22, 11.89
-     - 13.99, 14.88
-     - 12.14, 13.27
+     - 10.00, 11.93
+     - 15.77, 13.98
+     - 12.10, 13.55
      -
      -
    * - model_error_pct, peak and rms
-     - 15.20, 7.41
-     - 16.36, 7.69
-     - 17.80, 8.73
-   * - Near-lock gain at the lock Vctrl over the DC current, resting phase (ps)
-     - 1.106, 4.88
-     - 1.084, 14.11
-     - 1.140, 4.73
+     - 5.22, 2.49
+     - 4.54, 2.19
+     - 7.47, 3.47
+     -
+     -
+   * - Gain at the lock Vctrl over the DC current, fb's phase moving, and
+       resting phase (ps)
+     - 0.946, 5.76
+     - 0.911, 11.21
+     - 0.975, 10.00
      -
      -
    * - Mean offset of the ten-cycle halves, late and early (ps)
-     - 94.39, -101.49
-     - 96.81, -94.96
-     - 92.40, -108.51
+     - 96.97, -100.36
+     - 95.73, -98.42
+     - 96.29, -105.25
      -
      -
    * - C1 change in each half (mV)
-     - 0.4207, -0.1271
-     - 0.2765, -0.0573
-     - 0.5374, -0.2706
+     - 0.4723, -0.1799
+     - 0.3171, -0.0723
+     - 0.6079, -0.3998
      -
      -
    * - Correction charge, late and early (fC/ps)
-     - 0.1609, 0.1606
-     - 0.1096, 0.1377
-     - 0.1921, 0.1853
+     - 0.1792, 0.1986
+     - 0.1341, 0.1590
+     - 0.2095, 0.2466
      -
      -
    * - Pump gain, up and down (fC/ps)
-     - 0.1871, 0.1856
-     - 0.1488, 0.1482
-     - 0.2352, 0.2321
+     - 0.2107, 0.2136
+     - 0.1678, 0.1670
+     - 0.2650, 0.2720
      -
      -
    * - VCO cycles per reference cycle
@@ -1933,38 +1996,36 @@ tt, ss and ff.
      -
      -
    * - Supply power, logic excluded (mW)
-     - 25.206
-     - 23.019
-     - 27.954
+     - 25.268
+     - 23.066
+     - 28.036
      -
      -
    * - CPU: fits, model (s)
-     - 99.5, 1.9
-     - 94.1, 1.9
-     - 98.7, 1.9
+     - 58.1, 1.2
+     - 56.7, 1.0
+     - 62.1, 1.1
      -
      -
    * - CPU: settling run, ten-cycle runs (s)
-     - 274.1, 248.4
-     - 267.2, 251.6
-     - 276.5, 278.6
+     - 87.2, 85.9
+     - 87.1, 84.1
+     - 97.3, 94.7
      -
      -
    * - CPU: bench in all (s)
-     - 626.2
-     - 616.8
-     - 657.5
+     - 233.4
+     - 230.1
+     - 256.2
      -
      -
 
-Every settling run came to rest within 105 cycles, and its resting phase lies
-within 1.0 ps of the spur bench's free loop at the same corner (section 8).
-The model takes the pump's near-lock gain, 8 to 14% above its DC current at
-the lock Vctrl, while the correction charge of the ten-cycle halves, at about
-100 ps of offset, lies 14 to 26% below the DC gain (7% below early at ss).
-The 200 ps step spends most of its time at such offsets, so the model's step
-is the faster one and model_error_pct is 15.2 to 17.8%, against 2.9 to 4.4%
-when the model took the DC current. The
+Every settling run came to rest within 100 cycles, and its resting phase lies
+within 1.8 ps of the spur bench's free loop at the same corner (section 8).
+The model's pump takes the gain measured with fb's phase moving at the lock
+Vctrl, 0.91 to 0.97 times the DC current, and model_error_pct is 4.54 to
+7.47%. The correction charge of the ten-cycle halves, at about 100 ps of
+offset, lies 5 to 21% below the DC gain of the side that corrects. The
 settling run and the ten-cycle runs overlap in time, and the bench's CPU
 counts both.
 
@@ -2068,8 +2129,9 @@ results (logic bench, RTL and model).
 
 The project's pending list (signoff/pending) holds the rows that are not met
 yet and the parts that are not built yet, and CI prints it. Every item of the
-list at 6764dcf is given below with its figure. A figure that the CI run of
-6764dcf did not print names its source.
+list, and the one that the CI run of 6764dcf took off it, is given below with
+its figure. A figure that the CI run of 6764dcf did not print names its
+source.
 
 .. list-table::
    :header-rows: 1
@@ -2113,15 +2175,20 @@ list at 6764dcf is given below with its figure. A figure that the CI run of
    * - window_sweep
      - Bandwidth and peaking over every Vctrl that the window check accepts
        in every lock band are not swept. The rows are judged at the lock
-       points of 32 reference frequencies, of which 2, 0, 9, 22 and 0 lie
+       points of 32 reference frequencies, of which 1, 0, 9, 13 and 0 lie
        outside the loop budget's corner window at tt, ss, ff, ss_cold and
-       ff_hot (section 5, model bench on a9e386b).
+       ff_hot. The PFD and pump gain is measured at three points a corner
+       and interpolated in Vctrl between them, while the measured points
+       span 0.64 to 0.99 of the DC current (section 5, model bench, signoff
+       sim runs of 46d99a0).
    * - jitter_stretch
-     - Missed at ss_cold, at 1.218 ps against the stretch row's 1.2 ps
-       (model bench on a9e386b, estimate, section 7). The budget's point is
-       the lock point of least bandwidth, 2.007 MHz, and the bandwidth there
-       cannot rise without taking the highest bandwidth at ss, 3.925 MHz,
-       over 4 MHz. The stretch row gates nothing in the sign-off.
+     - Missed at ss_cold, at 1.207 ps against the stretch row's 1.2 ps
+       (model bench, signoff sim run of 46d99a0, estimate, section 7). The
+       budget's point is the lock point of least bandwidth (153.024 MHz,
+       band 1, 2.033 MHz), where the bias references and the VCO give 98%
+       of the variance. The bandwidth there cannot rise by much without
+       taking the highest bandwidth at ss_cold, 3.901 MHz, over 4 MHz. The
+       stretch row gates nothing in the sign-off.
    * - drift_after_calibration
      - The model case that locks with the VCO's tables at one temperature
        end and runs on with the other end's is not built.
@@ -2202,15 +2269,19 @@ benches are commands with no corner. The benches are listed below.
        the SAR RTL in d_cosim, duty at code 32 and after trim
      - five, and 10 mismatch samples at tt
    * - model
-     - Block runs and fits, the model over 32 references, noise budget at ss
-       and ss_cold
+     - Block runs and fits, the Vctrl network on three sources (varactor
+       networks, preset and comparators, idle pump), the PFD and pump gain
+       with fb's phase moving at vdd/2 and at the lock points of least and
+       highest Kvco, the model over 32 references, noise budget at ss and
+       ss_cold
      - five
    * - spur
      - Fits on the lock band, held run with three probes, lock run of the
        reference path with both varactor networks
      - five
    * - loop
-     - Fits on the lock band, model step, settling run with its phase step,
+     - Fits on the lock band, the PFD and pump gain with fb's phase moving at
+       the lock Vctrl, model step, settling run with its phase step,
        ten-cycle transistor runs
      - tt, ss, ff
    * - logic

@@ -412,3 +412,10 @@ The findings are listed in the table below.
        near-lock gain.
      - own_loop_bandwidth_near_lock, own_loop_peaking_near_lock (model
        bench, run).
+   * - DR-39
+     - On the loop's own Vctrl node the PFD and pump gave 0.75 to 0.89 of
+       their DC current.
+     - High
+     - Narrower cascodes, stronger sources, gain measured moving.
+     - own_loop_bandwidth_least_kvco, own_loop_peaking_least_kvco (model
+       bench, run).

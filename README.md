@@ -23,7 +23,7 @@ The signal path is shown below. Coils are pi models with a Q of 10, outside the 
 
 ## 2. Results
 
-The table gives every row of the specification and the loop's sign-off rows at the five sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high), ff (1.89 V, -40 C, resistors and capacitors low), and the two crossings ss_cold (ss devices, 1.71 V, -40 C, passives high) and ff_hot (ff devices, 1.71 V, 125 C, passives low). Each figure comes from the CI run of `.ci/run` on a clean clone of 6764dcf, which ended SIGNOFF PASS for signoff/dilfd.toml and SIGNOFF OPEN for signoff/txclk.toml, whose one open item is own_kvco_mid at ff_hot (240.5 MHz/V against 170 to 230, a project's own row). The PFD, the pump's switch drive and the pump's output sources changed after that run, so the rows that depend on them (the pfd, cp, model, loop and spur benches) come instead from `signoff sim` runs of those benches on a9e386b, on the same netlists as a sign-off run. Each figure is from the schematic, from the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The transistor loop's rows hold at tt, ss and ff, the jitter rows at both slow corners and power at tt. The datasheet gives the project's own rows and the supporting figures.
+The table gives every row of the specification and the loop's sign-off rows at the five sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high), ff (1.89 V, -40 C, resistors and capacitors low), and the two crossings ss_cold (ss devices, 1.71 V, -40 C, passives high) and ff_hot (ff devices, 1.71 V, 125 C, passives low). Each figure comes from the CI run of `.ci/run` on a clean clone of 6764dcf, which ended SIGNOFF PASS for signoff/dilfd.toml and SIGNOFF OPEN for signoff/txclk.toml, whose one open item is own_kvco_mid at ff_hot (240.5 MHz/V against 170 to 230, a project's own row). The PFD, the pump and the model bench's measure of the pump's gain changed after that run, so the rows that depend on them come instead from `signoff sim` runs on the same netlists as a sign-off run: the pfd bench on a9e386b, and the cp, model, loop and spur benches on 46d99a0. Each figure is from the schematic, from the DILFD's extracted layout with the other blocks as schematics, or from the model fitted to those netlists at that corner, as the last column says. The DILFD is the one block drawn, so every bench that holds it simulates its extracted layout. The transistor loop's rows hold at tt, ss and ff, the jitter rows at both slow corners and power at tt. The datasheet gives the project's own rows and the supporting figures.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
@@ -33,22 +33,23 @@ The table gives every row of the specification and the loop's sign-off rows at t
 | DILFD lowest divided input, tracking (GHz) | <= 4.7 | 4.426 | 4.230 | 4.658 | 4.212 | 4.687 | dilfd_track, extracted DILFD |
 | DILFD highest divided input, tracking (GHz) | >= 5.1 | 5.498 | 5.282 | 5.703 | 5.244 | 5.761 | dilfd_track, extracted DILFD |
 | DILFD alone, least locking range (%) | >= 3 | 10 | 4 | 15 | | | dilfd_lock, extracted DILFD |
-| Loop bandwidth over 32 references (MHz) | 2 to 4 | 3.01 to 3.49 | 3.07 to 3.81 | 2.70 to 3.57 | 2.01 to 3.79 | 2.41 to 3.29 | model |
-| Loop peaking, worst (dB) | <= 1 | 0.842 | 0.682 | 0.861 | 0.966 | 0.623 | model |
-| Loop bandwidth and peaking at the lock point of highest Kvco (MHz, dB) | 2 to 4, <= 1 (own rows) | 3.42, 0.63 | 3.92, 0.64 | 3.53, 0.71 | 3.87, 0.86 | 3.37, 0.52 | model |
-| Lock time from reset, worst (us) | <= 15 | 7.29 | 9.29 | 7.05 | 11.26 | 7.05 | model |
-| Vctrl margin to the pump's compliance (mV) | >= 50 | 344 | 268 | 348 | 331 | 272 | model |
-| Integrated jitter, 10 kHz to 20 MHz, estimate (ps) | <= 1.5, stretch 1.2 | | 0.397 | | 1.218 (stretch missed) | | model and noise budget |
-| Reference spur (dBc) | <= -42, stretch -45 | -90.1 | -102.9 | -94.3 | -77.6 | -76.1 | spur, extracted DILFD |
+| Loop bandwidth over 32 references (MHz) | 2 to 4 | 2.97 to 3.36 | 2.89 to 3.64 | 2.87 to 3.47 | 2.03 to 3.90 | 2.28 to 3.19 | model |
+| Loop peaking, worst (dB) | <= 1 | 0.824 | 0.657 | 0.850 | 0.891 | 0.626 | model |
+| Loop bandwidth and peaking at the lock point of highest Kvco (MHz, dB) | 2 to 4, <= 1 (own rows) | 3.25, 0.61 | 3.64, 0.56 | 3.44, 0.71 | 2.73, 0.63 | 3.19, 0.52 | model |
+| Loop bandwidth and peaking at the lock point of least Kvco (MHz, dB) | 2 to 4, <= 1 (own rows) | 3.04, 0.46 | 2.89, 0.51 | 2.87, 0.59 | 2.03, 0.82 | 2.28, 0.59 | model |
+| Lock time from reset, worst (us) | <= 15 | 7.44 | 9.37 | 7.05 | 11.45 | 7.05 | model |
+| Vctrl margin to the pump's compliance (mV) | >= 50 | 299 | 218 | 318 | 292 | 227 | model |
+| Integrated jitter, 10 kHz to 20 MHz, estimate (ps) | <= 1.5, stretch 1.2 | | 0.415 | | 1.207 (stretch missed) | | model and noise budget |
+| Reference spur (dBc) | <= -42, stretch -45 | -91.0 | -104.4 | -99.0 | -77.7 | -76.1 | spur, extracted DILFD |
 | Duty cycle after trim, at the corner (%) | 48 to 52 | 49.98 | 49.99 | 49.98 | 49.99 | 49.95 | duty, schematic |
 | Duty cycle after trim, 10 mismatch samples at tt (%) | 48 to 52 | 49.70 to 50.06 | | | | | duty, schematic |
-| Supply power in lock, logic excluded (mW) | <= 36 at tt | 25.21 | | | | | loop, ten-cycle run, extracted DILFD |
-| Settled phase error, peak to peak (ps) | <= 5 | 0.116 | 0.016 | 0.169 | | | loop, settling run, extracted DILFD |
+| Supply power in lock, logic excluded (mW) | <= 36 at tt | 25.27 | | | | | loop, ten-cycle run, extracted DILFD |
+| Settled phase error, peak to peak (ps) | <= 5 | 0.049 | 0.168 | 0.027 | | | loop, settling run, extracted DILFD |
 | Phase error at the start of the settling run (ps) | >= 500 | 540.9 | 540.7 | 541.3 | | | loop, settling run, extracted DILFD |
-| Drift of the resting phase before the step (ps a cycle) | <= 0.05 (own row) | 0.0135 | 0.0003 | 0.0157 | | | loop, settling run, extracted DILFD |
+| Drift of the resting phase before the step (ps a cycle) | <= 0.05 (own row) | 0.0036 | 0.0180 | 0.0021 | | | loop, settling run, extracted DILFD |
 | VCO cycles per reference cycle | 31.99 to 32.01 | 32.000 | 32.000 | 32.000 | | | loop, ten-cycle runs, extracted DILFD |
 | Sign of the Vctrl correction | +1 | +1 | +1 | +1 | | | loop, ten-cycle runs, extracted DILFD |
-| Model against the settling run, phase step (%) | <= 20 | 15.20 | 16.36 | 17.80 | | | loop, settling run and model |
+| Model against the settling run, phase step (%) | <= 20 | 5.22 | 4.54 | 7.47 | | | loop, settling run and model |
 | Logic bench failures, cases | 0, at least 4 | 0, 22 | | | | | logic, RTL and model |
 | Outputs unknown after reset | 0 | 0 | | | | | logic, RTL in Icarus |
 | Flow violations | 0 | 0 | | | | | flow, routed layout |
@@ -56,9 +57,9 @@ The table gives every row of the specification and the loop's sign-off rows at t
 
 The closed loop is checked on transistors by the loop bench in two runs, because a settling run with every block on transistors would take many CPU hours a corner. The settling run keeps the reference receiver, PFD, pump, filter, preset, bias and both varactor networks on transistors, with the VCO and divider chain replaced by a phase integrator fitted at that corner and driven from the VCO's tuning node. It starts at the lock Vctrl that the model finds at that corner, less the charge that the pull-in from a phase error adds to C1, with fb about 540 ps late. ngspice runs it in pipe mode, and the bench stops it every five reference cycles, goes on until three successive ten-cycle windows drift by less than 0.05 ps a cycle, and then moves the reference 200 ps later in the same run. It is solved at a truncation tolerance of 1, because ngspice's default let the pump's short pulses carry charge errors that gave the loop false resting points. Beside it, the ten-cycle runs place every block of txclk_top on transistors from the model's resting phase, with fb 100 ps later and then 100 ps earlier, and count the divide ratio and the sign of the correction. The model, with the logic RTL and parameters fitted to block runs at the same corner, takes the same step, and model_error_pct is the largest difference between the two responses over 450 ns, as a percentage of the step. Cold start, calibration and the sweep over 32 reference frequencies run on the model alone (model bench).
 
-The model's pump takes the PFD and pump's charge per unit of phase at their resting phase, 1.01 to 1.11 times the DC current, measured by 10 ps offsets at three Vctrl levels and at the lock point of highest Kvco. The 200 ps step of the loop bench spends most of its time at offsets where the charge per unit of phase is below the DC current, so the model's step is the faster one there.
+The model's pump takes the PFD and pump's charge per unit of phase as the loop sees it: fb's phase moves 5 ps at 4 MHz while the detector and pump drive the transistor filter and the rest of Vctrl's measured load, because Vctrl moves during each pulse and the pump's steered drains take part of the net charge to follow it. It is measured at vdd/2 and at the lock points of least and highest Kvco, where it is 0.64 to 0.99 times the DC current, and interpolated in Vctrl between them.
 
-The pending list, which CI prints, holds own_kvco_mid at ff_hot, the jitter's stretch row at ss_cold (1.218 ps against 1.2, a row that gates nothing) and the parts not built yet (the regulator, the ripple and input-margin benches, the stress figure, the window sweep, the drift case, the logic's second window check and reference watch, the reference path's noise and the loop bench at ss_cold). The sign-off of both configurations, every fault included, took 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in that CI run, against 200 and 40.
+The pending list, which CI prints, holds own_kvco_mid at ff_hot, the jitter's stretch row at ss_cold (1.207 ps against 1.2, a row that gates nothing) and the parts not built yet (the regulator, the ripple and input-margin benches, the stress figure, the window sweep, the drift case, the logic's second window check and reference watch, the reference path's noise and the loop bench at ss_cold). The sign-off of both configurations, every fault included, took 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in that CI run, against 200 and 40.
 
 `make plots` makes seven plots from the folder of one sign-off run (`RUN`, build/signoff/txclk by default), with no simulation of its own: doc/dilfd_layout.png (the drawn DILFD), doc/vco_tuning_tt.png (the vco_tune bench's points in the 8 bands at tt, schematic), doc/lock_transient_tt.png (the loop bench's settling run and phase step at tt), doc/model_lock_tt.png (lock from reset of the model with the RTL at tt, 150 MHz reference), doc/phase_noise_ss.png and doc/phase_noise_ss_cold.png (output phase noise by source at both slow corners, estimates from the model bench's noise budget) and doc/duty_trim.png (duty before and after trim in every duty run). The committed plots come from the CI run of 6764dcf.
 
