@@ -1569,10 +1569,10 @@ longest at ss (1.87 us) and ss_cold (1.71 us).
 .. figure:: model_lock_tt.png
 
    Lock from reset of the model with the logic RTL at tt and 150 MHz, from the
-   model bench in the CI run of 6764dcf (model fitted to the schematics with
+   model bench in the CI run of af763e8 (model fitted to the schematics with
    the extracted DILFD). The search tries bands 4, 6 and 5, the loop locks on
    band 5 at 1.162 V, lock is flagged at 7.05 us, and the phase error stays
-   within 50 ps from 7.26 us. Top: Vctrl and the VCO's tuning node. Middle:
+   within 50 ps from 7.33 us. Top: Vctrl and the VCO's tuning node. Middle:
    band and lock. Bottom: fb against ref, clipped at +-2 ns, with lines at
    +-50 ps.
 
@@ -1715,13 +1715,13 @@ the divider chain are not in the budget (section 11).
 .. figure:: phase_noise_ss.png
 
    Output phase noise by source at ss, an estimate from schematic .noise and
-   the ISF (model bench in the CI run of 6764dcf). The shaded band is the
+   the ISF (model bench in the CI run of af763e8). The shaded band is the
    integration range.
 
 .. figure:: phase_noise_ss_cold.png
 
    Output phase noise by source at ss_cold, an estimate from schematic .noise
-   and the ISF (model bench in the CI run of 6764dcf). The shaded band is the
+   and the ISF (model bench in the CI run of af763e8). The shaded band is the
    integration range.
 
 8. Reference spur
@@ -2032,7 +2032,7 @@ counts both.
 .. figure:: lock_transient_tt.png
 
    Settling run of the loop bench at tt and its 200 ps reference phase step,
-   from the CI run of 6764dcf (reference path, pump, filter and both varactor
+   from the CI run of af763e8 (reference path, pump, filter and both varactor
    networks on the schematics with the extracted DILFD, fitted phase
    integrator for the VCO and dividers). Top: Vctrl. Bottom: fb against ref,
    with a grey line at the step.
@@ -2145,9 +2145,9 @@ source.
        is not analysed and no design attempt is made, because the regulated
        VCO and the loop's window are changed for this margin.
    * - signoff_wall
-     - Met in this run, so the item has left the list. The sign-off of both
-       configurations took 179.9 CPU minutes against 200 and 30.7 minutes of
-       wall time against 40 on 8 cores (section 12).
+     - Met, so the item is not on the list. The sign-off of both
+       configurations took 82.5 CPU minutes against 200 and 14.6 minutes of
+       wall time against 40 on 8 cores in the CI run of af763e8 (section 12).
    * - vreg
      - The low-dropout regulator for the VCO (vdd_vco), its bench and its
        rows on rejection, dropout margin and start-up are not built.
@@ -2203,9 +2203,10 @@ source.
        reference's divide-by-2 and the divider chain (section 7).
    * - loop_ss_cold
      - The transistor loop bench runs at tt, ss and ff, so model_agreement
-       is not shown at ss_cold. The bench there would add about 12 CPU
-       minutes to the 179.9 of this run, past the aim of 170 that keeps room
-       for the regulator, ripple and input-margin benches.
+       is not shown at ss_cold. The bench took 230 to 259 CPU s a corner in
+       the CI run of af763e8, whose whole sign-off took 82.5 CPU minutes, so
+       the budget now has room for it, but its corners have not been widened
+       yet.
 
 12. Benches
 ===========
@@ -2293,13 +2294,16 @@ benches are commands with no corner. The benches are listed below.
      - none
 
 The whole sign-off of both configurations, the four faults included, took
-179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in the CI run of
-6764dcf, against limits of 200 CPU minutes and 40 minutes and the plan's aim
-of 30 minutes (architecture, section 10). The machine ran one other light
-plotting job during the run. The transmit clock's rows took 1166 s of wall
-time and its fault check 676 s. The DILFD's configuration starts when the
-transmit clock's run reaches its fault check, and its checks took 21 s (DRC),
-4 s (LVS), 4 s (extraction), 139 s (its row) and 13 s (its fault).
+82.5 CPU minutes and 14.6 minutes of wall time on 8 cores in the CI run of
+af763e8, against limits of 200 CPU minutes and 40 minutes and the plan's aim
+of 30 minutes (architecture, section 10). The machine ran nothing else during
+the run. The transmit clock's rows took 461 s of wall time and its fault check
+414 s. The DILFD's configuration starts when the transmit clock's run reaches
+its fault check, and its checks took 9 s (DRC), 3 s (LVS), 3 s (extraction),
+48 s (its row) and 5 s (its fault). The CI run of 6764dcf took 179.9 CPU
+minutes with one light job beside it, and most of the difference is the
+machine's load and not the design: dilfd_track, whose circuit has not changed
+since, took 68 to 74 CPU s a corner here against 172 to 181 s there.
 
 The command benches print their own CPU time, and their figures in this run
 are given below in seconds. The deck benches (vco_tune, dilfd_free, vctrl_ac,
@@ -2317,61 +2321,69 @@ figure in the sign-off, so the sheet gives none for them.
      - ss_cold
      - ff_hot
    * - model, cpu_total_s
-     - 214.2
-     - 426.3
-     - 247.8
-     - 460.0
-     - 220.1
-   * - of which fits, model runs, lock networks
-     - 160.1, 39.1, 15.0
-     - 149.3, 43.1, 12.2
-     - 188.7, 39.9, 19.2
-     - 162.1, 44.5, 21.8
-     - 151.7, 47.2, 21.2
+     - 186.8
+     - 253.8
+     - 210.5
+     - 308.4
+     - 179.1
+   * - of which fits with the pump-gain run at vdd/2, model runs, pump-gain
+       runs at the least- and highest-Kvco points with their networks, lock
+       networks
+     - 94.5, 12.6, 75.1, 4.6
+     - 92.4, 13.7, 73.1, 3.7
+     - 106.9, 13.5, 83.7, 6.4
+     - 97.7, 15.1, 112.1, 5.4
+     - 90.3, 14.8, 68.6, 5.4
+   * - of which pump-gain runs at the three points
+     - 108.3
+     - 105.5
+     - 119.2
+     - 148.5
+     - 100.7
    * - of which noise budget
      -
-     - 221.6
+     - 70.9
      -
-     - 231.6
+     - 78.1
      -
    * - model under the filter fault, cpu_total_s
-     - 234.4
-     - 463.1
-     - 272.0
-     - 474.2
-     - 231.6
+     - 191.1
+     - 260.0
+     - 228.9
+     - 326.6
+     - 190.7
    * - loop, cpu_total_s
-     - 722.5
-     - 701.2
-     - 796.8
+     - 233.9
+     - 229.9
+     - 259.2
      -
      -
    * - spur, fits and lock run
-     - 37.0, 103.9
-     - 36.1, 102.3
-     - 46.5, 127.9
-     - 37.4, 131.0
-     - 38.9, 101.8
+     - 12.2, 37.5
+     - 12.2, 39.4
+     - 16.1, 45.4
+     - 12.5, 43.9
+     - 13.3, 35.8
    * - dilfd_track, ngspice
-     - 171.9
-     - 181.2
-     - 180.2
-     - 177.0
-     - 175.5
+     - 72.2
+     - 72.9
+     - 74.1
+     - 70.3
+     - 68.4
    * - dilfd_lock, ngspice (DILFD configuration)
-     - 113.0
-     - 109.8
-     - 114.6
+     - 39.2
+     - 37.8
+     - 40.4
      -
      -
    * - logic, no corner
-     - 51.6
+     - 17.8
      -
      -
      -
      -
    * - flow, no corner
-     - 278.0
+     - 106.8
      -
      -
      -

@@ -403,7 +403,7 @@ The findings are listed in the table below.
      - The loop rows stay at tt, ss and ff. The loop bench is to run at
        ss_cold too once the sign-off has room in its budget.
      - model_agreement at tt, ss and ff in the CI run (run). ss_cold is not
-       run, because the budget has no room for it (signoff/pending).
+       run yet (signoff/pending).
    * - DR-38
      - Near lock the PFD and pump gave up to 1.7 times their DC charge per
        picosecond.

@@ -59,9 +59,9 @@ The closed loop is checked on transistors by the loop bench in two runs, because
 
 The model's pump takes the PFD and pump's charge per unit of phase as the loop sees it: fb's phase moves 5 ps at 4 MHz while the detector and pump drive the transistor filter and the rest of Vctrl's measured load, because Vctrl moves during each pulse and the pump's steered drains take part of the net charge to follow it. It is measured at vdd/2 and at the lock points of least and highest Kvco, where it is 0.64 to 0.99 times the DC current, and interpolated in Vctrl between them.
 
-The pending list, which CI prints, holds own_kvco_mid at ff_hot, the jitter's stretch row at ss_cold (1.207 ps against 1.2, a row that gates nothing) and the parts not built yet (the regulator, the ripple and input-margin benches, the stress figure, the window sweep, the drift case, the logic's second window check and reference watch, the reference path's noise and the loop bench at ss_cold). The sign-off of both configurations, every fault included, took 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores in that CI run, against 200 and 40.
+The pending list, which CI prints, holds own_kvco_mid at ff_hot, the jitter's stretch row at ss_cold (1.207 ps against 1.2, a row that gates nothing) and the parts not built yet (the regulator, the ripple and input-margin benches, the stress figure, the window sweep, the drift case, the logic's second window check and reference watch, the reference path's noise and the loop bench at ss_cold). The sign-off of both configurations, every fault included, took 82.5 CPU minutes and 14.6 minutes of wall time on 8 cores in the CI run of af763e8, against 200 and 40.
 
-`make plots` makes seven plots from the folder of one sign-off run (`RUN`, build/signoff/txclk by default), with no simulation of its own: doc/dilfd_layout.png (the drawn DILFD), doc/vco_tuning_tt.png (the vco_tune bench's points in the 8 bands at tt, schematic), doc/lock_transient_tt.png (the loop bench's settling run and phase step at tt), doc/model_lock_tt.png (lock from reset of the model with the RTL at tt, 150 MHz reference), doc/phase_noise_ss.png and doc/phase_noise_ss_cold.png (output phase noise by source at both slow corners, estimates from the model bench's noise budget) and doc/duty_trim.png (duty before and after trim in every duty run). The committed plots come from the CI run of 6764dcf.
+`make plots` makes seven plots from the folder of one sign-off run (`RUN`, build/signoff/txclk by default), with no simulation of its own: doc/dilfd_layout.png (the drawn DILFD), doc/vco_tuning_tt.png (the vco_tune bench's points in the 8 bands at tt, schematic), doc/lock_transient_tt.png (the loop bench's settling run and phase step at tt), doc/model_lock_tt.png (lock from reset of the model with the RTL at tt, 150 MHz reference), doc/phase_noise_ss.png and doc/phase_noise_ss_cold.png (output phase noise by source at both slow corners, estimates from the model bench's noise budget) and doc/duty_trim.png (duty before and after trim in every duty run). The committed plots come from the CI run of af763e8; those that do not depend on the pump (layout, tuning curves, duty) came out the same as from the CI run of 6764dcf.
 
 ## 3. Tools and commands
 
@@ -76,7 +76,7 @@ make test
 make loop
 ```
 
-`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs up to two single-threaded ngspice processes at once. On a fresh clone of 6764dcf with an empty HOME, `make test` took 36 s and `make loop` 6.7 minutes of wall time (11.8 CPU minutes), and the loop bench printed the same row figures as the CI run of that commit. layout/merge.py sorts and renumbers the extracted elements, so two extractions of the layout give the same netlist.
+`make loop` draws and extracts the DILFD (`make layout`, a few seconds), then runs the loop bench at tt, every block on transistors in the ten-cycle runs, and prints its figures. It runs up to two single-threaded ngspice processes at once. On a fresh clone of af763e8 with an empty HOME, `make test` took 24 s and `make loop` 2.6 minutes of wall time (4.3 CPU minutes), and the loop bench printed the same row figures as the CI run of that commit. layout/merge.py sorts and renumbers the extracted elements, so two extractions of the layout give the same netlist.
 
 The other targets are listed below. Each bench target takes `CORNER=` one of tt, ss, ff, ss_cold and ff_hot (tt by default), and stops with a message naming the five for any other value. `make layout` stops with a message naming PDK_ROOT when the kit is not found there, and removes the GDS and the extracted netlist together before it draws again.
 
@@ -91,7 +91,7 @@ The other targets are listed below. Each bench target takes `CORNER=` one of tt,
 | `make signoff` | The transmit clock's sign-off, `signoff run signoff/txclk.toml` |
 | `make plots` | The plots named in section 2, from a sign-off run's folder (`RUN=build/signoff/txclk` by default); it stops naming whatever file the folder lacks, and the layout plot needs a Python with the klayout module (`PYTHON_EXE`, /opt/eda/bin/python by default) |
 
-CI runs .ci/run, which installs what it uses, runs `make test`, draws the DILFD with `make layout`, then runs `signoff run signoff/txclk.toml` and, from the start of its fault check, `signoff run signoff/dilfd.toml`, and prints signoff/pending, both verdicts and the CPU and wall time of the two. The last CI run on a clean clone (6764dcf) ended SIGNOFF PASS for the DILFD and SIGNOFF OPEN for the transmit clock, with own_kvco_mid at ff_hot as its one open item, after 179.9 CPU minutes and 30.7 minutes of wall time on 8 cores, against 200 and 40.
+CI runs .ci/run, which installs what it uses, runs `make test`, draws the DILFD with `make layout`, then runs `signoff run signoff/txclk.toml` and, from the start of its fault check, `signoff run signoff/dilfd.toml`, and prints signoff/pending, both verdicts and the CPU and wall time of the two. The last CI run on a clean clone (af763e8) ended SIGNOFF PASS for the DILFD and SIGNOFF OPEN for the transmit clock, with own_kvco_mid at ff_hot as its one open item, after 82.5 CPU minutes and 14.6 minutes of wall time on 8 cores, against 200 and 40, and reproduced every figure that the table takes from the signoff sim runs of 46d99a0.
 
 ## 4. Documents
 

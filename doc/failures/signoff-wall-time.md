@@ -9,6 +9,8 @@ The whole sign-off must finish within 40 minutes on 8 cores. Every CI run on a c
 | 60141dd | DILFD drawn, fingers merged | from the transmit clock's fault check | 195.1 | 41.4, machine otherwise idle |
 | d16f579 | as 60141dd, with the duty and flow benches, the FM transfer and the settling run at trtol 1 | from the transmit clock's fault check | 220.0 | 48.6, machine otherwise idle |
 | 6764dcf | five corners, settling run stopped at rest, shortened block, DILFD, model, spur and duty benches | from the transmit clock's fault check | 179.9 | 30.7, one light plotting job beside it |
+| 7bbe660 | new PFD and pump drive, near-lock gain runs in the model bench | from the transmit clock's fault check | 190.8 | 31.1, the machine's other load not recorded |
+| af763e8 | pump gain measured with the phase moving on the loop's Vctrl node | from the transmit clock's fault check | 82.5 | 14.6, machine otherwise idle |
 
 In the second run the two configurations ran side by side from the start, 16 simulations on 8 cores for the first 7 minutes. Every run then took about half as long again in CPU time as on a quiet machine (dilfd_free at tt: 43 s against 27 s), so the CPU total went over 200 minutes and the loop benches started later. The third run starts the DILFD's configuration only when the transmit clock's run reaches its fault check, where three model benches, three dilfd_free runs and the logic bench leave most cores idle. That brought the CPU total under 200 minutes and the wall time down by 6 minutes.
 
@@ -26,3 +28,5 @@ The run of 6764dcf holds five corners and meets both limits: 179.9 CPU minutes a
 - The block decks, the duty bench and the spur bench were shortened without dropping a figure (block benches over their CPU budget, duty bench: a run over its CPU minute, spur bench over its CPU budget).
 
 The largest item left is the filter fault, which reruns the model bench at all five corners and took 27.9 CPU minutes, 9.3 of them in the noise budget at ss and ss_cold. The locked jitter rows read the model bench's figure, so the noise budget cannot leave that bench for one of its own. The fault check's wall time is set by the model bench at ss_cold under that fault (474 CPU s).
+
+The run of af763e8 took less than half the CPU time of the two before it, although its model bench runs three pump-gain transients a corner that those did not. The machine's load, and not the design, makes most of that difference: dilfd_track, whose circuit has not changed since 6764dcf, took 68 to 74 CPU s a corner against 172 to 181 s in that run, and the loop bench's ten-cycle runs took 83 to 94 s against 248 to 279 s in the signoff sim runs of a9e386b. Figures of CPU time are therefore compared within one run.
