@@ -408,8 +408,8 @@ The findings are listed in the table below.
      - Near lock the PFD and pump gave up to 1.7 times their DC charge per
        picosecond.
      - High
-     - Flat-topped PFD pulses, width-preserving switch drive, pump set on the
-       near-lock gain.
+     - Flat-topped PFD pulses and a width-preserving switch drive. The
+       pump's gain is now set as DR-39 says.
      - own_loop_bandwidth_near_lock, own_loop_peaking_near_lock (model
        bench, run).
    * - DR-39
